@@ -1,0 +1,150 @@
+"""tadc bench figures
+
+Run after a bench deck, from the project's root, with the bench's name:
+python3 model/post.py wake|dc|slew|ladder [FOLDER]. It reads the record
+that the deck wrote in FOLDER (default $SIGNOFF_DIR) and prints the figures
+as "name = value".
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+STREAM_COLUMNS = ["clk", "pd", "count", "code", "valid", "ideal", "level"]
+
+
+# Clock and release
+
+def crossings(time, values, level, rising):
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def cycle_stream(folder):
+    """The loop's state once a cycle, halfway between rising clock edges."""
+    record = measure.load_record(os.path.join(folder, "stream.txt"), STREAM_COLUMNS)
+    time = record["time"]
+    half = 0.5 * float(np.median(record["level"]))
+    if half <= 0:
+        raise MeasureError("the logic level in the record is not positive")
+
+    releases = crossings(time, record["pd"], half, rising=False)
+    if len(releases) != 1:
+        raise MeasureError(f"the record holds {len(releases)} power-down releases, one expected")
+    release = releases[0]
+
+    edges = crossings(time, record["clk"], half, rising=True)
+    edges = edges[edges > release]
+    if len(edges) < 8:
+        raise MeasureError(f"only {len(edges)} clock edges after the release")
+    period = float(np.median(np.diff(edges)))
+
+    samples = measure.sample_cycles(record, period, edges[0] + 0.5 * period)
+    level = 2.0 * half
+    return {
+        "release": release,
+        "period": period,
+        "time": samples["time"],
+        "count": measure.to_integers(samples["count"] / level, "the count"),
+        "code": measure.to_integers(samples["code"] / level, "CODE"),
+        "valid": samples["valid"] / level > 0.5,
+        "ideal": float(np.median(record["ideal"])),
+    }
+
+
+# Benches
+
+def wake(folder):
+    stream = cycle_stream(folder)
+    times = stream["time"] - stream["release"]
+    shown = None
+    for time, code, valid in zip(times, stream["code"], stream["valid"]):
+        if (code, valid) != shown:
+            print(f"wake: {time * 1e9:7.1f} ns  CODE/2 = {code / 2:6.1f}  VALID = {int(valid)}")
+            shown = (code, valid)
+
+    settled = measure.conversion_time(times, stream["code"], stream["valid"], stream["ideal"])
+    if settled is None:
+        print(f"wake: CODE/2 is not within 1 LSB of {stream['ideal']} with VALID high at the end of the run; "
+              "the figure below is the length of the run, a lower bound")
+        settled = times[-1]
+    print(f"t_conv_ns = {settled * 1e9:.2f}")
+
+
+def dc(folder):
+    stream = cycle_stream(folder)
+    valid = np.nonzero(stream["valid"])[0]
+    if len(valid) == 0:
+        raise MeasureError("VALID never rises in the run")
+    first = valid[0]
+    counts = stream["count"][first:]
+    codes = [code for index, code in measure.reversal_codes(stream["count"]) if index >= first]
+    error = measure.mean_code_error(codes, stream["ideal"])
+    print(f"dc: {len(codes)} reversal codes after VALID, mean CODE/2 = {np.mean(codes) / 2:.3f}, "
+          f"ideal {stream['ideal']}")
+    print(f"error_lsb = {error:.4f}")
+    print(f"triangle_lsb = {measure.triangle_height(counts)}")
+    last = stream["code"][-1]
+    expected = codes[-1]
+    if last != expected:
+        raise MeasureError(f"the logic's last CODE {last} differs from the count stream's {expected}")
+
+
+def slew(folder):
+    stream = cycle_stream(folder)
+    counts = stream["count"]
+    rising = np.nonzero(np.diff(counts) > 0)[0]
+    if len(rising) < 16:
+        raise MeasureError(f"the count rises in only {len(rising)} cycles")
+    start, stop = rising[0], rising[-1] + 1
+    slope = (counts[stop] - counts[start]) / (stop - start)
+    frequency = slope / (stream["period"] * np.pi * 255.0)
+    print(f"slew: the count climbs {counts[stop] - counts[start]} LSB in {stop - start} cycles")
+    print(f"slope_lsb_per_cycle = {slope:.4f}")
+    print(f"f_max_khz = {frequency / 1e3:.2f}")
+
+
+def ladder(folder):
+    record = measure.load_record(os.path.join(folder, "levels.txt"), ["vdac", "vrefp", "vrefn"])
+    levels = record["vdac"]
+    if len(levels) != 257:
+        raise MeasureError(f"the ladder record holds {len(levels)} levels, 257 expected")
+    dnl, inl = measure.linearity(levels)
+    worst_dnl, dnl_code = measure.worst(dnl)
+    worst_inl, inl_code = measure.worst(inl)
+    error = measure.absolute_error(levels, float(np.median(record["vrefn"])), float(np.median(record["vrefp"])))
+    worst_error, error_code = measure.worst(error)
+    print(f"ladder: worst DNL {worst_dnl:+.4f} LSB at code {dnl_code}, worst INL {worst_inl:+.4f} LSB at code {inl_code}")
+    print(f"dnl_max_lsb = {abs(worst_dnl):.4f}")
+    print(f"inl_max_lsb = {abs(worst_inl):.4f}")
+    print(f"abs_error_max_lsb = {abs(worst_error):.4f}")
+    print(f"ladder: worst absolute error {worst_error:+.4f} LSB at code {error_code}")
+
+
+BENCHES = {"wake": wake, "dc": dc, "slew": slew, "ladder": ladder}
+
+
+def main():
+    if len(sys.argv) not in (2, 3) or sys.argv[1] not in BENCHES:
+        raise SystemExit(f"usage: post.py {'|'.join(BENCHES)} [FOLDER]")
+    folder = sys.argv[2] if len(sys.argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("post.py: no folder given and SIGNOFF_DIR is not set")
+    try:
+        BENCHES[sys.argv[1]](folder)
+    except MeasureError as error:
+        raise SystemExit(f"post.py {sys.argv[1]}: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,181 @@
+"""Measurement tests"""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import measure  # noqa: E402
+import post  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def numbers(name):
+    return np.loadtxt(case(name), comments="#")
+
+
+# Spectrum
+
+def test_sndr_of_tone_with_known_spur():
+    # The spur is 40 dB below the tone.
+    assert measure.sndr(numbers("spectrum_full.txt")) == pytest.approx(40.0, abs=0.05)
+
+
+def test_sndr_at_half_amplitude_drops_six_db():
+    assert measure.sndr(numbers("spectrum_half.txt")) == pytest.approx(40.0 - 6.0206, abs=0.05)
+
+
+def test_sndr_refuses_a_short_record():
+    with pytest.raises(MeasureError):
+        measure.sndr(numbers("spectrum_full.txt")[:32])
+
+
+# Reversal codes
+
+def test_reversal_codes_of_a_steady_triangle():
+    codes = [code for _, code in measure.reversal_codes(numbers("counts_steady.txt").astype(int))]
+    assert codes == [201] * 12
+
+
+def test_reversal_codes_with_one_swapped_edge():
+    # One decision goes up at 101 where the steady triangle turns down.
+    codes = [code for _, code in measure.reversal_codes(numbers("counts_swapped.txt").astype(int))]
+    assert codes == [201, 201, 201, 201, 202, 202, 201, 201, 201, 201]
+
+
+def test_blocked_steps_load_both_extremes():
+    counts = [128, 128] + list(range(129, 257)) + [256, 256, 256]
+    codes = [code for _, code in measure.reversal_codes(counts)]
+    assert codes == [512, 512]
+
+
+def test_blocked_steps_at_zero():
+    counts = [128, 128] + list(range(127, -1, -1)) + [0, 0, 1, 0]
+    codes = [code for _, code in measure.reversal_codes(counts)]
+    assert codes == [0, 0, 1]
+
+
+def test_count_that_jumps_fails():
+    with pytest.raises(MeasureError):
+        measure.reversal_codes([10, 11, 13, 12])
+
+
+def test_triangle_height():
+    assert measure.triangle_height(numbers("counts_steady.txt").astype(int)) == 1
+    assert measure.triangle_height(numbers("counts_swapped.txt").astype(int)) == 2
+
+
+# Conversion time and mean code
+
+def test_conversion_time_is_the_last_entry_into_the_band():
+    times = np.arange(8) * 1e-9
+    codes = np.array([256, 300, 384, 386, 380, 383, 384, 385])
+    valid = np.array([0, 0, 1, 1, 1, 1, 1, 1])
+    assert measure.conversion_time(times, codes, valid, 192.0) == pytest.approx(5e-9)
+
+
+def test_conversion_time_needs_valid():
+    times = np.arange(4) * 1e-9
+    assert measure.conversion_time(times, [384] * 4, [1, 0, 1, 1], 192.0) == pytest.approx(2e-9)
+    assert measure.conversion_time(times, [384] * 4, [1, 1, 1, 0], 192.0) is None
+
+
+def test_mean_code_error_has_a_sign_free_size():
+    assert measure.mean_code_error([201, 203] * 16, 100.0) == pytest.approx(1.0)
+    assert measure.mean_code_error([197, 199] * 16, 100.0) == pytest.approx(1.0)
+
+
+def test_mean_code_error_needs_enough_reversals():
+    with pytest.raises(MeasureError):
+        measure.mean_code_error([201] * 31, 100.5)
+
+
+# Ladder
+
+def expected_dnl(wide, narrow, code):
+    lsb = (256 + wide + narrow) / 256
+    return (1 + wide) / lsb - 1 if code == "wide" else (1 + narrow) / lsb - 1
+
+
+@pytest.mark.parametrize("name, wide_code, narrow_code", [
+    ("ladder_low.txt", 10, 200),
+    ("ladder_high.txt", 240, 10),
+])
+def test_dnl_error_found_at_its_code(name, wide_code, narrow_code):
+    record = measure.load_record(case(name), ["vdac"])
+    dnl, inl = measure.linearity(record["vdac"])
+    value, code = measure.worst(dnl)
+    assert code == wide_code
+    assert value == pytest.approx(expected_dnl(0.40, -0.25, "wide"), abs=1e-6)
+    assert dnl[narrow_code] == pytest.approx(expected_dnl(0.40, -0.25, "narrow"), abs=1e-6)
+    assert np.max(np.abs(np.delete(dnl, [wide_code, narrow_code]))) < 0.001
+
+
+def test_inl_of_a_wide_step():
+    record = measure.load_record(case("ladder_low.txt"), ["vdac"])
+    _, inl = measure.linearity(record["vdac"])
+    lsb = (256 + 0.15) / 256
+    # Code 11 sits 0.40 ideal LSB high against a line 0.15 LSB steeper overall.
+    assert inl[11] == pytest.approx((11 + 0.40) / lsb - 11, abs=1e-6)
+    assert inl[0] == pytest.approx(0.0) and inl[-1] == pytest.approx(0.0)
+
+
+def test_worst_picks_the_largest_magnitude_in_either_order():
+    assert measure.worst([0.1, -0.3, 0.2]) == (pytest.approx(-0.3), 1)
+    assert measure.worst([0.2, -0.3, 0.1][::-1]) == (pytest.approx(-0.3), 1)
+    assert measure.worst([0.3, -0.2]) == (pytest.approx(0.3), 0)
+    assert measure.worst([-0.2, 0.3]) == (pytest.approx(0.3), 1)
+
+
+def test_falling_ladder_fails():
+    with pytest.raises(MeasureError):
+        measure.linearity(np.linspace(0.4, 0.1, 257))
+
+
+def test_ladder_bench_refuses_a_short_record(tmp_path):
+    rows = open(case("ladder_low.txt")).read().splitlines()[:100]
+    (tmp_path / "levels.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasureError):
+        post.ladder(str(tmp_path))
+
+
+# Records
+
+def test_whole_record_reads():
+    record = measure.load_record(case("record_whole.txt"), post.STREAM_COLUMNS)
+    assert len(record["time"]) == 40
+    assert record["code"][0] == pytest.approx(241.2)
+
+
+def test_truncated_record_fails():
+    with pytest.raises(MeasureError, match="truncated"):
+        measure.load_record(case("record_truncated.txt"), post.STREAM_COLUMNS)
+
+
+def test_garbled_record_fails():
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.load_record(case("record_garbled.txt"), post.STREAM_COLUMNS)
+
+
+def test_record_without_a_column_fails():
+    with pytest.raises(MeasureError, match="no column"):
+        measure.load_record(case("record_whole.txt"), ["count", "vdac"])
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        measure.load_record(str(tmp_path / "stream.txt"), post.STREAM_COLUMNS)
+
+
+def test_value_between_codes_fails():
+    with pytest.raises(MeasureError):
+        measure.to_integers(np.array([10.0, 10.5, 11.0]), "the count")
