@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := tadc_r2r tadc_dac_switch tadc_header tadc_preamp tadc_latch tadc_clkgate tadc_bias
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists cosim clean
+.PHONY: all netlists cosim wake test pytest signoff clean
 
 all: netlists cosim
 
@@ -24,6 +24,35 @@ $(NETLISTS): build/tadc_cells.spice
 	@python3 scripts/split_netlist.py build/tadc_cells.spice $(basename $(notdir $@)) > $@.tmp
 	@mv $@.tmp $@
 	@echo "netlist: $@"
+
+# Build the logic as a Verilator library for d_cosim. vlnggen names the
+# library after a .v source, and these are .sv, so rename its output.
+build/cosim/tadc_cosim.so: rtl/tadc_cosim.sv rtl/tadc_logic.sv
+	@echo "cosim: vlnggen"
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module tadc_cosim \
+	    ../../rtl/tadc_cosim.sv ../../rtl/tadc_logic.sv > vlnggen.log 2>&1 \
+	    || { tail -n 30 vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+cosim: build/cosim/tadc_cosim.so
+
+# main job: wake at the typical corner, with the code as it converges
+wake: all
+	signoff sim signoff/tadc.toml wake --corner tt
+	@cat build/signoff/tadc.sim.wake/spec/wake/tt/post.log
+
+pytest:
+	python3 -m pytest -v tests
+
+signoff: all
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "signoff: $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff
 
 clean:
 	rm -rf build

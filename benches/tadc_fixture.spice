@@ -1,8 +1,8 @@
 * tadc bench fixture
 
 * The converter, its supplies and its logic, shared by the top-level benches.
-* A bench sets vin_code, t_release and the VIN source (node vin_source)
-* before it includes this file.
+* A bench sets t_release, the VIN source (node vin_source) and the ideal
+* code (node ideal) before it includes this file.
 
 * supplies and references
 vvdda vdda 0 {vdd}
@@ -14,7 +14,6 @@ rrefn refn_source vrefn 5
 
 * input through the source impedance
 rvin vin_source vin 5k
-videal ideal 0 {vin_code}
 
 * clock and power-down, 50 ohm and 50 ps edges at the logic level
 vclk_source clk_source 0 pulse(0 {vddd} 1.25n 50p 50p 1.2n 2.5n)

@@ -59,6 +59,7 @@ def cycle_stream(folder):
         "code": measure.to_integers(samples["code"] / level, "CODE"),
         "valid": samples["valid"] / level > 0.5,
         "ideal": float(np.median(record["ideal"])),
+        "ideal_track": samples["ideal"],
     }
 
 
@@ -103,11 +104,12 @@ def dc(folder):
 def slew(folder):
     stream = cycle_stream(folder)
     counts = stream["count"]
-    rising = np.nonzero(np.diff(counts) > 0)[0]
-    if len(rising) < 16:
-        raise MeasureError(f"the count rises in only {len(rising)} cycles")
-    start, stop = rising[0], rising[-1] + 1
-    slope = (counts[stop] - counts[start]) / (stop - start)
+    ramp = np.nonzero(np.diff(stream["ideal_track"]) > 0)[0]
+    if len(ramp) < 64:
+        raise MeasureError(f"the input ramps over only {len(ramp)} cycles of the run")
+    # Skip the first cycles of the ramp, where the count catches up.
+    start, stop = ramp[0] + 16, ramp[-1]
+    slope = np.polyfit(np.arange(start, stop + 1), counts[start:stop + 1], 1)[0]
     frequency = slope / (stream["period"] * np.pi * 255.0)
     print(f"slew: the count climbs {counts[stop] - counts[start]} LSB in {stop - start} cycles")
     print(f"slope_lsb_per_cycle = {slope:.4f}")
@@ -115,20 +117,26 @@ def slew(folder):
 
 
 def ladder(folder):
-    record = measure.load_record(os.path.join(folder, "levels.txt"), ["vdac", "vrefp", "vrefn"])
-    levels = record["vdac"]
-    if len(levels) != 257:
-        raise MeasureError(f"the ladder record holds {len(levels)} levels, 257 expected")
-    dnl, inl = measure.linearity(levels)
-    worst_dnl, dnl_code = measure.worst(dnl)
-    worst_inl, inl_code = measure.worst(inl)
-    error = measure.absolute_error(levels, float(np.median(record["vrefn"])), float(np.median(record["vrefp"])))
-    worst_error, error_code = measure.worst(error)
-    print(f"ladder: worst DNL {worst_dnl:+.4f} LSB at code {dnl_code}, worst INL {worst_inl:+.4f} LSB at code {inl_code}")
-    print(f"dnl_max_lsb = {abs(worst_dnl):.4f}")
-    print(f"inl_max_lsb = {abs(worst_inl):.4f}")
-    print(f"abs_error_max_lsb = {abs(worst_error):.4f}")
-    print(f"ladder: worst absolute error {worst_error:+.4f} LSB at code {error_code}")
+    record = measure.load_record(os.path.join(folder, "levels.txt"), ["up", "down", "refp", "refn"])
+    low, high = float(np.median(record["refn"])), float(np.median(record["refp"]))
+    worst_dnl = worst_inl = worst_error = 0.0
+    for path in ("up", "down"):
+        levels = record[path]
+        if len(levels) != 257:
+            raise MeasureError(f"the {path} path holds {len(levels)} levels, 257 expected")
+        dnl, inl = measure.linearity(levels)
+        dnl_value, dnl_code = measure.worst(dnl)
+        inl_value, inl_code = measure.worst(inl)
+        error_value, error_code = measure.worst(measure.absolute_error(levels, low, high))
+        print(f"ladder: {path} path: worst DNL {dnl_value:+.4f} LSB at code {dnl_code}, "
+              f"worst INL {inl_value:+.4f} LSB at code {inl_code}, "
+              f"worst absolute error {error_value:+.4f} LSB at code {error_code}")
+        worst_dnl = max(worst_dnl, abs(dnl_value))
+        worst_inl = max(worst_inl, abs(inl_value))
+        worst_error = max(worst_error, abs(error_value))
+    print(f"dnl_max_lsb = {worst_dnl:.4f}")
+    print(f"inl_max_lsb = {worst_inl:.4f}")
+    print(f"abs_error_max_lsb = {worst_error:.4f}")
 
 
 BENCHES = {"wake": wake, "dc": dc, "slew": slew, "ladder": ladder}

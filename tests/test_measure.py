@@ -111,8 +111,8 @@ def expected_dnl(wide, narrow, code):
     ("ladder_high.txt", 240, 10),
 ])
 def test_dnl_error_found_at_its_code(name, wide_code, narrow_code):
-    record = measure.load_record(case(name), ["vdac"])
-    dnl, inl = measure.linearity(record["vdac"])
+    record = measure.load_record(case(name), ["up"])
+    dnl, inl = measure.linearity(record["up"])
     value, code = measure.worst(dnl)
     assert code == wide_code
     assert value == pytest.approx(expected_dnl(0.40, -0.25, "wide"), abs=1e-6)
@@ -121,8 +121,8 @@ def test_dnl_error_found_at_its_code(name, wide_code, narrow_code):
 
 
 def test_inl_of_a_wide_step():
-    record = measure.load_record(case("ladder_low.txt"), ["vdac"])
-    _, inl = measure.linearity(record["vdac"])
+    record = measure.load_record(case("ladder_low.txt"), ["up"])
+    _, inl = measure.linearity(record["up"])
     lsb = (256 + 0.15) / 256
     # Code 11 sits 0.40 ideal LSB high against a line 0.15 LSB steeper overall.
     assert inl[11] == pytest.approx((11 + 0.40) / lsb - 11, abs=1e-6)
@@ -144,7 +144,7 @@ def test_falling_ladder_fails():
 def test_ladder_bench_refuses_a_short_record(tmp_path):
     rows = open(case("ladder_low.txt")).read().splitlines()[:100]
     (tmp_path / "levels.txt").write_text("\n".join(rows) + "\n")
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="257 expected"):
         post.ladder(str(tmp_path))
 
 

@@ -1,0 +1,110 @@
+Bias start-up from power-down
+* tadc_bias starts in power-down with the supplies up; PD falls at 200 ns.
+* IB is the current of a mirror copy of the diode unit, with its drain at
+* VDDA/2, near the diode's own source-drain voltage. t_start_ns is the time
+* after the release from which that current, and the current of one tail
+* unit, stay within 5 % of their final values (the later of the two).
+* i_pd_ua is the cell's own current from VDDA in power-down; the tail units
+* take their supply from a separate source, so their leakage is not in it.
+
+.options method=gear reltol=1e-4
+
+* supplies
+vdda vdda 0 {vdd}
+vload vload 0 {vdd}
+
+* power-down from the logic: VDDD level, 50 ohm, 50 ps edge
+vpd pdsource 0 pwl(0 {vddd} 200n {vddd} 200.05n 0)
+rpd pdsource pd 50
+
+xbias pd vbp vdda 0 tadc_bias
+
+* load: the preamplifier tail, ten separate unit PMOS, drains at VDDA - 0.1 V
+xtail0 unit vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
+vunit unit 0 {vdd-0.1}
+xtail1 tail vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
+xtail2 tail vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
+xtail3 tail vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
+xtail4 tail vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
+xtail5 tail vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
+xtail6 tail vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
+xtail7 tail vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
+xtail8 tail vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
+xtail9 tail vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
+vtail tail 0 {vdd-0.1}
+* wire from the bias to the core
+xwire vbp 0 cparasitic C=50f
+
+* mirror copy that measures IB
+xcopy copy vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
+vcopy copy 0 {vdd/2}
+
+.save i(vcopy) i(vunit) i(vdda) v(vdda) v(xbias.source2) @n.xbias.xms2.nsg13_lv_pmos[ids]
+
+.control
+echo "bias: transient, release at 200 ns, run to 1200 ns"
+tran 20p 1200n 0 100p
+let ib = i(vcopy)
+let iunit = i(vunit)
+
+* final values: last 100 ns, and drift against the 100 ns before
+meas tran ifinal avg ib from=1100n to=1200n
+meas tran iearlier avg ib from=1000n to=1100n
+meas tran iunitfinal avg iunit from=1100n to=1200n
+let ib_ua = ifinal*1e6
+let i_unit_ua = iunitfinal*1e6
+let drift_pct = abs(iearlier/ifinal - 1)*100
+echo "ib_ua = $&ib_ua"
+echo "i_unit_ua = $&i_unit_ua"
+echo "drift_pct = $&drift_pct"
+
+* power-down current of the cell, before the release
+meas tran ipd avg i(vdda) from=100n to=200n
+let i_pd_ua = -ipd*1e6
+echo "i_pd_ua = $&i_pd_ua"
+
+* settling; a failed measure keeps its old value, so start from a sentinel
+if ifinal < 1e-6 | iunitfinal < 1e-6
+  echo "bias: FAILED, no current after the release (start-up did not start the loop)"
+else
+  let errcopy = abs(ib/ifinal - 1)
+  let errunit = abs(iunit/iunitfinal - 1)
+  let tcopy = -1
+  let tunit = -1
+  meas tran tcopy when errcopy=0.05 cross=last from=200n
+  meas tran tunit when errunit=0.05 cross=last from=200n
+  if tcopy < 0 | tunit < 0
+    echo "bias: FAILED, a 5 % settling measure found no crossing"
+  else
+    let t_copy_ns = (tcopy - 200n)*1e9
+    let t_unit_ns = (tunit - 200n)*1e9
+    let t_start_ns = t_copy_ns
+    if t_unit_ns > t_copy_ns
+      let t_start_ns = t_unit_ns
+    end
+    echo "t_start_copy_ns = $&t_copy_ns"
+    echo "t_start_unit_ns = $&t_unit_ns"
+    echo "t_start_ns = $&t_start_ns"
+  end
+  meas tran ibmax max ib from=200n to=1200n
+  let overshoot_pct = (ibmax/ifinal - 1)*100
+  echo "overshoot_pct = $&overshoot_pct"
+end
+
+* running: cell current, start-up branch, PTAT voltage across R
+meas tran iactive avg i(vdda) from=1100n to=1200n
+meas tran istart avg @n.xbias.xms2.nsg13_lv_pmos[ids] from=1100n to=1200n
+meas tran istartpeak max @n.xbias.xms2.nsg13_lv_pmos[ids] from=200n to=1200n
+meas tran vr avg v(xbias.source2) from=1100n to=1200n
+let i_active_ua = -iactive*1e6
+let p_active_uw = -iactive*1e6*v(vdda)[0]
+let i_start_na = abs(istart)*1e9
+let i_start_peak_ua = abs(istartpeak)*1e6
+let v_r_mv = vr*1e3
+echo "i_active_ua = $&i_active_ua"
+echo "p_active_uw = $&p_active_uw"
+echo "i_start_na = $&i_start_na"
+echo "i_start_peak_ua = $&i_start_peak_ua"
+echo "v_r_mv = $&v_r_mv"
+.endc
+.end

@@ -1,0 +1,32 @@
+* tadc dc bench
+
+* Converts a steady VIN at vin_code from mid-scale. post.py reports the
+* mean of CODE/2 over the reversals after VALID against vin_code, and the
+* height of the steady triangle, which is one LSB when the loop acts
+* within one period.
+.param vin_code=128.3
+.param t_release=20n
+.param t_run=560n
+
+vin_source vin_source 0 {0.10 + vin_code * 0.30 / 256}
+videal ideal 0 {vin_code}
+
+.include $ROOT/spice/tadc_core.spice
+.include $ROOT/spice/tadc_analog.spice
+.include $ROOT/benches/tadc_fixture.spice
+
+.options method=gear reltol=1e-3
+.save v(clk) v(pd) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(t) v(valid)
++ v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(ideal) v(level) v(xdut.xcore.outp) v(xdut.xcore.outn)
+.tran 50p {t_run}
+
+
+.control
+run
+* preamplifier output common mode over the last 100 ns
+let common_mode = (v(xdut.xcore.outp) + v(xdut.xcore.outn)) / 2
+meas tran vcm_out_v avg common_mode from=460n to=560n
+source $ROOT/benches/tadc_record.spice
+.endc
+.end

@@ -1,0 +1,30 @@
+* tadc slew bench
+
+* VIN settles at code 40, then ramps by one LSB per clock period to code
+* 216. post.py fits the count's slope over the ramp and reports it as
+* f_clk s / (pi 255).
+.param t_release=20n
+.param t_ramp=320n
+.param code_start=40
+.param code_stop=216
+.param t_run={t_ramp + (code_stop - code_start) * 2.5n + 20n}
+
+vin_source vin_source 0 pwl(0 {0.10 + code_start * 0.30 / 256} {t_ramp} {0.10 + code_start * 0.30 / 256}
++ {t_ramp + (code_stop - code_start) * 2.5n} {0.10 + code_stop * 0.30 / 256})
+videal ideal 0 pwl(0 {code_start} {t_ramp} {code_start} {t_ramp + (code_stop - code_start) * 2.5n} {code_stop})
+
+.include $ROOT/spice/tadc_core.spice
+.include $ROOT/spice/tadc_analog.spice
+.include $ROOT/benches/tadc_fixture.spice
+
+.options method=gear reltol=1e-3
+.save v(clk) v(pd) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(t) v(valid)
++ v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(ideal) v(level)
+.tran 50p {t_run}
+
+.control
+run
+source $ROOT/benches/tadc_record.spice
+.endc
+.end

@@ -1,0 +1,27 @@
+* tadc wake bench
+
+* Power-down is released at t_release with VIN held at vin_code; post.py
+* reports the time after the release from which VALID is high and CODE/2
+* stays within 1 LSB of vin_code, clamped to the range, to the end of the run.
+.param vin_code=192
+.param t_release=20n
+.param t_run=440n
+
+vin_source vin_source 0 {0.10 + vin_code * 0.30 / 256}
+videal ideal 0 {min(max(vin_code, 0), 256)}
+
+.include $ROOT/spice/tadc_core.spice
+.include $ROOT/spice/tadc_analog.spice
+.include $ROOT/benches/tadc_fixture.spice
+
+.options method=gear reltol=1e-3
+.save v(clk) v(pd) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(t) v(valid)
++ v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(ideal) v(level)
+.tran 50p {t_run}
+
+.control
+run
+source $ROOT/benches/tadc_record.spice
+.endc
+.end

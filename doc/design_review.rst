@@ -1,0 +1,124 @@
+Design review findings
+======================
+
+The plan of tadc was reviewed before any design work, and a second review of
+the plan added six cases. Each finding below is the failing case, its
+severity, the fix that the design carries, and the test or run that covers
+it. A run marked *later* comes with a part that is not built yet; that part is
+on signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - At ss with 2.2 kohm units, a 1 LSB step of bit 0 needs 0.7 to 1.2 ns to reach 0.1 LSB, and a mid-scale carry still reads several LSB high when the latch fires.
+     - high
+     - The count is kept as n + t with a switched termination leg, so a steady input toggles only that leg; units of about 1.5 kohm; at most 120 fF on VDAC.
+     - The ladder bench prints the residue of the termination-leg step and of the mid-scale carry at the latch instant (doc/runs.md). A wake run at code 193.3 from below at both slow corners: *later*, with the corner runs.
+   * - 2
+     - At ss_cold the VREFP-side NMOS switch sits at its threshold and the PMOS half never conducts.
+     - high
+     - The VREFP-side NMOS length comes from a threshold-against-length sweep at ss_cold; PMOS halves are minimum size.
+     - The sweep is in doc/runs.md; the dc row at ss_cold runs in every ``signoff run``.
+   * - 3
+     - With every bit toggling at code 127.5, driver power exceeds the power limit.
+     - high
+     - The redundant count of finding 1.
+     - The power bench takes the worst of a steady input at code 127.5 and the quarter-range ramp.
+   * - 4
+     - On-resistance differences of 33 to 70 ohm at ss_cold cost more than the 2 LSB allow.
+     - medium
+     - The difference stays within 2 % of R, with the width ratio set between the typical and ss_cold ratios.
+     - The dc row at every corner; the ladder bench prints the worst absolute error.
+   * - 5
+     - A saturated counter never reverses, so VALID never rises at the range ends, and the ends wake late.
+     - high
+     - 257 levels reach VREFP; a blocked step counts as a reversal and loads both extremes; the hold is 24 cycles.
+     - The project's rows wake_ends (0.10 and 0.40 V) and wake_over_range (0.41 V); a logic bench stepping into both ends: *later*.
+   * - 6
+     - A late latch decision lets the count flip-flops disagree and land on any code.
+     - high
+     - The comparator is captured in one flip-flop, which selects between registered up and down states after the clock edge.
+     - The project's row dc_on_level (exactly on level 128.0); the logic bench checking that every step is one count: *later*.
+   * - 7
+     - VDDD logic levels drive VDDA gates and leak in power-down when VDDD is below VDDA.
+     - high
+     - Every signal from VDDD into the core passes a level shifter.
+     - The pd and wake benches at VDDD = 1.08 V with VDDA = 1.32 V: *later*, with the corner runs.
+   * - 8
+     - Power-down pulls VBP to the zero-current state that the start-up detects, so the two fight.
+     - high
+     - Power-down disables the start-up and pulls VBP to VDDA and VBN to VSSA.
+     - The bias_start row from the power-down state at -40 and 125 C; the pd row.
+   * - 9
+     - Driver leakage at ff, 125 C reaches 1 to 3.5 uA, and longer channels leak more here.
+     - high
+     - Level shifters, drivers and the clock gate sit behind a header that power-down turns off and clamps.
+     - The pd_current row; the off-current sweep in doc/runs.md.
+   * - 10
+     - At VIN = 0.40 V, ss_cold, the preamplifier pair has no headroom.
+     - high
+     - n-well on the common source, L of 0.5 to 1 um, 0.1 V across the tail.
+     - The dc row at code 240.3 at ss_cold; the wake_ends row at 0.40 V.
+   * - 11
+     - A strong-inversion bias drives the preamplifier output common mode out of range at ff, 125 C.
+     - medium
+     - The bias core runs in weak inversion, so the load drop is PTAT.
+     - The dc bench prints the preamplifier output common mode at each input and corner.
+   * - 12
+     - The noise allocation was below what the front end gives.
+     - medium
+     - The allocation is 0.4 LSB rms and the SNDR sum was redone.
+     - The model bench with noise from .noise: *later*.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - CMP steers every count flip-flop, so a late decision can capture bit 7 up and bits 6 to 0 down, a jump of about half the range.
+     - high
+     - The same single-flip-flop capture as finding 6; the multiplexer after the clock edge is part of the clock-to-output budget.
+     - As finding 6.
+   * - 2
+     - If the direction resets to up, an input below mid-scale counts the first down step as a reversal and VALID rises with a code 32 LSB wrong.
+     - high
+     - The first step after the hold only sets the direction.
+     - The wake_ends row at 0.10 V checks the first code with VALID high below mid-scale, the wake rows above it.
+   * - 3
+     - A NAND SR stage after a PMOS-input StrongARM, whose outputs reset low, loses the decision in every reset phase.
+     - high
+     - A NOR SR stage holds through reset.
+     - The latch bench checks that CMP holds through every reset phase.
+   * - 4
+     - A loop that acts two periods late gives the same code and passes every row.
+     - high
+     - CMP reaches the co-simulated logic 0.15 ns late, its setup time; the flow will constrain the arrival of cmp.
+     - The project's row dc_triangle holds the steady triangle to one LSB; the flow constraint: *later*.
+   * - 5
+     - A blocked step that stores only a maximum leaves CODE at a stale value at the range ends.
+     - high
+     - A blocked step loads both extremes with the present count.
+     - The rows wake_ends and wake_over_range; the measurement tests on blocked steps.
+   * - 6
+     - A bias that settles late, near the 100 ns that its row allows, makes a full-range wake exceed 400 ns.
+     - high
+     - The bias settles within 50 ns, before the hold ends.
+     - The project's row bias_before_hold (60 ns, at -40 and 125 C) and the wake_ends row at every corner.

@@ -1,0 +1,40 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tadc_clkgate: latch clock gate} 0 -260 0 0 0.6 0.6 {}
+T {LCLK rises at the falling edge of CLK and stays low while PD is high.} 0 -200 0 0 0.3 0.3 {}
+T {To move the latch edge later, lower wp on the instance (2u adds 67 ps at tt) or add inverter pairs after the NOR. VDDA is not used.} 0 -170 0 0 0.3 0.3 {}
+T {LCLK = NOR(CLK, PD) from VDDX} 0 20 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MPD l=0.13u w=wp ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 70 0 0 {name=l1 lab=VDDX}
+C {lab_pin.sym} 80 100 0 0 {name=l2 lab=PD}
+C {lab_pin.sym} 120 130 0 0 {name=l3 lab=STACK}
+C {lab_pin.sym} 120 100 0 0 {name=l4 lab=VDDX}
+T {wp sets the LCLK rise, so the latch edge; stacked with MCLKP} 160 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 100 0 0 {name=MCLKP l=0.13u w=wp ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 70 0 0 {name=l5 lab=STACK}
+C {lab_pin.sym} 600 100 0 0 {name=l6 lab=CLK}
+C {lab_pin.sym} 640 130 0 0 {name=l7 lab=LCLK}
+C {lab_pin.sym} 640 100 0 0 {name=l8 lab=VDDX}
+T {wp: LCLK 60 ps after the CLK fall at ss_cold; stacked, so a VDDD high leaks little} 680 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 100 0 0 {name=MCLKN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 70 0 0 {name=l9 lab=LCLK}
+C {lab_pin.sym} 1120 100 0 0 {name=l10 lab=CLK}
+C {lab_pin.sym} 1160 130 0 0 {name=l11 lab=VSSA}
+C {lab_pin.sym} 1160 100 0 0 {name=l12 lab=VSSA}
+T {ends the evaluation 40 ps after the CLK rise at tt} 1200 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 100 0 0 {name=MPDN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 70 0 0 {name=l13 lab=LCLK}
+C {lab_pin.sym} 1640 100 0 0 {name=l14 lab=PD}
+C {lab_pin.sym} 1680 130 0 0 {name=l15 lab=VSSA}
+C {lab_pin.sym} 1680 100 0 0 {name=l16 lab=VSSA}
+T {holds LCLK low in power-down, also with VDDX clamped} 1720 140 0 0 0.2 0.2 {}
+C {iopin.sym} 100 400 0 0 {name=p1 lab=CLK}
+C {iopin.sym} 260 400 0 0 {name=p2 lab=PD}
+C {iopin.sym} 420 400 0 0 {name=p3 lab=LCLK}
+C {iopin.sym} 580 400 0 0 {name=p4 lab=VDDX}
+C {iopin.sym} 740 400 0 0 {name=p5 lab=VDDA}
+C {iopin.sym} 900 400 0 0 {name=p6 lab=VSSA}

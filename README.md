@@ -1,0 +1,78 @@
+# tadc
+
+tadc is an 8-bit tracking ADC hard macro for IHP SG13G2, made for the digital control loop of a buck converter. It converts an input of 0.10 to 0.40 V from an analog supply of 1.08 to 1.32 V over -40 to 125 C, clocked at 400 MHz, and gives a valid code within 400 ns of the release of power-down, so that the loop can duty-cycle it between bursts.
+
+An up/down counter drives an R-2R DAC as a triangular stair-step around the input, and a preamplifier and a StrongARM latch decide each period whether the DAC is above or below the input. The sum of the last maximum and the last minimum of the count at the comparator's reversals is the code, a double-data-rate code with no bit-bobble (see "A novel Approach for Extending the Bandwidth Limitation of Tracking-ADCs", Bachmann and Hofmann, section II.A, for the tracking loop and its slope limit).
+
+## Block diagram
+
+```
+               VREFP VREFN                               VDDA
+                 |     |                                   |
+ D[7:0], T --> [level shifters, drivers, TG switches]   [tadc_bias] -- VBP --+
+ (logic)         |     |       behind [tadc_header]     beta multiplier     |
+                 [ R-2R ladder, rppd, 257 levels ] -- VDAC --+              |
+                                                             |              |
+ VIN ----------------------------------------------> [tadc_preamp] <--------+
+                                                    PMOS input, rppd loads
+                                                             |  OUTP, OUTN
+ CLK --> [tadc_clkgate] -- LCLK ------------------> [tadc_latch] StrongARM, NOR SR
+ PD ---> [tadc_header] -- PDA to every block                 |  CMP
+  |                                                          v
+  +-------------------------------------------------> [tadc_logic] SystemVerilog
+                                          redundant count, reversal capture, wake hold
+                                                             |
+                                   D[7:0], T back to the drivers; CODE[9:0], VALID out
+```
+
+The DAC has 257 levels: the termination leg is switched like the other legs and has the weight of bit 0, so VDAC = VREFN + (n + t) LSB with LSB = (VREFP - VREFN) / 256 = 1.172 mV. The count is kept in this redundant form, so a steady input toggles only the termination leg.
+
+## Results
+
+Every figure below comes from the schematic (xschem leaf cells with estimated wire loads, upper levels in SPICE, logic in co-simulation) at the typical corner (tt, VDDA = VDDD = 1.2 V, 27 C). Each names the run that made it; the runs are listed with their commands in doc/runs.md.
+
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+
+Rows not met yet, and parts not built yet, are listed in signoff/pending, which CI prints.
+
+## Ports
+
+| Port | Direction | Level | Meaning |
+|---|---|---|---|
+| VDDA, VSSA | supply | 1.08 to 1.32 V | analog supply and ground |
+| VREFP, VREFN | input | 0.40 V, 0.10 V | references from the board; the ladder spans them |
+| VIN | input | 0.10 to 0.40 V | converted input |
+| CLK | input | VDDD | 400 MHz clock; the count updates on its rising edge, the latch fires on its falling edge |
+| PD | input | VDDD | power-down, high to power down; the count holds at mid-scale |
+| CODE[9:0] | output | VDDD | sum of the last maximum and minimum of the count, so CODE/2 = (VIN - VREFN)/LSB |
+| VALID | output | VDDD | high from the second reversal after the wake hold |
+
+After PD falls, the logic synchronises the release with two flip-flops, holds the count at mid-scale for 24 cycles while the bias settles, and then tracks at one LSB a cycle. The first step sets the direction; VALID rises at the second reversal. A step that the range blocks (down at 0, up at 256) counts as a reversal and loads both extremes, so the code saturates at 0 and 512.
+
+## Using it
+
+You need the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), ngspice 45 with d_cosim, xschem, Verilator, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+
+On a fresh machine, build everything and run the main job, the wake bench at the typical corner, which prints the code as it converges:
+
+    make wake
+
+Run the tests, which is what CI runs after it has installed its packages (`bash .ci/run` does both):
+
+    make test
+
+`make test` runs pytest on the measurement code and `signoff run` on every configuration in signoff/.
+
+## Layout of the project
+
+| Folder | What it holds |
+|---|---|
+| xschem/ | leaf cells and their symbols, netlisted by make into build/ |
+| spice/ | the upper levels tadc_core and tadc_analog |
+| rtl/ | the logic and its co-simulation top |
+| benches/ | ngspice benches, one for each transistor row |
+| model/ | the measurement code that the benches call |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest, its cases and the planted faults |
+| doc/ | the design review table, the runs and the design failures |
