@@ -6,7 +6,7 @@
 * within one period.
 .param vin_code=128.3
 .param t_release=20n
-.param t_run=560n
+.param t_run=620n
 
 vin_source vin_source 0 {0.10 + vin_code * 0.30 / 256}
 videal ideal 0 {vin_code}
@@ -26,7 +26,7 @@ videal ideal 0 {vin_code}
 run
 * preamplifier output common mode over the last 100 ns
 let common_mode = (v(xdut.xcore.outp) + v(xdut.xcore.outn)) / 2
-meas tran vcm_out_v avg common_mode from=460n to=560n
+meas tran vcm_out_v avg common_mode from=520n to=620n
 source $ROOT/benches/tadc_record.spice
 .endc
 .end

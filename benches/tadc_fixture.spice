@@ -30,38 +30,18 @@ xcmp_load cmp 0 cparasitic C=5f
 * logic in co-simulation
 * CMP reaches the logic 0.15 ns late, its setup time, so a decision that
 * misses the setup acts one period late as it would in the routed counter.
+* The outputs follow the clock edge by 0.40 ns, the counter's clock-to-output;
+* d_cosim's own default of 1 ns would make the loop two periods long.
 .model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=0.15n fall_delay=0.15n
 .model logic_clock adc_bridge in_low={vddd / 2} in_high={vddd / 2} rise_delay=1p fall_delay=1p
-.model logic_core d_cosim simulation="$ROOT/build/cosim/tadc_cosim.so"
-.model clock_to_output d_buffer rise_delay=0.40n fall_delay=0.40n
+.model logic_core d_cosim simulation="$ROOT/build/cosim/tadc_cosim.so" delay=0.40n
 .model logic_out dac_bridge out_low=0 out_high={vddd} t_rise=50p t_fall=50p
 
 acmp_in [cmp] [digital_cmp] logic_in
 aclock_in [clk pd] [digital_clk digital_pd] logic_clock
 alogic [digital_cmp digital_pd digital_clk]
-+ [q_valid q_code9 q_code8 q_code7 q_code6 q_code5 q_code4 q_code3 q_code2 q_code1 q_code0
-+  q_t q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0] logic_core
-
-adelay_d7 q_d7 e_d7 clock_to_output
-adelay_d6 q_d6 e_d6 clock_to_output
-adelay_d5 q_d5 e_d5 clock_to_output
-adelay_d4 q_d4 e_d4 clock_to_output
-adelay_d3 q_d3 e_d3 clock_to_output
-adelay_d2 q_d2 e_d2 clock_to_output
-adelay_d1 q_d1 e_d1 clock_to_output
-adelay_d0 q_d0 e_d0 clock_to_output
-adelay_t q_t e_t clock_to_output
-adelay_valid q_valid e_valid clock_to_output
-adelay_code9 q_code9 e_code9 clock_to_output
-adelay_code8 q_code8 e_code8 clock_to_output
-adelay_code7 q_code7 e_code7 clock_to_output
-adelay_code6 q_code6 e_code6 clock_to_output
-adelay_code5 q_code5 e_code5 clock_to_output
-adelay_code4 q_code4 e_code4 clock_to_output
-adelay_code3 q_code3 e_code3 clock_to_output
-adelay_code2 q_code2 e_code2 clock_to_output
-adelay_code1 q_code1 e_code1 clock_to_output
-adelay_code0 q_code0 e_code0 clock_to_output
++ [e_valid e_code9 e_code8 e_code7 e_code6 e_code5 e_code4 e_code3 e_code2 e_code1 e_code0
++  e_t e_d7 e_d6 e_d5 e_d4 e_d3 e_d2 e_d1 e_d0] logic_core
 
 alogic_out [e_d7 e_d6 e_d5 e_d4 e_d3 e_d2 e_d1 e_d0 e_t e_valid
 + e_code9 e_code8 e_code7 e_code6 e_code5 e_code4 e_code3 e_code2 e_code1 e_code0]

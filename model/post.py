@@ -95,10 +95,11 @@ def dc(folder):
           f"ideal {stream['ideal']}")
     print(f"error_lsb = {error:.4f}")
     print(f"triangle_lsb = {measure.triangle_height(counts)}")
-    last = stream["code"][-1]
-    expected = codes[-1]
-    if last != expected:
-        raise MeasureError(f"the logic's last CODE {last} differs from the count stream's {expected}")
+    # The logic's CODE follows each reversal of the count one cycle later.
+    for index, code in measure.reversal_codes(stream["count"]):
+        if index >= first and index + 1 < len(stream["code"]) and stream["code"][index + 1] != code:
+            raise MeasureError(f"the logic's CODE {stream['code'][index + 1]} after sample {index} "
+                               f"differs from the count stream's {code}")
 
 
 def slew(folder):
