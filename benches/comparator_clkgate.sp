@@ -31,7 +31,7 @@ xwirecmp cmp 0 cparasitic c=5f
 .control
 save clk lclk vdda vddd
 let worst = 0
-foreach width 8u 4u 2u
+foreach width 8u 4u 2u 1u
   alterparam wgate=$width
   reset
   tran 2p 56n

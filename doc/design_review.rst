@@ -5,7 +5,7 @@ The plan of tadc was reviewed before any design work, and a second review of
 the plan added six cases. Each finding below is the failing case, its
 severity, the fix that the design carries, and the test or run that covers
 it. A run marked *later* comes with a part that is not built yet; that part is
-on signoff/pending.
+on the pending list.
 
 Findings of the first review
 ----------------------------
@@ -23,12 +23,12 @@ Findings of the first review
      - At ss with 2.2 kohm units, a 1 LSB step of bit 0 needs 0.7 to 1.2 ns to reach 0.1 LSB, and a mid-scale carry still reads several LSB high when the latch fires.
      - high
      - The count is kept as n + t with a switched termination leg, so a steady input toggles only that leg; units of about 1.5 kohm; at most 120 fF on VDAC.
-     - The ladder bench prints the residue of the termination-leg step and of the mid-scale carry at the latch instant (doc/runs.md). A wake run at code 193.3 from below at both slow corners: *later*, with the corner runs.
+     - The ladder bench prints the residue of the termination-leg step and of the mid-scale carry at the latch instant (Runs of the schematic, section Ladder settling). A wake run at code 193.3 from below at both slow corners: *later*, with the corner runs.
    * - 2
      - At ss_cold the VREFP-side NMOS switch sits at its threshold and the PMOS half never conducts.
      - high
      - The VREFP-side NMOS length comes from a threshold-against-length sweep at ss_cold; PMOS halves are minimum size.
-     - The sweep is in doc/runs.md; the dc row at ss_cold runs in every ``signoff run``.
+     - The VREFP-side length came from the dac_length bench at ss_cold; the dc row at ss_cold runs in every ``signoff run``.
    * - 3
      - With every bit toggling at code 127.5, driver power exceeds the power limit.
      - high
@@ -63,7 +63,7 @@ Findings of the first review
      - Driver leakage at ff, 125 C reaches 1 to 3.5 uA, and longer channels leak more here.
      - high
      - Level shifters, drivers and the clock gate sit behind a header that power-down turns off and clamps.
-     - The pd_current row; the off-current sweep in doc/runs.md.
+     - The pd_current row (0.53 uA at ff_hot); the header's size came from an off-current look at ff, 125 C on the DAC path benches.
    * - 10
      - At VIN = 0.40 V, ss_cold, the preamplifier pair has no headroom.
      - high
@@ -105,7 +105,7 @@ Cases of the second review
    * - 3
      - A NAND SR stage after a PMOS-input StrongARM, whose outputs reset low, loses the decision in every reset phase.
      - high
-     - A NOR SR stage holds through reset.
+     - Inverters between the StrongARM and the NAND SR stage hold both SR inputs high through reset.
      - The latch bench checks that CMP holds through every reset phase.
    * - 4
      - A loop that acts two periods late gives the same code and passes every row.

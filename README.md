@@ -16,7 +16,7 @@ An up/down counter drives an R-2R DAC as a triangular stair-step around the inpu
  VIN ----------------------------------------------> [tadc_preamp] <--------+
                                                     PMOS input, rppd loads
                                                              |  OUTP, OUTN
- CLK --> [tadc_clkgate] -- LCLK ------------------> [tadc_latch] StrongARM, NOR SR
+ CLK --> [tadc_clkgate] -- LCLK ------------------> [tadc_latch] StrongARM, SR
  PD ---> [tadc_header] -- PDA to every block                 |  CMP
   |                                                          v
   +-------------------------------------------------> [tadc_logic] SystemVerilog
@@ -29,12 +29,21 @@ The DAC has 257 levels: the termination leg is switched like the other legs and 
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells with estimated wire loads, upper levels in SPICE, logic in co-simulation) at the typical corner (tt, VDDA = VDDD = 1.2 V, 27 C). Each names the run that made it; the runs are listed with their commands in doc/runs.md.
+Every figure below comes from the schematic: the xschem leaf cells with estimated wire loads, the upper levels in SPICE, and the logic in co-simulation. No layout is drawn yet. The run is `signoff run signoff/tadc.toml`, which holds each row at the corners it names; the typical corner is tt, VDDA = VDDD = 1.2 V, 27 C. "Runs of the schematic" in doc/ lists these runs with the per-input figures and the runs for the design review.
 
-| Figure | Limit | Result | Run |
-|---|---|---|---|
+| Row | Limit | At tt | Worst corner | Met |
+|---|---|---|---|---|
+| Wake at 3/4 scale (wake_tt, wake) | at most 400 ns | 235 ns | 235 ns | yes |
+| Wake at 0.10 and 0.40 V (wake_ends) | at most 400 ns | 392.5 ns | 395 ns, ss_cold | yes |
+| Mean code of eight DC inputs (dc_error) | at most 2 LSB | 0.2 LSB | 1.2 LSB, ss_cold | yes |
+| Worst DNL, mean + 3 sigma of 40 samples (dnl_mc) | at most 0.5 LSB | 0.333 LSB | | yes |
+| Power-down current (pd_current) | at most 2 uA | | 0.528 uA, ff_hot | yes |
+| Active power (active_power) | at most 0.8 mW | 0.274 mW | | yes |
+| Bias start-up at -40 and 125 C (bias_start) | at most 100 ns | 20.2 ns | 31.2 ns, ss_cold | yes |
+| Steady triangle (dc_triangle) | at most 1 LSB | 1 LSB | 3 LSB, ss_cold | no |
+| Slew-limited bandwidth (slew_bw, stretch) | at least 499.3 kHz | | 490.1 kHz, ss_cold | no |
 
-Rows not met yet, and parts not built yet, are listed in signoff/pending, which CI prints.
+The model's SNDR and its agreement with the transistors, the logic bench, the reset test and the flow are not built yet. Those rows, and every other row or part not met or built yet, are on the pending list (signoff/pending), which CI prints.
 
 ## Ports
 

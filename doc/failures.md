@@ -37,3 +37,5 @@ Each failure met while designing tadc, with its cause and its fix. Figures come 
 ## Loop
 
 **The co-simulated logic acted two periods late.** d_cosim delays its outputs by 1 ns unless told otherwise, and with the 0.40 ns clock-to-output buffers behind it the count moved 1.4 ns after the rising edge, in the middle of the latch's evaluation. Each decision then acted one period late and the steady triangle grew to 3 LSB (79 to 82 for an input at code 80.3, run dc at tt), while the mean code stayed within 0.3 LSB of ideal. The project's row dc_triangle caught it. d_cosim now carries the 0.40 ns itself, and no other delay sits between the logic and the core.
+
+**The count overshot on arrival and then cycled through a carry.** With the latch edge 0.04 ns after the falling clock edge, the ladder had not settled from the carries of a descending count when the latch fired, so at an input of code 48.3 or 80.3 the count arrived from above, stepped one code too far, and then cycled 79, 80, 81, 80 with a five-bit carry every second step, whose own residue kept the wrong decision alive (triangle 2 LSB, runs dc at tt). A steady input far from such a carry toggled only the termination leg and was unaffected. The clock gate's pull-up was narrowed from 8 um to 1 um, which moves the latch edge from 0.04 to 0.20 ns after the falling clock edge at tt (0.06 to 0.31 ns at ss, -40 C, bench comparator_clkgate), within the 0.3 ns later edge that the loop timing allows; every dc input at tt then gives a one-LSB triangle.
