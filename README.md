@@ -67,7 +67,7 @@ On a fresh machine, build everything and run the main job, the wake bench at the
 
     make wake
 
-Run the tests, which is what CI runs after it has installed its packages (`bash .ci/run` does both):
+Run the tests. This is what CI runs: `bash .ci/run` installs the packages it needs, builds everything and then runs this command.
 
     make test
 
