@@ -56,10 +56,10 @@ def load_record(path, columns):
     return {name: data[:, header.index(name.lower())] for name in ["time", *columns] if name.lower() in header}
 
 
-def sample_cycles(record, period, first_sample, end=None):
+def sample_cycles(record, period, first_sample):
     """Sample every column once a clock period, from first_sample on."""
     time = record["time"]
-    stop = time[-1] if end is None else min(end, time[-1])
+    stop = time[-1]
     if first_sample > stop:
         raise MeasureError(f"the record ends at {time[-1] * 1e9:.3f} ns, before the first sample")
     count = int(math.floor((stop - first_sample) / period + 1e-9)) + 1

@@ -88,18 +88,20 @@ def dc(folder):
     if len(valid) == 0:
         raise MeasureError("VALID never rises in the run")
     first = valid[0]
-    counts = stream["count"][first:]
-    codes = [code for index, code in measure.reversal_codes(stream["count"]) if index >= first]
+    reversals = [(index, code) for index, code in measure.reversal_codes(stream["count"]) if index >= first]
+
+    # The logic's CODE follows each reversal of the count one cycle later.
+    for index, code in reversals:
+        if index + 1 < len(stream["code"]) and stream["code"][index + 1] != code:
+            raise MeasureError(f"the logic's CODE {stream['code'][index + 1]} after sample {index} "
+                               f"differs from the count stream's {code}")
+
+    codes = [code for _, code in reversals]
     error = measure.mean_code_error(codes, stream["ideal"])
     print(f"dc: {len(codes)} reversal codes after VALID, mean CODE/2 = {np.mean(codes) / 2:.3f}, "
           f"ideal {stream['ideal']}")
     print(f"error_lsb = {error:.4f}")
-    print(f"triangle_lsb = {measure.triangle_height(counts)}")
-    # The logic's CODE follows each reversal of the count one cycle later.
-    for index, code in measure.reversal_codes(stream["count"]):
-        if index >= first and index + 1 < len(stream["code"]) and stream["code"][index + 1] != code:
-            raise MeasureError(f"the logic's CODE {stream['code'][index + 1]} after sample {index} "
-                               f"differs from the count stream's {code}")
+    print(f"triangle_lsb = {measure.triangle_height(stream['count'][first:])}")
 
 
 def slew(folder):

@@ -1,8 +1,10 @@
 # Design failures
 
-Each failure met while designing tadc, with its cause and its fix. Figures come from schematic runs at the corner named.
+Each failure met while designing tadc, with its cause and its fix. Every figure comes from the schematic, at tt unless another corner is named, on the bench that each section names.
 
 ## Ladder and switches
+
+Figures from the benches dac_path, dac_switch and dac_length.
 
 **Two stack nodes shared one name.** Two internal nodes of the switch cell were both labelled STACKN, which joined a driver's PMOS stack to another inverter's NMOS stack. The path drew 564 uA from VDDA and moved the levels. Every stack node now has its own name.
 
@@ -18,6 +20,8 @@ Each failure met while designing tadc, with its cause and its fix. Figures come 
 
 ## Comparator
 
+Figures from the benches preamp, latch and comparator_offset, with the bias and the header replaced by the stand-ins those benches describe.
+
 **A single-stage preamplifier had a -0.95 mV offset.** The latch kicks the preamplifier outputs in common mode, the kick reaches both inputs through Cgd, and the unequal source impedances (5 kohm on VIN, 1.5 kohm on VDAC) turn it into a differential error. A second gain stage isolates the inputs, and the offset fell to about 0.03 mV at tt. The two stages draw 111 uA, above the 0.12 mW allocation.
 
 **Clear transistors on CMP made a memory effect.** NMOS devices gated by the StrongARM outputs pulled CMP and CMPB low to speed the falling edge. Their gate load depended on the stored state and gave a band of +-0.35 mV in which the comparator favoured the opposite of its last decision. They were removed and the NAND stack widened.
@@ -28,6 +32,8 @@ Each failure met while designing tadc, with its cause and its fix. Figures come 
 
 ## Bias
 
+Figures from the benches bias and bias_cycle.
+
 **The start-up overshot.** With 32/0.5 um NMOS, a 1/0.13 um start-up device and a 0.5 um sense device, the bias current overshot by 86 % at ff, 125 C and took 39 ns at ss, -40 C, because the start-up was strong and switched off slowly. Halving the NMOS to 16 um and widening the sense device to 1 um removed the overshoot.
 
 **The start-up leaked or was slow.** A start-up device of 1/0.13 um leaked 13 nA once running at ff, 125 C; at 1/0.5 um its kick fell to 11 uA and ss, -40 C slowed to 42 ns. The device is now 4/0.5 um: 4.6 nA and 31 ns.
@@ -35,6 +41,8 @@ Each failure met while designing tadc, with its cause and its fix. Figures come 
 **The eight M2 units would leak 5 uA in power-down.** An off-current sweep at ff, 125 C gave about 40 nA/um for these NMOS. A switch in series with their drains, off in power-down, keeps the bias within its 0.2 uA allocation.
 
 ## Loop
+
+Figures from the benches dc and comparator_clkgate.
 
 **The co-simulated logic acted two periods late.** d_cosim delays its outputs by 1 ns unless told otherwise, and with the 0.40 ns clock-to-output buffers behind it the count moved 1.4 ns after the rising edge, in the middle of the latch's evaluation. Each decision then acted one period late and the steady triangle grew to 3 LSB (79 to 82 for an input at code 80.3, run dc at tt), while the mean code stayed within 0.3 LSB of ideal. The project's row dc_triangle caught it. d_cosim now carries the 0.40 ns itself, and no other delay sits between the logic and the core.
 
