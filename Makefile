@@ -27,11 +27,11 @@ $(NETLISTS): build/tadc_cells.spice
 
 # Build the logic as a Verilator library for d_cosim. vlnggen names the
 # library after a .v source, and these are .sv, so rename its output.
-build/cosim/tadc_cosim.so: rtl/tadc_cosim.sv rtl/tadc_logic.sv
+build/cosim/tadc_cosim.so: rtl/tadc_cosim.sv rtl/tadc_counter.sv
 	@echo "cosim: vlnggen"
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen -- --top-module tadc_cosim \
-	    ../../rtl/tadc_cosim.sv ../../rtl/tadc_logic.sv > vlnggen.log 2>&1 \
+	    ../../rtl/tadc_cosim.sv ../../rtl/tadc_counter.sv > vlnggen.log 2>&1 \
 	    || { tail -n 30 vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 

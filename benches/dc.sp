@@ -6,13 +6,14 @@
 * within one period.
 .param vin_code=128.3
 .param t_release=20n
-.param t_run=620n
+.param t_run=520n
 
 vin_source vin_source 0 {0.10 + vin_code * 0.30 / 256}
 videal ideal 0 {vin_code}
 
 .include $ROOT/spice/tadc_core.spice
 .include $ROOT/spice/tadc_analog.spice
+.include $ROOT/spice/tadc_step.spice
 .include $ROOT/benches/tadc_fixture.spice
 
 .options method=gear reltol=1e-3
@@ -26,7 +27,7 @@ videal ideal 0 {vin_code}
 run
 * preamplifier output common mode over the last 100 ns
 let common_mode = (v(xdut.xcore.outp) + v(xdut.xcore.outn)) / 2
-meas tran vcm_out_v avg common_mode from=520n to=620n
+meas tran vcm_out_v avg common_mode from=420n to=520n
 source $ROOT/benches/tadc_record.spice
 .endc
 .end

@@ -12,6 +12,7 @@ videal ideal 0 {vin_code}
 
 .include $ROOT/spice/tadc_core.spice
 .include $ROOT/spice/tadc_analog.spice
+.include $ROOT/spice/tadc_step.spice
 .include $ROOT/benches/tadc_fixture.spice
 
 .options method=gear reltol=1e-3

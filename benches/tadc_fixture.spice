@@ -1,6 +1,8 @@
 * tadc bench fixture
 
 * The converter, its supplies and its logic, shared by the top-level benches.
+* The logic's step path runs in transistors (spice/tadc_step.spice) and the
+* rest of the counter in co-simulation.
 * A bench sets t_release, the VIN source (node vin_source) and the ideal
 * code (node ideal) before it includes this file.
 
@@ -24,25 +26,42 @@ rpd pd_source pd 50
 * converter
 xdut vdda 0 vrefp vrefn vin clk pd d7 d6 d5 d4 d3 d2 d1 d0 t cmp vdac tadc_analog
 
-* logic's load on CMP: flip-flop input and route
-xcmp_load cmp 0 cparasitic C=5f
+* routes between the logic and the core
+xcmp_wire cmp 0 cparasitic C=5f
+xd7_wire d7 0 cparasitic C=10f
+xd6_wire d6 0 cparasitic C=10f
+xd5_wire d5 0 cparasitic C=10f
+xd4_wire d4 0 cparasitic C=10f
+xd3_wire d3 0 cparasitic C=10f
+xd2_wire d2 0 cparasitic C=10f
+xd1_wire d1 0 cparasitic C=10f
+xd0_wire d0 0 cparasitic C=10f
+xt_wire t 0 cparasitic C=10f
 
-* logic in co-simulation
-* CMP reaches the logic 0.15 ns late, its setup time, so a decision that
-* misses the setup acts one period late as it would in the routed counter.
-* The outputs follow the clock edge by 0.40 ns, the counter's clock-to-output;
-* d_cosim's own default of 1 ns would make the loop two periods long.
-.model logic_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=0.15n fall_delay=0.15n
-.model logic_clock adc_bridge in_low={vddd / 2} in_high={vddd / 2} rise_delay=1p fall_delay=1p
-.model logic_core d_cosim simulation="$ROOT/build/cosim/tadc_cosim.so" delay=0.40n
+* step path in transistors
+xstep clk pd cmp up8 up7 up6 up5 up4 up3 up2 up1 up0
++ down8 down7 down6 down5 down4 down3 down2 down1 down0
++ d7 d6 d5 d4 d3 d2 d1 d0 t direction level 0 tadc_step
+
+* counter in co-simulation
+* The up and down state registers change 0.33 ns after the clock edge at
+* every corner, the kit's sg13g2_dfrbp_1 into a select input at ss, 1.08 V,
+* -40 C (its slowest corner here), so the fast corners are pessimistic.
+* Every bridge has 1 ps of delay and 50 ps edges; d_cosim's own defaults of
+* 1 ns would make the loop two periods long.
+.model logic_in adc_bridge in_low={vddd / 2} in_high={vddd / 2} rise_delay=1p fall_delay=1p
+.model logic_core d_cosim simulation="$ROOT/build/cosim/tadc_cosim.so" delay=0.33n
 .model logic_out dac_bridge out_low=0 out_high={vddd} t_rise=50p t_fall=50p
 
-acmp_in [cmp] [digital_cmp] logic_in
-aclock_in [clk pd] [digital_clk digital_pd] logic_clock
-alogic [digital_cmp digital_pd digital_clk]
+alogic_in [clk pd direction] [digital_clk digital_pd digital_direction] logic_in
+alogic [digital_direction digital_pd digital_clk]
 + [e_valid e_code9 e_code8 e_code7 e_code6 e_code5 e_code4 e_code3 e_code2 e_code1 e_code0
-+  e_t e_d7 e_d6 e_d5 e_d4 e_d3 e_d2 e_d1 e_d0] logic_core
++  e_up8 e_up7 e_up6 e_up5 e_up4 e_up3 e_up2 e_up1 e_up0
++  e_down8 e_down7 e_down6 e_down5 e_down4 e_down3 e_down2 e_down1 e_down0] logic_core
 
-alogic_out [e_d7 e_d6 e_d5 e_d4 e_d3 e_d2 e_d1 e_d0 e_t e_valid
-+ e_code9 e_code8 e_code7 e_code6 e_code5 e_code4 e_code3 e_code2 e_code1 e_code0]
-+ [d7 d6 d5 d4 d3 d2 d1 d0 t valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] logic_out
+alogic_out [e_valid e_code9 e_code8 e_code7 e_code6 e_code5 e_code4 e_code3 e_code2 e_code1 e_code0
++ e_up8 e_up7 e_up6 e_up5 e_up4 e_up3 e_up2 e_up1 e_up0
++ e_down8 e_down7 e_down6 e_down5 e_down4 e_down3 e_down2 e_down1 e_down0]
++ [valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ up8 up7 up6 up5 up4 up3 up2 up1 up0
++ down8 down7 down6 down5 down4 down3 down2 down1 down0] logic_out

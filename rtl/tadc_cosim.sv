@@ -1,27 +1,27 @@
-// tadc logic for d_cosim
+// tadc counter for d_cosim
 
 // vlnggen reorders ports, so the co-simulated top has one input vector,
-// {cmp, pd, clk}, and one output vector, {valid, code, t, d}.
+// {direction, pd, clk}, and one output vector, {valid, code, up_state,
+// down_state}. The step path (rtl/tadc_step.sv) runs in transistors beside it.
 module tadc_cosim (
     input  logic [2:0]  inputs,
-    output logic [19:0] outputs
+    output logic [28:0] outputs
 );
 
-    logic [7:0] d;
-    logic       t;
+    logic [8:0] up_state, down_state;
     logic [9:0] code;
     logic       valid;
 
-    tadc_logic logic_core (
+    tadc_counter counter (
         .clk(inputs[0]),
         .pd(inputs[1]),
-        .cmp(inputs[2]),
-        .d(d),
-        .t(t),
+        .direction(inputs[2]),
+        .up_state(up_state),
+        .down_state(down_state),
         .code(code),
         .valid(valid)
     );
 
-    assign outputs = {valid, code, t, d};
+    assign outputs = {valid, code, up_state, down_state};
 
 endmodule

@@ -1,0 +1,45 @@
+// tadc step path
+
+// The loop's critical path, kept as these kit cells through synthesis and
+// simulated in transistors by every loop bench (spice/tadc_step.spice holds
+// the same instances).
+module tadc_step (
+    input  logic       clk,
+    input  logic       pd,
+    input  logic       cmp,
+    input  logic [8:0] up_state,
+    input  logic [8:0] down_state,
+    output logic [7:0] d,
+    output logic       t,
+    output logic       direction
+);
+
+    logic       reset_n;
+    logic       direction_n;
+    logic [8:0] state;
+
+    // Clear the direction in power-down
+    sg13g2_inv_1 reset_inverter (.Y(reset_n), .A(pd));
+
+    // Capture the comparator
+    sg13g2_dfrbp_2 direction_register (
+        .Q(direction), .Q_N(direction_n), .CLK(clk), .D(cmp), .RESET_B(reset_n)
+    );
+
+    // Select the next state and drive the core
+    // Q_N is one inverter ahead of Q inside the flip-flop, so it drives the
+    // selects with the inputs swapped; each mux2_2 drives a core input itself.
+    sg13g2_mux2_2 select8 (.X(state[8]), .A0(up_state[8]), .A1(down_state[8]), .S(direction_n));
+    sg13g2_mux2_2 select7 (.X(state[7]), .A0(up_state[7]), .A1(down_state[7]), .S(direction_n));
+    sg13g2_mux2_2 select6 (.X(state[6]), .A0(up_state[6]), .A1(down_state[6]), .S(direction_n));
+    sg13g2_mux2_2 select5 (.X(state[5]), .A0(up_state[5]), .A1(down_state[5]), .S(direction_n));
+    sg13g2_mux2_2 select4 (.X(state[4]), .A0(up_state[4]), .A1(down_state[4]), .S(direction_n));
+    sg13g2_mux2_2 select3 (.X(state[3]), .A0(up_state[3]), .A1(down_state[3]), .S(direction_n));
+    sg13g2_mux2_2 select2 (.X(state[2]), .A0(up_state[2]), .A1(down_state[2]), .S(direction_n));
+    sg13g2_mux2_2 select1 (.X(state[1]), .A0(up_state[1]), .A1(down_state[1]), .S(direction_n));
+    sg13g2_mux2_2 select0 (.X(state[0]), .A0(up_state[0]), .A1(down_state[0]), .S(direction_n));
+
+    assign d = state[8:1];
+    assign t = state[0];
+
+endmodule
