@@ -6,7 +6,9 @@
 * within one period.
 .param vin_code=128.3
 .param t_release=20n
-.param t_run=520n
+* The run ends 150 ns after the count reaches the input: 70 ns of release
+* and hold, then one LSB a cycle from mid-scale.
+.param t_run={t_release + 70n + abs(vin_code - 128) * 2.5n + 150n}
 
 vin_source vin_source 0 {0.10 + vin_code * 0.30 / 256}
 videal ideal 0 {vin_code}
@@ -22,12 +24,13 @@ videal ideal 0 {vin_code}
 + v(ideal) v(level) v(xdut.xcore.outp) v(xdut.xcore.outn)
 .tran 50p {t_run}
 
-
 .control
 run
 * preamplifier output common mode over the last 100 ns
 let common_mode = (v(xdut.xcore.outp) + v(xdut.xcore.outn)) / 2
-meas tran vcm_out_v avg common_mode from=420n to=520n
+let run_end = time[length(time) - 1]
+let average_from = run_end - 100n
+meas tran vcm_out_v avg common_mode from=$&average_from to=$&run_end
 source $ROOT/benches/tadc_record.spice
 .endc
 .end
