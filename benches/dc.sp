@@ -6,9 +6,9 @@
 * within one period.
 .param vin_code=128.3
 .param t_release=20n
-* The run ends 150 ns after the count reaches the input: 70 ns of release
+* The run ends 200 ns after the count reaches the input: 70 ns of release
 * and hold, then one LSB a cycle from mid-scale.
-.param t_run={t_release + 70n + abs(vin_code - 128) * 2.5n + 150n}
+.param t_run={t_release + 70n + abs(vin_code - 128) * 2.5n + 200n}
 
 vin_source vin_source 0 {0.10 + vin_code * 0.30 / 256}
 videal ideal 0 {vin_code}

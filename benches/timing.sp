@@ -7,7 +7,7 @@
 * before the next rising edge, after the kick of the latch's evaluation has
 * decayed and before its reset kicks again. A lone sg13g2_dfrbp_2 beside the loop gives
 * the direction flip-flop's setup time at the same corner.
-.param vin_code=128.3
+.param vin_code=144.3
 .param t_release=20n
 .param t_run=470n
 

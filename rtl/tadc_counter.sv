@@ -11,7 +11,7 @@ module tadc_counter (
 );
 
     localparam logic [8:0] MID_STATE = {8'd128, 1'b0};
-    localparam int unsigned HOLD_CYCLES = 24;
+    localparam int unsigned HOLD_CYCLES = 16;
 
     // Count state is {n, t}; the DAC level is c = n + t.
     logic [8:0] up_next, down_next;

@@ -47,3 +47,9 @@ Figures from the benches dc and comparator_clkgate.
 **The co-simulated logic acted two periods late.** d_cosim delays its outputs by 1 ns unless told otherwise, and with the 0.40 ns clock-to-output buffers behind it the count moved 1.4 ns after the rising edge, in the middle of the latch's evaluation. Each decision then acted one period late and the steady triangle grew to 3 LSB (79 to 82 for an input at code 80.3, run dc at tt), while the mean code stayed within 0.3 LSB of ideal. The project's row dc_triangle caught it. d_cosim now carries the 0.40 ns itself, and no other delay sits between the logic and the core.
 
 **The count overshot on arrival and then cycled through a carry.** With the latch edge 0.04 ns after the falling clock edge, the ladder had not settled from the carries of a descending count when the latch fired, so at an input of code 48.3 or 80.3 the count arrived from above, stepped one code too far, and then cycled 79, 80, 81, 80 with a five-bit carry every second step, whose own residue kept the wrong decision alive (triangle 2 LSB, runs dc at tt). A steady input far from such a carry toggled only the termination leg and was unaffected. The clock gate's pull-up was narrowed from 8 um to 1 um, which moves the latch edge from 0.04 to 0.20 ns after the falling clock edge at tt (0.06 to 0.31 ns at ss, -40 C, bench comparator_clkgate), within the 0.3 ns later edge that the loop timing allows; every dc input at tt then gives a one-LSB triangle.
+
+**The co-simulated state registers made a select glitch at the fast corner.** The counter's up and down states first left the co-simulation 0.33 ns after the clock edge at every corner, the slowest clock-to-output of the kit's sg13g2_dfrbp_1 (ss, 1.08 V, -40 C). At ff_hot the direction flip-flop, in transistors, switches its selects after about 0.15 ns, so for about 0.2 ns the multiplexers passed the other old state to the core. The loop then acted one period late at code 128.3 (count 127, 128, 129, 128, run dc at ff_hot) and at 144.3 (bench timing at ff_hot). The bridge delay now follows the logic supply at typical process (0.26, 0.20 and 0.17 ns at 1.08, 1.20 and 1.32 V), which keeps the real order of the two paths, and the loop tracks in a one-LSB triangle at ff_hot.
+
+## Measurement
+
+**A bump on a driven D line read as a whole code.** The cycle record summed the D lines as voltages weighted by their bits. Once the multiplexers of the step path drove the core in transistors, a 10 mV bump on D7 at the release of power-down read as 0.8 LSB, and post.py refused the record (run dc at tt, code 144.3). The record now decodes each line at half the logic level, as the logic does.
