@@ -8,23 +8,23 @@
 xheader PD PDA PDB VDDX VDDA VSSA tadc_header
 
 * leg switches
-* Switch widths halve with each bit down, so every leg keeps the same share
-* of on-resistance; they are twice the first sizes because the ladder's unit
-* is 758 ohm. Bits 0 to 2 and T are trimmed from the simulated levels.
+* Binary widths in fingers of constant width (0.38 um VREFN side, 1.06 um
+* VREFP side), so every leg keeps the same share of on-resistance down to
+* bit 0 and T; 1.7 times the first sizes because the ladder's unit is 894 ohm.
 * Drivers: wx the input stage, wdp the VREFP gate driver, wdn the VREFN gate
 * driver. The MSB's input stage is the weakest of the upper bits, so its leg
-* moves about 70 ps after the others: its contribution reaches VDAC directly
+* moves about 90 ps after the others: its contribution reaches VDAC directly
 * while theirs diffuse through the ladder. Bits 6 to 1 have strong input
 * stages, so their VREFP side opens quickly on a falling D.
-xswitch7 D7 PDA VREFP VREFN LEG7 VDDX VDDA VSSA tadc_dac_switch wn=57.6u ngn=128 wp=160u ngp=128 wx=2.2u wdp=12u wdn=4u
-xswitch6 D6 PDA VREFP VREFN LEG6 VDDX VDDA VSSA tadc_dac_switch wn=28.8u ngn=64 wp=80u ngp=64 wx=3.6u wdp=6u wdn=4u
-xswitch5 D5 PDA VREFP VREFN LEG5 VDDX VDDA VSSA tadc_dac_switch wn=14.4u ngn=32 wp=40u ngp=32 wx=1.8u wdp=3u wdn=2u
-xswitch4 D4 PDA VREFP VREFN LEG4 VDDX VDDA VSSA tadc_dac_switch wn=7.2u ngn=16 wp=20u ngp=16 wx=1.2u wdp=1.6u wdn=1.2u
-xswitch3 D3 PDA VREFP VREFN LEG3 VDDX VDDA VSSA tadc_dac_switch wn=3.6u ngn=8 wp=10u ngp=8 wx=1.2u wdp=0.8u wdn=0.8u
-xswitch2 D2 PDA VREFP VREFN LEG2 VDDX VDDA VSSA tadc_dac_switch wn=1.76u ngn=4 wp=4.9u ngp=4 wx=1.2u wdp=0.6u wdn=0.8u
-xswitch1 D1 PDA VREFP VREFN LEG1 VDDX VDDA VSSA tadc_dac_switch wn=0.84u ngn=2 wp=2.32u ngp=2 wx=1.2u wdp=0.6u wdn=0.8u
-xswitch0 D0 PDA VREFP VREFN LEG0 VDDX VDDA VSSA tadc_dac_switch wn=0.3u ngn=1 wp=1.06u ngp=1 wx=1.2u wdp=0.6u wdn=0.8u
-xswitch_term T PDA VREFP VREFN TERM VDDX VDDA VSSA tadc_dac_switch wn=0.3u ngn=1 wp=1.06u ngp=1 wx=0.6u wdp=0.6u wdn=0.4u
+xswitch7 D7 PDA VREFP VREFN LEG7 VDDX VDDA VSSA tadc_dac_switch wn=48.64u ngn=128 wp=135.68u ngp=128 wx=2.2u wdp=12u wdn=4u
+xswitch6 D6 PDA VREFP VREFN LEG6 VDDX VDDA VSSA tadc_dac_switch wn=24.32u ngn=64 wp=67.84u ngp=64 wx=3.6u wdp=6u wdn=4u
+xswitch5 D5 PDA VREFP VREFN LEG5 VDDX VDDA VSSA tadc_dac_switch wn=12.16u ngn=32 wp=33.92u ngp=32 wx=1.8u wdp=3u wdn=2u
+xswitch4 D4 PDA VREFP VREFN LEG4 VDDX VDDA VSSA tadc_dac_switch wn=6.08u ngn=16 wp=16.96u ngp=16 wx=1.2u wdp=1.6u wdn=1.2u
+xswitch3 D3 PDA VREFP VREFN LEG3 VDDX VDDA VSSA tadc_dac_switch wn=3.04u ngn=8 wp=8.48u ngp=8 wx=1.2u wdp=0.8u wdn=0.8u
+xswitch2 D2 PDA VREFP VREFN LEG2 VDDX VDDA VSSA tadc_dac_switch wn=1.52u ngn=4 wp=4.24u ngp=4 wx=1.2u wdp=0.6u wdn=0.8u
+xswitch1 D1 PDA VREFP VREFN LEG1 VDDX VDDA VSSA tadc_dac_switch wn=0.76u ngn=2 wp=2.12u ngp=2 wx=1.2u wdp=0.6u wdn=0.8u
+xswitch0 D0 PDA VREFP VREFN LEG0 VDDX VDDA VSSA tadc_dac_switch wn=0.38u ngn=1 wp=1.06u ngp=1 wx=1.2u wdp=0.6u wdn=0.8u
+xswitch_term T PDA VREFP VREFN TERM VDDX VDDA VSSA tadc_dac_switch wn=0.38u ngn=1 wp=1.06u ngp=1 wx=0.6u wdp=0.6u wdn=0.4u
 
 * ladder
 xladder LEG7 LEG6 LEG5 LEG4 LEG3 LEG2 LEG1 LEG0 TERM VDAC VSSA tadc_r2r
