@@ -1,9 +1,8 @@
 Clock gate driving the latch clock
-* Delay from CLK to LCLK, LCLK in power-down, and the delay against the
-* pull-up width wp of the NOR.
+* Delay from CLK to LCLK and to the latch's LCLKB (the start of its
+* evaluation), and LCLK in power-down.
 * PD is high from 20 to 30 ns with VDDX still up, and from 40 to 50 ns with
 * VDDX clamped to VSSA, as the header does it.
-.param wgate=8u
 .options method=gear reltol=1e-4
 
 * supplies
@@ -21,7 +20,7 @@ vpd pdsource 0 pwl(0 0 20n 0 20.05n {vdd} 30n {vdd} 30.05n 0 40n 0 40.05n {vdd} 
 rpd pdsource pda 50
 
 * clock gate and its load, the latch with a fixed input
-xclkgate clk pda lclk vddx vdda 0 tadc_clkgate wp={wgate}
+xclkgate clk pda lclk vddx vdda 0 tadc_clkgate wp=8u
 vinp inp 0 0.235
 vinn inn 0 0.225
 xlatch inp inn lclk cmp cmpb vdda 0 tadc_latch
@@ -29,40 +28,33 @@ xwirelclk lclk 0 cparasitic c=5f
 xwirecmp cmp 0 cparasitic c=5f
 
 .control
-save clk lclk vdda vddd
-let worst = 0
-foreach width 8u 4u 2u 1u
-  alterparam wgate=$width
-  reset
-  tran 2p 56n
-  meas tran vhigh find v(vdda) at=1n
-  meas tran vlogic find v(vddd) at=1n
-  let half = vhigh/2
-  let halflogic = vlogic/2
+save clk lclk xlatch.lclkb vdda vddd
+tran 2p 56n
+meas tran vhigh find v(vdda) at=1n
+meas tran vlogic find v(vddd) at=1n
+let half = vhigh/2
+let halflogic = vlogic/2
 
 * delays in the cycle from 12.5 to 15 ns
-  meas tran tclkrise when v(clk)=$&halflogic rise=1 from=12.4n to=15n
-  meas tran tclkfall when v(clk)=$&halflogic fall=1 from=12.4n to=15n
-  meas tran tlclkfall when v(lclk)=$&half fall=1 from=12.4n to=15n
-  meas tran tlclkrise when v(lclk)=$&half rise=1 from=12.4n to=15n
-  let rise = (tlclkrise - tclkfall)*1e9
-  let fall = (tlclkfall - tclkrise)*1e9
+meas tran tclkrise when v(clk)=$&halflogic rise=1 from=12.4n to=15n
+meas tran tclkfall when v(clk)=$&halflogic fall=1 from=12.4n to=15n
+meas tran tlclkfall when v(lclk)=$&half fall=1 from=12.4n to=15n
+meas tran tlclkrise when v(lclk)=$&half rise=1 from=12.4n to=15n
+meas tran tedge when v(xlatch.lclkb)=$&half fall=1 from=12.4n to=15n
+let rise = (tlclkrise - tclkfall)*1e9
+let fall = (tlclkfall - tclkrise)*1e9
+let edge = (tedge - tclkfall)*1e9
 
 * LCLK in both power-down windows, after the entry edge
-  meas tran pdup max v(lclk) from=21n to=30n
-  meas tran pdoff max v(lclk) from=41n to=50n
-  if pdup gt worst
-    let worst = pdup
-  end
-  if pdoff gt worst
-    let worst = pdoff
-  end
-  if $width eq 8u
-    echo "t_clkgate_ns = $&rise"
-    echo "t_clkgate_fall_ns = $&fall"
-  end
-  echo "adjust wp $width: t_clkgate_ns $&rise t_clkgate_fall_ns $&fall"
+meas tran pdup max v(lclk) from=21n to=30n
+meas tran pdoff max v(lclk) from=41n to=50n
+let worst = pdup
+if pdoff gt worst
+  let worst = pdoff
 end
+echo "t_clkgate_ns = $&rise"
+echo "t_clkgate_fall_ns = $&fall"
+echo "t_latch_edge_ns = $&edge"
 echo "lclk_pd_max_v = $&worst"
 .endc
 .end

@@ -1,8 +1,9 @@
 Comparator at 400 MHz: clock gate, preamplifier and latch
-* VIN is held and VDAC steps once a cycle, 0.5 ns after the rising CLK edge.
-* The sign of VIN - VDAC alternates, so CMP toggles in every cycle that
-* decides right. Each input is repeated with alternating sign for four
-* cycles, and the last two of them are judged and timed.
+* VIN is held and VDAC steps once a cycle, 1.0 ns after the rising CLK edge,
+* as the termination leg does at the slow corners. The sign of VIN - VDAC
+* alternates as in the loop's triangle, so CMP toggles in every cycle that
+* decides right. Each input size runs for six cycles, and the last four are
+* judged and timed. Times are from the falling CLK edge (half of VDDD).
 .param vin=0.25
 .options method=gear reltol=1e-4
 
@@ -13,9 +14,11 @@ vddd vddd 0 {vddd}
 * header stand-in: VDDX from VDDA through the header's on-resistance
 rvddx vdda vddx 10
 
-* bias stand-in for tadc_bias: unit PMOS diode carrying an ideal 10 uA
-xmbias vbp vbp vdda vdda sg13_lv_pmos w=5u l=0.5u ng=1 m=1
-ibias vbp 0 10u
+* bias: tadc_bias running, with the wire across to the core
+vpdlogic pdlogicsource 0 0
+rpdlogic pdlogicsource pdlogic 50
+xbias pdlogic vbp vdda 0 tadc_bias
+xwirevbp vbp 0 cparasitic c=50f
 
 * clock and power-down at the VDDD level through 50 ohm; PDA stands in for the header's output
 vclk clksource 0 pulse(0 {vddd} 0 50p 50p 1.2n 2.5n)
@@ -28,18 +31,18 @@ vin vinsource 0 {vin}
 rin vinsource vin 5k
 vdacbase dacbase 0 {vin}
 vdacstep dacsource dacbase pwl(
-+ 0.00n -10m 0.50n -10m 0.55n -10m 3.00n -10m 3.05n 10m 5.50n 10m 5.55n -10m
-+ 8.00n -10m 8.05n 10m 10.50n 10m 10.55n -10m 13.00n -10m 13.05n 10m
-+ 15.50n 10m 15.55n -10m 18.00n -10m 18.05n 10m 20.50n 10m 20.55n -3m
-+ 23.00n -3m 23.05n 3m 25.50n 3m 25.55n -3m 28.00n -3m 28.05n 3m 30.50n 3m
-+ 30.55n -1m 33.00n -1m 33.05n 1m 35.50n 1m 35.55n -1m 38.00n -1m 38.05n 1m
-+ 40.50n 1m 40.55n -0.3m 43.00n -0.3m 43.05n 0.3m 45.50n 0.3m 45.55n -0.3m
-+ 48.00n -0.3m 48.05n 0.3m 50.50n 0.3m 50.55n -0.1m 53.00n -0.1m 53.05n 0.1m
-+ 55.50n 0.1m 55.55n -0.1m 58.00n -0.1m 58.05n 0.1m 60.50n 0.1m 60.55n -2m
-+ 63.00n -2m 63.05n 2m 65.50n 2m 65.55n -2m 68.00n -2m 68.05n 2m 70.50n 2m
-+ 70.55n -2m 73.00n -2m 73.05n 2m 75.50n 2m 75.55n -2m 78.00n -2m 78.05n 2m
-+ 80.50n 2m 80.55n -2m 83.00n -2m 83.05n 2m 85.50n 2m 85.55n -2m 88.00n -2m
-+ 88.05n 2m)
++ 0.00n 10m 1.00n 10m 1.05n -10m 3.50n -10m 3.55n 10m 6.00n 10m 6.05n -10m
++ 8.50n -10m 8.55n 10m 11.00n 10m 11.05n -10m 13.50n -10m 13.55n 10m
++ 16.00n 10m 16.05n -2m 18.50n -2m 18.55n 2m 21.00n 2m 21.05n -2m 23.50n -2m
++ 23.55n 2m 26.00n 2m 26.05n -2m 28.50n -2m 28.55n 2m 31.00n 2m 31.05n -1m
++ 33.50n -1m 33.55n 1m 36.00n 1m 36.05n -1m 38.50n -1m 38.55n 1m 41.00n 1m
++ 41.05n -1m 43.50n -1m 43.55n 1m 46.00n 1m 46.05n -0.35m 48.50n -0.35m
++ 48.55n 0.35m 51.00n 0.35m 51.05n -0.35m 53.50n -0.35m 53.55n 0.35m
++ 56.00n 0.35m 56.05n -0.35m 58.50n -0.35m 58.55n 0.35m 61.00n 0.35m
++ 61.05n -0.1m 63.50n -0.1m 63.55n 0.1m 66.00n 0.1m 66.05n -0.1m
++ 68.50n -0.1m 68.55n 0.1m 71.00n 0.1m 71.05n -0.1m 73.50n -0.1m 73.55n 0.1m
++ 76.00n 0.1m 76.05n -2m 78.50n -2m 78.55n 2m 81.00n 2m 81.05n -2m
++ 83.50n -2m 83.55n 2m 86.00n 2m 86.05n -2m 88.50n -2m 88.55n 2m)
 rdac dacsource vdac 1.5k
 
 * comparator
@@ -60,10 +63,10 @@ xmloadp cmpload cmp vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xmloadn cmpload cmp 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 .control
-save clk lclk cmp vdda vddd
+save clk lclk xlatch.lclkb cmp vdda vddd
 tran 2p 90.5n
 
-* thresholds: half of VDDD for CLK, half of VDDA for LCLK and CMP
+* thresholds: half of VDDD for CLK, half of VDDA for LCLK, LCLKB and CMP
 meas tran vhigh find v(vdda) at=1n
 meas tran vlogic find v(vddd) at=1n
 let half = vhigh/2
@@ -71,30 +74,32 @@ let halflogic = vlogic/2
 let low = 0.1*vhigh
 let high = 0.9*vhigh
 
-compose seq values (10) (-10) (10) (-10) (10) (-10) (10) (-10) (3) (-3) (3) (-3) (1) (-1) (1) (-1) (0.3) (-0.3) (0.3) (-0.3) (0.1) (-0.1) (0.1) (-0.1) (2) (-2) (2) (-2) (2) (-2) (2) (-2) (2) (-2) (2) (-2)
-compose judged values 0 0 0 0 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1 1 1 1 1 1 1 1 1
+compose seq values (10) (-10) (10) (-10) (10) (-10) (2) (-2) (2) (-2) (2) (-2) (1) (-1) (1) (-1) (1) (-1) (0.35) (-0.35) (0.35) (-0.35) (0.35) (-0.35) (0.1) (-0.1) (0.1) (-0.1) (0.1) (-0.1) (2) (-2) (2) (-2) (2) (-2)
+compose judged values 0 0 1 1 1 1 0 0 1 1 1 1 0 0 1 1 1 1 0 0 1 1 1 1 0 0 1 1 1 1 0 0 1 1 1 1
 let ncycle = length(seq)
 let period = 2.5e-9
 let errors = 0
 let holdbad = 0
-let found = 0
-let worst2 = 0
-let worst2clk = 0
-let mags = vector(5)
-compose mags values 10 3 1 0.3 0.1
-let worsttable = vector(5)*0 - 1
+let worstedge = 0
+let worstlclk = 0
+let mags = vector(4)
+compose mags values 2 1 0.35 0.1
+let worsttable = vector(4)*0
+let missed = vector(4)*0
 
 * decide each cycle
-let k = 4
+let k = 2
 while k < ncycle
   let tbeg = k*period + 1.0e-9
   let tend = (k+1)*period
   let tsample = (k+1)*period - 0.15e-9
   let tclkf = -1
   let tlclk = -1
+  let tedge = -1
   let tcmp = -1
   meas tran tclkf when v(clk)=$&halflogic fall=1 from=$&tbeg to=$&tend
   meas tran tlclk when v(lclk)=$&half rise=1 from=$&tbeg to=$&tend
+  meas tran tedge when v(xlatch.lclkb)=$&half fall=1 from=$&tbeg to=$&tend
   meas tran vstart find v(cmp) at=$&tbeg
   let before = vstart gt half
   let inside = (time ge tbeg) * (time le tend)
@@ -108,17 +113,22 @@ while k < ncycle
   let got = vsample gt half
   let wrong = want ne got
   let tabled = judged[k]
-  if abs(d) ge 1
-    let errors = errors + tabled * wrong
-  end
-  let fromlclk = -1
+  let errors = errors + tabled * wrong
   let fromclk = -1
-  if tcmp gt 0
-    let fromlclk = (tcmp - tlclk)*1e9
+  if (tcmp gt 0) * (wrong eq 0)
     let fromclk = (tcmp - tclkf)*1e9
   end
-  if tlclk lt 0
+  let edge = -1
+  let lclkrise = -1
+  if (tedge gt 0) * (tlclk gt 0)
+    let edge = (tedge - tclkf)*1e9
+    let lclkrise = (tlclk - tclkf)*1e9
+  else
     let errors = errors + 1
+  end
+  if tabled * (edge gt worstedge)
+    let worstedge = edge
+    let worstlclk = lclkrise
   end
 
 * hold: from the next LCLK fall to the next LCLK rise, CMP stays within 10 % of its rail
@@ -126,64 +136,62 @@ while k < ncycle
   let tnext = -1
   let tbeg2 = (k+1)*period
   let tend2 = (k+1)*period + 2.0e-9
-  if (k lt ncycle - 1) * tabled * (abs(d) ge 1)
+  if (k lt ncycle - 1) * tabled * (wrong eq 0)
     meas tran treset when v(lclk)=$&half fall=1 from=$&tbeg2 to=$&tend2
     meas tran tnext when v(lclk)=$&half rise=1 from=$&tbeg2 to=$&tend2
-    if treset gt 0
-      if tnext gt treset
-        meas tran cmpmin min v(cmp) from=$&treset to=$&tnext
-        meas tran cmpmax max v(cmp) from=$&treset to=$&tnext
-        if got
-          let holdbad = holdbad + (cmpmin lt high)
-        else
-          let holdbad = holdbad + (cmpmax gt low)
-        end
+    if (treset gt 0) * (tnext gt treset)
+      meas tran cmpmin min v(cmp) from=$&treset to=$&tnext
+      meas tran cmpmax max v(cmp) from=$&treset to=$&tnext
+      if got
+        let holdbad = holdbad + (cmpmin lt high)
       else
-        let holdbad = holdbad + 1
+        let holdbad = holdbad + (cmpmax gt low)
       end
     else
       let holdbad = holdbad + 1
     end
   end
 
-* table and 2 mV figures, worst of both polarities
-  if tabled * (abs(d) eq 2)
-    if fromlclk lt 0
-      let errors = errors + 1
-    end
-    if fromlclk gt worst2
-      let worst2 = fromlclk
-      let worst2clk = fromclk
-    end
-  end
+* worst time of each input size over both signs; a judged cycle that
+* decides wrong, or only in an earlier cycle, counts as missed
   let j = 0
-  while j < 5
-    if abs(d) eq mags[j]
-      if tabled * (fromlclk gt worsttable[j])
-        let worsttable[j] = fromlclk
+  while j < 4
+    if tabled * (abs(d) eq mags[j])
+      if fromclk lt 0
+        let missed[j] = missed[j] + 1
+      end
+      if fromclk gt worsttable[j]
+        let worsttable[j] = fromclk
       end
     end
     let j = j + 1
   end
-  echo "cycle $&k input_mv $&d cmp $&got right $&want t_lclk_ns $&fromlclk t_clk_ns $&fromclk"
+  echo "cycle $&k input_mv $&d cmp $&got right $&want t_edge_ns $&edge t_clk_ns $&fromclk"
   let k = k + 1
 end
 
-* figures
+* figures; an input size with a missed cycle reports a whole period
+let j = 0
+while j < 4
+  if missed[j] gt 0
+    let worsttable[j] = period*1e9
+  end
+  let j = j + 1
+end
 let holdok = holdbad eq 0
-echo "t_decide_ns = $&worst2"
-echo "t_decide_clk_ns = $&worst2clk"
-echo "cmp_errors = $&errors"
-echo "cmp_hold_ok = $&holdok"
-let table10 = worsttable[0]
-let table3 = worsttable[1]
-let table1 = worsttable[2]
-let table03 = worsttable[3]
-let table01 = worsttable[4]
-echo "t_decide_10mv_ns = $&table10"
-echo "t_decide_3mv_ns = $&table3"
+let table2 = worsttable[0]
+let table1 = worsttable[1]
+let table035 = worsttable[2]
+let table01 = worsttable[3]
+let missed01 = missed[3]
+echo "t_edge_ns = $&worstedge"
+echo "t_lclk_ns = $&worstlclk"
+echo "t_decide_2mv_ns = $&table2"
 echo "t_decide_1mv_ns = $&table1"
-echo "t_decide_0p3mv_ns = $&table03"
+echo "t_decide_0p35mv_ns = $&table035"
 echo "t_decide_0p1mv_ns = $&table01"
+echo "cmp_errors = $&errors"
+echo "cmp_errors_0p1mv = $&missed01"
+echo "cmp_hold_ok = $&holdok"
 .endc
 .end

@@ -9,9 +9,12 @@ Preamplifier with its latch as load
 vdda vdda 0 {vdd}
 vddpreamp vddpreamp 0 {vdd}
 
-* bias stand-in for tadc_bias: unit PMOS diode carrying an ideal 10 uA
-xmbias vbp vbp vdda vdda sg13_lv_pmos w=5u l=0.5u ng=1 m=1
-ibias vbp 0 10u
+* bias: tadc_bias running, with the wire across to the core; its PTAT
+* current sets the output common mode at each corner
+vpdlogic pdlogicsource 0 0
+rpdlogic pdlogicsource pdlogic 50
+xbias pdlogic vbp vdda 0 tadc_bias
+xwirevbp vbp 0 cparasitic c=50f
 
 * power-down at the VDDA level through 50 ohm, high from 20 ns
 vpd pdsource 0 pwl(0 0 20n 0 20.05n {vdd})

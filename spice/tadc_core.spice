@@ -26,8 +26,6 @@ xladder LEG7 LEG6 LEG5 LEG4 LEG3 LEG2 LEG1 LEG0 TERM VDAC VSSA tadc_r2r
 * comparator
 xpreamp VIN VDAC OUTP OUTN VBP PDA VDDA VSSA tadc_preamp
 xlatch OUTP OUTN LCLK CMP CMPB VDDA VSSA tadc_latch
-* The clock gate's weak pull-up (wp=1u) moves the latch edge later, so the
-* ladder settles from a carry before the decision.
-xclkgate CLK PDA LCLK VDDX VDDA VSSA tadc_clkgate wp=1u
+xclkgate CLK PDA LCLK VDDX VDDA VSSA tadc_clkgate wp=8u
 
 .ends tadc_core

@@ -6,20 +6,20 @@ S {}
 E {}
 T {tadc_clkgate: latch clock gate} 0 -260 0 0 0.6 0.6 {}
 T {LCLK rises at the falling edge of CLK and stays low while PD is high.} 0 -200 0 0 0.3 0.3 {}
-T {To move the latch edge later, lower wp on the instance (2u adds 67 ps at tt) or add inverter pairs after the NOR. VDDA is not used.} 0 -170 0 0 0.3 0.3 {}
+T {A plain CMOS NOR, so its delay follows the corner as the logic's does; the latch edge is not set by a weak device. VDDA is not used.} 0 -170 0 0 0.3 0.3 {}
 T {LCLK = NOR(CLK, PD) from VDDX} 0 20 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=MPD l=0.13u w=wp ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 0 {name=l1 lab=VDDX}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=PD}
 C {lab_pin.sym} 120 130 0 0 {name=l3 lab=STACK}
 C {lab_pin.sym} 120 100 0 0 {name=l4 lab=VDDX}
-T {wp sets the LCLK rise, so the latch edge; stacked with MCLKP} 160 140 0 0 0.2 0.2 {}
+T {wp=8u: LCLK 70 ps after the CLK fall at ss; stacked with MCLKP} 160 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 100 0 0 {name=MCLKP l=0.13u w=wp ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 70 0 0 {name=l5 lab=STACK}
 C {lab_pin.sym} 600 100 0 0 {name=l6 lab=CLK}
 C {lab_pin.sym} 640 130 0 0 {name=l7 lab=LCLK}
 C {lab_pin.sym} 640 100 0 0 {name=l8 lab=VDDX}
-T {wp: LCLK 60 ps after the CLK fall at ss_cold; stacked, so a VDDD high leaks little} 680 140 0 0 0.2 0.2 {}
+T {wp=8u: drives the latch's 12 um clock inverter and the 4 um tail; stacked, so a VDDD high leaks little} 680 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 100 0 0 {name=MCLKN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 70 0 0 {name=l9 lab=LCLK}
 C {lab_pin.sym} 1120 100 0 0 {name=l10 lab=CLK}
