@@ -11,8 +11,12 @@ Comparator at 400 MHz: clock gate, preamplifier and latch
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
+* the latch and the clock gate have sources of their own for the current figures
+vddlatch vddlatch 0 {vdd}
+vddgate vddgate 0 {vdd}
+
 * header stand-in: VDDX from VDDA through the header's on-resistance
-rvddx vdda vddx 10
+rvddx vddgate vddx 10
 
 * bias: tadc_bias running, with the wire across to the core
 vpdlogic pdlogicsource 0 0
@@ -48,7 +52,7 @@ rdac dacsource vdac 1.5k
 * comparator
 xclkgate clk pda lclk vddx vdda 0 tadc_clkgate
 xpreamp vin vdac outp outn vbp pda vdda 0 tadc_preamp
-xlatch outp outn lclk cmp cmpb vdda 0 tadc_latch
+xlatch outp outn lclk cmp cmpb vddlatch 0 tadc_latch
 
 * estimated wire loads
 xwireoutp outp 0 cparasitic c=3f
@@ -63,7 +67,7 @@ xmloadp cmpload cmp vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 xmloadn cmpload cmp 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 .control
-save clk lclk xlatch.lclkb cmp vdda vddd
+save clk lclk xlatch.lclkb cmp vdda vddd vddlatch#branch vddgate#branch
 tran 2p 90.5n
 
 * thresholds: half of VDDD for CLK, half of VDDA for LCLK, LCLKB and CMP
@@ -179,6 +183,10 @@ while j < 4
   let j = j + 1
 end
 let holdok = holdbad eq 0
+meas tran ilatch avg i(vddlatch) from=5n to=90n
+meas tran igate avg i(vddgate) from=5n to=90n
+let ilatchua = -ilatch*1e6
+let igateua = -igate*1e6
 let table2 = worsttable[0]
 let table1 = worsttable[1]
 let table035 = worsttable[2]
@@ -193,5 +201,7 @@ echo "t_decide_0p1mv_ns = $&table01"
 echo "cmp_errors = $&errors"
 echo "cmp_errors_0p1mv = $&missed01"
 echo "cmp_hold_ok = $&holdok"
+echo "i_latch_ua = $&ilatchua"
+echo "i_clkgate_ua = $&igateua"
 .endc
 .end

@@ -30,6 +30,22 @@ Figures from the benches preamp, latch and comparator_offset, with the bias and 
 
 **A three-stage clock gate was too slow.** NOR plus two inverters took 0.16 ns at ss. A single NOR driving the latch's own clock inverter takes about 0.06 ns.
 
+## Comparator at the slow corners
+
+Figures from the benches latch, preamp, comparator_clkgate and comparator_offset as they now stand: the real tadc_bias, VDAC stepping 1.0 ns after the rising CLK edge, and decision times from the falling CLK edge.
+
+**The preamplifier's common mode followed the PTAT bias.** The bias current runs 5.4 uA a unit at ss_cold and 15.6 uA at ff_hot, so resistive loads to VSSA gave 0.147 to 0.341 V (preamp, which the ideal 10 uA stand-in had hidden at 0.228 V). The second stage's loads now also reach up to the supply (4 kohm down, 52 kohm up), which adds a nearly constant share of VDDA: 0.207 V at ss_cold to 0.398 V at ff_hot.
+
+**The pull-ups drew 43 uA in power-down.** Tied to VDDA, the new pull-ups kept a path to VSSA with PD high (preamp, i_preamp_pd_ua at tt). They now hang from TAIL, behind MPD, and the power-down current is 0.94 uA at ff_hot.
+
+**The preamplifier settled too slowly for a step at 1.0 ns.** Two 1 GHz poles left about a third of the last cycle's opposite input when the latch fired 0.4 ns after the step, and the first 2 mV cycle after a 10 mV one decided wrong (latch, ss_cold). Twenty-four tail units with loads of 3.3 and 3.7 kohm raise the poles to 2.4 and 2.6 GHz at ss.
+
+**The StrongARM stalled in mid-supply at 1.08 V and -40 C.** Its winner took 0.34 ns from 0.3 to 0.8 V, because the four-high stack leaves the cross-coupled pair below threshold (latch alone, ss_cold); wider or longer cross-coupled devices only slowed the common-mode rise. A double-tail latch, whose second stage starts from VDDA with 0.3 um NMOS (threshold 0.34 V at ss_cold against 0.45 V at 0.13 um), decides 1 mV at the latch input in 0.75 ns against 0.93 ns.
+
+**Kickback through unequal source impedances gave +0.09 mV.** With 1.5 kohm on VIN in place of 5 kohm the offset fell to 0.01 mV (comparator_offset, ss_cold), so the input pair's turn-on charge, not the cells' asymmetry, was the cause. Two 0.75 um PMOS gate capacitors from each latch input to the rising LCLK cancel it to within 0.025 mV at every corner; the capacitor on the falling LCLKB made it worse.
+
+**The clock gate's 1 um pull-up set the latch edge.** It put LCLK 0.31 ns after the falling CLK edge at ss_cold and made the latch edge depend on one weak device. The pull-up is back at 8 um: the latch's LCLKB falls 0.13 ns after the CLK edge at ss_cold (comparator_clkgate).
+
 ## Bias
 
 Figures from the benches bias and bias_cycle.
