@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The plan of tadc was reviewed before any design work, and a second review of
-the plan added six cases. Each finding below is the failing case, its
+The plan of tadc was reviewed before any design work, a second review of the
+plan added six cases, and a review of the first schematic runs added nine. Each finding below is the failing case, its
 severity, the fix that the design carries, and the test or run that covers
 it. A run marked *later* comes with a part that is not built yet; that part is
 on the pending list.
@@ -22,8 +22,8 @@ Findings of the first review
    * - 1
      - At ss with 2.2 kohm units, a 1 LSB step of bit 0 needs 0.7 to 1.2 ns to reach 0.1 LSB, and a mid-scale carry still reads several LSB high when the latch fires.
      - high
-     - The count is kept as n + t with a switched termination leg, so a steady input toggles only that leg; units of about 1.5 kohm; at most 120 fF on VDAC.
-     - The ladder bench prints the residue of the termination-leg step and of the mid-scale carry at the latch instant (Runs of the schematic, section Ladder settling). A wake run at code 193.3 from below at both slow corners: *later*, with the corner runs.
+     - The count is kept as n + t with a switched termination leg, so a steady input toggles only that leg; units of about 0.9 kohm; at most 120 fF on VDAC.
+     - The ladder bench prints the residue of the termination-leg step and of the mid-scale carry at each corner's latch instant. The project's row wake_carry runs the wake bench at code 193.3, reached from below through the carry at 192, at ss_cold and ss_hot.
    * - 2
      - At ss_cold the VREFP-side NMOS switch sits at its threshold and the PMOS half never conducts.
      - high
@@ -42,7 +42,7 @@ Findings of the first review
    * - 5
      - A saturated counter never reverses, so VALID never rises at the range ends, and the ends wake late.
      - high
-     - 257 levels reach VREFP; a blocked step counts as a reversal and loads both extremes; the hold is 24 cycles.
+     - 257 levels reach VREFP; a blocked step counts as a reversal and loads both extremes; the hold is 16 cycles.
      - The project's rows wake_ends (0.10 and 0.40 V) and wake_over_range (0.41 V); a logic bench stepping into both ends: *later*.
    * - 6
      - A late latch decision lets the count flip-flops disagree and land on any code.
@@ -52,8 +52,8 @@ Findings of the first review
    * - 7
      - VDDD logic levels drive VDDA gates and leak in power-down when VDDD is below VDDA.
      - high
-     - Every signal from VDDD into the core passes a level shifter.
-     - The pd and wake benches at VDDD = 1.08 V with VDDA = 1.32 V: *later*, with the corner runs.
+     - D7 to D0, T and CLK enter the core through inverters with stacked PMOS on VDDX, the supply that the header switches off in power-down, and PD enters the header through a stacked inverter on VDDA. None is a full level shifter: with VDDD below VDDA the stacks limit the current while the converter runs, and in power-down VDDX is off.
+     - The project's rows pd_logic_low and wake_logic_low (VDDD = 1.08 V, VDDA = 1.32 V) and pd_logic_high and wake_logic_high (VDDD = 1.32 V, VDDA = 1.08 V), at ss_cold and ff_hot.
    * - 8
      - Power-down pulls VBP to the zero-current state that the start-up detects, so the two fight.
      - high
@@ -110,8 +110,8 @@ Cases of the second review
    * - 4
      - A loop that acts two periods late gives the same code and passes every row.
      - high
-     - CMP reaches the co-simulated logic 0.15 ns late, its setup time; the flow will constrain the arrival of cmp.
-     - The project's row dc_triangle holds the steady triangle to one LSB; the flow constraint: *later*.
+     - CMP is captured by the kit's sg13g2_dfrbp_2 in transistors, so a decision that misses its real setup acts one period late; the flow will constrain the arrival of cmp.
+     - The project's rows dc_triangle and dc_triangle_on_level hold the steady triangle to one LSB at every corner; the flow constraint: *later*.
    * - 5
      - A blocked step that stores only a maximum leaves CODE at a stale value at the range ends.
      - high
@@ -120,5 +120,5 @@ Cases of the second review
    * - 6
      - A bias that settles late, near the 100 ns that its row allows, makes a full-range wake exceed 400 ns.
      - high
-     - The bias settles within 50 ns, before the hold ends.
-     - The project's row bias_before_hold (60 ns, at -40 and 125 C) and the wake_ends row at every corner.
+     - The bias settles within 45 ns, before the 16-cycle hold ends.
+     - The project's row bias_before_hold (45 ns, at -40 and 125 C) and the wake_ends row at every corner.
