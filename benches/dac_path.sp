@@ -52,15 +52,15 @@ rt t_code t 50
 
 * device under test
 xheader pd pda pdb vddx vdda 0 tadc_header
-xsw7 d7 pda vrefp vrefn leg7 vddx vdda 0 tadc_dac_switch wn=28.8u ngn=64 wp=80u ngp=64 wx=1.2u wdp=6u wdn=1u
-xsw6 d6 pda vrefp vrefn leg6 vddx vdda 0 tadc_dac_switch wn=14.4u ngn=32 wp=40u ngp=32 wx=0.6u wdp=3u wdn=0.5u
-xsw5 d5 pda vrefp vrefn leg5 vddx vdda 0 tadc_dac_switch wn=7.2u ngn=16 wp=20u ngp=16 wx=0.3u wdp=1.5u wdn=0.3u
-xsw4 d4 pda vrefp vrefn leg4 vddx vdda 0 tadc_dac_switch wn=3.6u ngn=8 wp=10u ngp=8 wx=0.3u wdp=0.8u wdn=0.2u
-xsw3 d3 pda vrefp vrefn leg3 vddx vdda 0 tadc_dac_switch wn=1.8u ngn=4 wp=5u ngp=4 wx=0.3u wdp=0.4u wdn=0.2u
-xsw2 d2 pda vrefp vrefn leg2 vddx vdda 0 tadc_dac_switch wn=0.88u ngn=2 wp=2.45u ngp=2 wx=0.3u wdp=0.3u wdn=0.2u
-xsw1 d1 pda vrefp vrefn leg1 vddx vdda 0 tadc_dac_switch wn=0.42u ngn=1 wp=1.16u ngp=1 wx=0.3u wdp=0.3u wdn=0.2u
-xsw0 d0 pda vrefp vrefn leg0 vddx vdda 0 tadc_dac_switch wn=0.15u ngn=1 wp=0.53u ngp=1 wx=0.3u wdp=0.3u wdn=0.2u
-xswt t pda vrefp vrefn term vddx vdda 0 tadc_dac_switch wn=0.15u ngn=1 wp=0.53u ngp=1 wx=0.3u wdp=0.3u wdn=0.2u
+xsw7 d7 pda vrefp vrefn leg7 vddx vdda 0 tadc_dac_switch wn=48.64u ngn=128 wp=135.68u ngp=128 wx=2.2u wdp=12u wdn=4u
+xsw6 d6 pda vrefp vrefn leg6 vddx vdda 0 tadc_dac_switch wn=24.32u ngn=64 wp=67.84u ngp=64 wx=3.6u wdp=6u wdn=4u
+xsw5 d5 pda vrefp vrefn leg5 vddx vdda 0 tadc_dac_switch wn=12.16u ngn=32 wp=33.92u ngp=32 wx=1.8u wdp=3u wdn=2u
+xsw4 d4 pda vrefp vrefn leg4 vddx vdda 0 tadc_dac_switch wn=6.08u ngn=16 wp=16.96u ngp=16 wx=1.2u wdp=1.6u wdn=1.2u
+xsw3 d3 pda vrefp vrefn leg3 vddx vdda 0 tadc_dac_switch wn=3.04u ngn=8 wp=8.48u ngp=8 wx=1.2u wdp=0.8u wdn=0.8u
+xsw2 d2 pda vrefp vrefn leg2 vddx vdda 0 tadc_dac_switch wn=1.52u ngn=4 wp=4.24u ngp=4 wx=1.2u wdp=0.6u wdn=0.8u
+xsw1 d1 pda vrefp vrefn leg1 vddx vdda 0 tadc_dac_switch wn=0.76u ngn=2 wp=2.12u ngp=2 wx=1.2u wdp=0.6u wdn=0.8u
+xsw0 d0 pda vrefp vrefn leg0 vddx vdda 0 tadc_dac_switch wn=0.38u ngn=1 wp=1.06u ngp=1 wx=1.2u wdp=0.6u wdn=0.8u
+xswt t pda vrefp vrefn term vddx vdda 0 tadc_dac_switch wn=0.38u ngn=1 wp=1.06u ngp=1 wx=0.6u wdp=0.6u wdn=0.4u
 xladder leg7 leg6 leg5 leg4 leg3 leg2 leg1 leg0 term vdac 0 tadc_r2r
 
 * preamplifier INN gate, stand-in at its 120 fF budget
@@ -72,12 +72,12 @@ rdprobe dprobe_src dprobe 50
 vmid mid 0 0.25
 vprobep probep 0 0.4
 vproben proben 0 0.1
-xprobe7 dprobe pda probep proben probe7 vddx vdda 0 tadc_dac_switch wn=28.8u ngn=64 wp=80u ngp=64 wx=1.2u wdp=6u wdn=1u
+xprobe7 dprobe pda probep proben probe7 vddx vdda 0 tadc_dac_switch wn=48.64u ngn=128 wp=135.68u ngp=128 wx=2.2u wdp=12u wdn=4u
 vsense7 probe7 probe7r 0
-rprobe7 probe7r mid 3k
-xprobe0 dprobe pda probep proben probe0 vddx vdda 0 tadc_dac_switch wn=0.15u ngn=1 wp=0.53u ngp=1 wx=0.3u wdp=0.3u wdn=0.2u
+rprobe7 probe7r mid 1.8k
+xprobe0 dprobe pda probep proben probe0 vddx vdda 0 tadc_dac_switch wn=0.38u ngn=1 wp=1.06u ngp=1 wx=1.2u wdp=0.6u wdn=0.8u
 vsense0 probe0 probe0r 0
-rprobe0 probe0r mid 3k
+rprobe0 probe0r mid 1.8k
 
 .options method=gear reltol=1e-4
 
@@ -101,9 +101,19 @@ echo "i_pd_vdda_na = $&i_pd_vdda_na"
 echo "i_pd_vrefp_na = $&i_pd_vrefp_na"
 echo "i_pd_vrefn_na = $&i_pd_vrefn_na"
 
-* residues at the latch instant, 0.95 ns after D changes, against the settled level
+* residues at the latch instant against the settled level: 0.70 ns after D
+* changes at 1.08 V (ss), 0.90 ns at 1.2 V (tt), 1.00 ns at 1.32 V (ff)
+let latch = 1.00e-9
+if v(level)[0] < 1.26
+  let latch = 0.90e-9
+end
+if v(level)[0] < 1.14
+  let latch = 0.70e-9
+end
+let latch_delay_ns = latch*1e9
+echo "latch_delay_ns = $&latch_delay_ns"
 foreach step 40 50 60 70 80 90
-  let tlatch = $step*1e-9 + 0.95e-9
+  let tlatch = $step*1e-9 + 0.025e-9 + latch
   let tfinal = $step*1e-9 + 9.9e-9
   meas tran vlatch find v(vdac) at=$&tlatch
   meas tran vfinal find v(vdac) at=$&tfinal

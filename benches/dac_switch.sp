@@ -16,11 +16,11 @@ rdlsb dlsb_src dlsb 50
 
 * switches, each into a 2R load at mid-scale with its ladder-side node capacitance
 vmid mid 0 0.25
-xmsb dmsb pda vrefp vrefn legmsb vddx vdda 0 tadc_dac_switch wn=28.8u ngn=64 wp=80u ngp=64 wx=1.2u wdp=6u wdn=1u
-rmsb legmsb mid 3k
+xmsb dmsb pda vrefp vrefn legmsb vddx vdda 0 tadc_dac_switch wn=48.64u ngn=128 wp=135.68u ngp=128 wx=2.2u wdp=12u wdn=4u
+rmsb legmsb mid 1.8k
 xcmsb legmsb 0 cparasitic C=50f
-xlsb dlsb pda vrefp vrefn leglsb vddx vdda 0 tadc_dac_switch wn=0.15u ngn=1 wp=0.53u ngp=1 wx=0.3u wdp=0.3u wdn=0.2u
-rlsb leglsb mid 3k
+xlsb dlsb pda vrefp vrefn leglsb vddx vdda 0 tadc_dac_switch wn=0.38u ngn=1 wp=1.06u ngp=1 wx=0.6u wdp=0.6u wdn=0.4u
+rlsb leglsb mid 1.8k
 xclsb leglsb 0 cparasitic C=25f
 
 .options method=gear reltol=1e-4

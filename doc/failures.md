@@ -18,6 +18,20 @@ Figures from the benches dac_path, dac_switch and dac_length.
 
 **The bench's reference resistors cost a third of an LSB.** The 5 ohm in series with each reference carries a current that changes with code by up to 110 uA, which bends the transfer curve by about 0.35 LSB of INL at tt, more than the plan's 0.2 LSB for the reference drop. The resistors stay in the benches, because a board has them; the figure is carried in the dc error budget.
 
+## Ladder settling at the latch instant
+
+Figures from the benches ladder (`signoff sim signoff/tadc.toml ladder --corner CORNER --samples 0`) and dac_path. The latch fires 0.70 ns after D at ss_cold and ss_hot, 0.90 ns at tt and 1.00 ns at ff_hot.
+
+**A mid-scale carry had not settled when the latch fired.** With 1516 ohm units the carry (127,1) to (128,1) read 2.6 LSB off 0.95 ns after D at ss_cold, and about 10 LSB at 0.70 ns. The rppd body capacitance is fixed by the matching area (229 um2 in the MSB sections), so only the resistance could fall. The unit is now 894 ohm (8.2 x 27.95 um, lower sections 5.8 x 19.69 um) and the switches are 1.7 times wider, so the on-resistance ratio holds. Bench ladder, ss_cold.
+
+**Falling legs lagged rising ones.** A falling D reaches the gates through the stacked PMOS of the input stages, and the VREFN side closed before the VREFP side opened, so at ss_cold bits 6 to 4 fell 60 to 80 ps after the MSB rose, and VDAC read high at the carry. The upper bits' input stages (wx) are now stronger, and the MSB's is the weakest of them, which moves its leg about 90 ps after the others in both directions: the MSB reaches VDAC through one 2R, the lower bits diffuse through the ladder. Bench ladder, ss_cold and ss_hot.
+
+**A 758 ohm unit raised the DNL to 0.44 LSB.** The ladder's reference current doubles when the unit halves, and the 5 ohm in series with each reference moves VREFN by 0.5 mV as soon as the termination leg switches at code 0. The unit went back up to 894 ohm, the highest that still settles the carry within 0.5 LSB at ss_hot. Bench ladder, tt.
+
+**Narrow single fingers made the lowest bits heavy.** At 758 ohm, bits 0 and T kept the old trim (0.3 um single fingers on the VREFN side) and read 1.42 times their binary weight, bit 1 1.30 and bit 2 1.17, from the ladder bench's levels at tt. Every bit now uses fingers of one width (0.38 um VREFN side, 1.06 um VREFP side) in binary counts, and no trim remains. Bench ladder, tt.
+
+**VDDX droops at a carry.** The wider switches draw more gate charge from the header's supply: VDDX droops by 87 mV at tt and 61 mV at ss_cold at a mid-scale carry (44 mV before), and recovers in about 1 ns. The VREFP side, with about 0.1 V of overdrive at ss, follows it, which leaves a slow tail of about 0.15 LSB in the carry residue at tt and ff_hot. It is within the target; more decoupling on VDDX would remove it, and the header is not part of this work. Bench dac_path, tt and ss_cold.
+
 ## Comparator
 
 Figures from the benches preamp, latch and comparator_offset, with the bias and the header replaced by the stand-ins those benches describe.
