@@ -1,5 +1,5 @@
 Comparator offset under mismatch
-* VIN is held and VIN - VDAC rises from -6 to +6 mV in 0.05 mV steps, one a
+* VIN is held and VIN - VDAC rises from -30 to +30 mV in 0.25 mV steps, one a
 * cycle, each set 1.0 ns after the rising CLK edge with a 50 ps edge. The
 * trip point, where CMP first reads 1, is the input-referred offset of the
 * preamplifier, latch and clock gate together for the sample's mismatch
@@ -31,7 +31,7 @@ vin vinsource 0 {vin}
 rin vinsource vin 5k
 vdacbase dacbase 0 {vin}
 * staircase: step k starts at 1.0 ns + 2.5 ns k
-bdacstep dacsource dacbase v=6m - 0.05m * (floor(max(time - 1n, 0) / 2.5n)
+bdacstep dacsource dacbase v=30m - 0.25m * (floor(max(time - 1n, 0) / 2.5n)
 + + min(1, (max(time - 1n, 0) / 2.5n - floor(max(time - 1n, 0) / 2.5n)) * 50))
 rdac dacsource vdac 1.5k
 
@@ -57,7 +57,7 @@ save cmp vdda
 tran 5p 603n
 meas tran vhigh find v(vdda) at=1n
 let half = vhigh / 2
-let step_mv = 0.05
+let step_mv = 0.25
 
 * first cycle whose decision reads 1
 let trip = 99
@@ -66,7 +66,7 @@ while k < 240
   let tsample = (k + 1) * 2.5n - 0.15n
   meas tran vsample find v(cmp) at=$&tsample
   if (trip eq 99) * (vsample gt half)
-    let trip = -6 + (k - 0.5) * step_mv
+    let trip = -30 + (k - 0.5) * step_mv
   end
   let k = k + 1
 end

@@ -32,6 +32,9 @@ xladder LEG7 LEG6 LEG5 LEG4 LEG3 LEG2 LEG1 LEG0 TERM VDAC VSSA tadc_r2r
 * comparator
 xpreamp VIN VDAC OUTP OUTN VBP PDA VDDA VSSA tadc_preamp
 xlatch OUTP OUTN LCLK CMP CMPB VDDA VSSA tadc_latch
-xclkgate CLK PDA LCLK VDDX VDDA VSSA tadc_clkgate wp=8u
+* The NOR's 2 um pull-up holds the latch edge until the termination leg's
+* step has passed the preamplifier at the slow corners, where the step path
+* takes longest; at 3 um and above the loop acts a period late at ss, -40 C.
+xclkgate CLK PDA LCLK VDDX VDDA VSSA tadc_clkgate wp=2u
 
 .ends tadc_core
