@@ -2,10 +2,15 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 CELLS := tadc_r2r tadc_dac_switch tadc_header tadc_preamp tadc_latch tadc_clkgate tadc_bias
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists cosim wake test pytest signoff clean
+LAYOUTS := tadc_r2r
+LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
+
+.PHONY: all netlists cosim layout wake test pytest signoff clean
 
 all: netlists cosim
 
@@ -36,6 +41,26 @@ build/cosim/tadc_cosim.so: rtl/tadc_cosim.sv rtl/tadc_logic.sv
 	mv build/cosim/.so $@
 
 cosim: build/cosim/tadc_cosim.so
+
+# Draw every cell of the core in one Magic run. Magic exits 0 even when the
+# script fails, so its GDS are removed first and must exist afterwards.
+build/layout/magic.stamp: layout/tadc_core.tcl
+	@mkdir -p build/layout
+	@echo "layout: magic layout/tadc_core.tcl"
+	@rm -f $(LAYOUT_GDS:.gds=.magic.gds) $@
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/tadc_core.tcl < /dev/null \
+	    > build/layout/magic.log 2>&1; \
+	    grep "^layout:" build/layout/magic.log; \
+	    for cell in $(LAYOUTS); do \
+	        test -s build/layout/$$cell.magic.gds || { tail -n 20 build/layout/magic.log; exit 1; }; \
+	    done
+	@touch $@
+
+# Magic writes rppd without EXTBlock (111/0): add it as the kit's PCell draws it.
+$(LAYOUT_GDS): build/layout/%.gds: build/layout/magic.stamp scripts/extblock.py
+	@$(PYTHON_EXE) scripts/extblock.py build/layout/$*.magic.gds $@
+
+layout: $(LAYOUT_GDS)
 
 # main job: wake at the typical corner, with the code as it converges
 wake: all
