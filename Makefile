@@ -7,7 +7,8 @@ PYTHON_EXE ?= python3
 CELLS := tadc_r2r tadc_dac_switch tadc_header tadc_preamp tadc_latch tadc_clkgate tadc_bias
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-LAYOUTS := tadc_r2r
+SWITCHES := $(addprefix tadc_dac_switch,7 6 5 4 3 2 1 0 _term)
+LAYOUTS := tadc_r2r $(SWITCHES)
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
 
 .PHONY: all netlists cosim layout wake test pytest signoff clean
@@ -44,7 +45,7 @@ cosim: build/cosim/tadc_cosim.so
 
 # Draw every cell of the core in one Magic run. Magic exits 0 even when the
 # script fails, so its GDS are removed first and must exist afterwards.
-build/layout/magic.stamp: layout/tadc_core.tcl
+build/layout/magic.stamp: layout/tadc_core.tcl spice/tadc_core.spice build/tadc_dac_switch.spice
 	@mkdir -p build/layout
 	@echo "layout: magic layout/tadc_core.tcl"
 	@rm -f $(LAYOUT_GDS:.gds=.magic.gds) $@
@@ -57,6 +58,7 @@ build/layout/magic.stamp: layout/tadc_core.tcl
 	@touch $@
 
 # Magic writes rppd without EXTBlock (111/0): add it as the kit's PCell draws it.
+# Cells without rppd pass through unchanged.
 $(LAYOUT_GDS): build/layout/%.gds: build/layout/magic.stamp scripts/extblock.py
 	@$(PYTHON_EXE) scripts/extblock.py build/layout/$*.magic.gds $@
 

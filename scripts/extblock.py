@@ -5,6 +5,8 @@ with EXTBlock as wide as SalBlock and each contact end as wide as pSD, so
 this adds the union of the pSD and SalBlock that touch each PolyRes body,
 in the cell that holds the body.
 
+A cell without rppd is copied unchanged.
+
 Usage: $PYTHON_EXE scripts/extblock.py IN.gds OUT.gds
 """
 
@@ -33,7 +35,7 @@ def main(source, target):
         bodies += polyres.count()
         print(f"extblock: {cell.name}: {polyres.count()} body, {cover.count()} cover")
     if bodies == 0:
-        sys.exit(f"extblock: no rppd body in {source}")
+        print(f"extblock: no rppd body in {source}")
     layout.write(target)
     print(f"extblock: wrote {target}")
 
