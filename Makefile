@@ -8,7 +8,7 @@ CELLS := tadc_r2r tadc_dac_switch tadc_header tadc_preamp tadc_latch tadc_clkgat
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
 SWITCHES := $(addprefix tadc_dac_switch,7 6 5 4 3 2 1 0 _term)
-LAYOUTS := tadc_r2r $(SWITCHES)
+LAYOUTS := tadc_r2r $(SWITCHES) tadc_header
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
 
 .PHONY: all netlists cosim layout wake test pytest signoff clean
