@@ -8,7 +8,8 @@ CELLS := tadc_r2r tadc_dac_switch tadc_header tadc_preamp tadc_latch tadc_clkgat
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
 SWITCHES := $(addprefix tadc_dac_switch,7 6 5 4 3 2 1 0 _term)
-LAYOUTS := tadc_r2r $(SWITCHES) tadc_header
+LAYOUT_TOP := tadc_dac
+LAYOUTS := tadc_r2r $(SWITCHES) tadc_header $(LAYOUT_TOP)
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
 
 .PHONY: all netlists cosim layout wake test pytest signoff clean
@@ -43,24 +44,23 @@ build/cosim/tadc_cosim.so: rtl/tadc_cosim.sv rtl/tadc_logic.sv
 
 cosim: build/cosim/tadc_cosim.so
 
-# Draw every cell of the core in one Magic run. Magic exits 0 even when the
-# script fails, so its GDS are removed first and must exist afterwards.
+# Draw every cell of the core in one Magic run, which writes the top cell's
+# GDS only. Magic exits 0 even when the script fails, so the GDS is removed
+# first and must exist afterwards.
 build/layout/magic.stamp: layout/tadc_core.tcl spice/tadc_core.spice build/tadc_dac_switch.spice
 	@mkdir -p build/layout
 	@echo "layout: magic layout/tadc_core.tcl"
-	@rm -f $(LAYOUT_GDS:.gds=.magic.gds) $@
+	@rm -f build/layout/*.magic.gds $@
 	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/tadc_core.tcl < /dev/null \
 	    > build/layout/magic.log 2>&1; \
 	    grep "^layout:" build/layout/magic.log; \
-	    for cell in $(LAYOUTS); do \
-	        test -s build/layout/$$cell.magic.gds || { tail -n 20 build/layout/magic.log; exit 1; }; \
-	    done
+	    test -s build/layout/$(LAYOUT_TOP).magic.gds || { tail -n 20 build/layout/magic.log; exit 1; }
 	@touch $@
 
-# Magic writes rppd without EXTBlock (111/0): add it as the kit's PCell draws it.
-# Cells without rppd pass through unchanged.
+# Magic writes rppd without EXTBlock (111/0): add it as the kit's PCell draws
+# it, and write each cell with its children from the top cell's GDS.
 $(LAYOUT_GDS): build/layout/%.gds: build/layout/magic.stamp scripts/extblock.py
-	@$(PYTHON_EXE) scripts/extblock.py build/layout/$*.magic.gds $@
+	@$(PYTHON_EXE) scripts/extblock.py build/layout/$(LAYOUT_TOP).magic.gds $@ $*
 
 layout: $(LAYOUT_GDS)
 

@@ -1,9 +1,12 @@
 # tadc core layout
 #
 # Draws the cells of tadc_core with the kit's Magic device generators and
-# writes each cell's GDS to build/layout. Run it from the project's root:
+# writes the top cell's GDS, which holds them all, to build/layout. Run it
+# from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tadc_core.tcl
-# Magic writes rppd without EXTBlock; make adds it (scripts/extblock.py).
+# Magic writes rppd without EXTBlock; make adds it and splits each cell
+# out of the top cell's GDS (scripts/extblock.py). A second gds write in one
+# session loses the pSD over rppd bodies, so only the top cell is written.
 # Coordinates are in um, on the 5 nm grid.
 
 # unit resistors
@@ -780,6 +783,148 @@ proc draw_header {} {
     return [list [expr {max($width, $cap_right + 0.5)}] $height $extent]
 }
 
+#----------------------------------------------------------------
+# tadc_dac
+#----------------------------------------------------------------
+
+# The switches stack from switch7 at the bottom up to the termination
+# switch, with the header on top; their columns abut into straps. The
+# ladder stands at the bottom right, so LEG7 and LEG6 stay short. Each
+# LEG leaves its switch on Metal4, runs down or up a Metal5 lane in the
+# channel between switches and ladder, and enters its ladder port on Metal4.
+# switch, its leg, its data input, and which end of its LEG column the
+# wire leaves from when it turns
+set dac_order {
+    tadc_dac_switch7 LEG7 D7 top
+    tadc_dac_switch6 LEG6 D6 bottom
+    tadc_dac_switch5 LEG5 D5 top
+    tadc_dac_switch4 LEG4 D4 bottom
+    tadc_dac_switch3 LEG3 D3 bottom
+    tadc_dac_switch2 LEG2 D2 bottom
+    tadc_dac_switch1 LEG1 D1 bottom
+    tadc_dac_switch0 LEG0 D0 bottom
+    tadc_dac_switch_term TERM T bottom
+}
+# Metal5 lanes left to right
+set lane_order {LEG1 LEG4 LEG2 LEG0 TERM LEG3 LEG5 LEG6 LEG7}
+set leg_width 1.0
+set leg_gap 0.6
+set dac_ports {D7 D6 D5 D4 D3 D2 D1 D0 T PD VREFP VREFN VDAC VDDA VSSA VDDX PDA}
+
+proc place_cell {cell instance x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell
+    identify $instance
+    select clear
+}
+
+# a via array over the overlap, 0.1 um inside it
+proc via_fill {type x1 y1 x2 y2} {
+    rect $type [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+proc draw_dac {} {
+    global dac_order lane_order leg_width leg_gap dac_ports
+    global switch_extent switch_size header_size header_extent r2r_size lane_y lane_width
+
+    # switches and header
+    set y 0
+    set widest 0
+    foreach {cell leg data turn} $dac_order {
+        place_cell $cell x$cell 0 $y
+        set base($cell) $y
+        lassign $switch_size($cell) width height
+        set widest [expr {max($widest, $width)}]
+        set y [expr {$y + $height}]
+    }
+    place_cell tadc_header xheader 0 $y
+    set header_y $y
+    set top [expr {$y + [lindex $header_size 1]}]
+
+    # ladder beyond the lanes
+    set lane_x [expr {$widest + 1.0}]
+    foreach net $lane_order {
+        set lane($net) $lane_x
+        set lane_x [expr {$lane_x + $leg_width + $leg_gap}]
+    }
+    set ladder_x [expr {$lane_x + 0.4}]
+    place_cell tadc_r2r xladder $ladder_x 0
+
+    # LEG wires: where the port lies along the switch's LEG column the
+    # wire runs straight, otherwise it turns on a lane
+    set m4 {}
+    set m5 {}
+    set half [expr {$leg_width / 2.0}]
+    foreach {cell leg data turn} $dac_order {
+        lassign [dict get $switch_extent($cell) LEG] c1 b c2 t
+        set b [expr {$b + $base($cell)}]
+        set t [expr {$t + $base($cell)}]
+        set port [expr {$lane_y($leg) + $lane_width($leg) / 2.0}]
+        set end [expr {$ladder_x + 1.0}]
+        if {$port - $half >= $b && $port + $half <= $t} {
+            lappend m4 [list $leg $c1 [expr {$port - $half}] $end [expr {$port + $half}]]
+            set joints [list $c1 $c2 [expr {$port - $half}] [expr {$port + $half}]]
+        } else {
+            set start [expr {$turn eq "bottom" ? $b + $half : $t - $half}]
+            set x $lane($leg)
+            lappend m4 [list $leg $c1 [expr {$start - $half}] [expr {$x + $leg_width}] [expr {$start + $half}]]
+            lappend m4 [list $leg $x [expr {$port - $half}] $end [expr {$port + $half}]]
+            lappend m5 [list $leg $x [expr {min($start, $port) - $half}] [expr {$x + $leg_width}] \
+                [expr {max($start, $port) + $half}]]
+            foreach y_joint [list $start $port] {
+                via_fill via4 $x [expr {$y_joint - $half}] [expr {$x + $leg_width}] [expr {$y_joint + $half}]
+            }
+            set joints [list $c1 $c2 [expr {$start - $half}] [expr {$start + $half}]]
+        }
+        lassign $joints x1 x2 y1 y2
+        via_fill via3 $x1 $y1 $x2 $y2
+        via_fill via3 $ladder_x [expr {$port - $half}] $end [expr {$port + $half}]
+    }
+    if {[check_wires $m4 0.3] + [check_wires $m5 0.3] > 0} {
+        puts stderr "layout: tadc_dac: LEG wires meet"
+        exit 1
+    }
+    foreach wire $m4 {rect m4 {*}[lrange $wire 1 end]}
+    foreach wire $m5 {rect m5 {*}[lrange $wire 1 end]}
+
+    # reference straps: Metal4 and Metal5 over the Metal3 columns, the
+    # length of the switch stack
+    foreach net {VREFP VREFN} {
+        lassign [dict get $switch_extent(tadc_dac_switch7) $net] c1 b c2 t
+        set middle [expr {($c1 + $c2) / 2.0}]
+        rect m4 $c1 0 $c2 $header_y
+        rect m5 $c1 0 $c2 $header_y
+        via_fill via3 $c1 0 [expr {$middle - 0.05}] $header_y
+        via_fill via4 [expr {$middle + 0.05}] 0 $c2 $header_y
+    }
+
+    # substrate: the lowest switch's rail meets the ladder's ring
+    rect m1 $widest 0 [expr {$ladder_x + 0.5}] 0.8
+
+    # ports
+    set index 1
+    foreach {cell leg data turn} $dac_order {
+        lassign [dict get $switch_extent($cell) D] c1 b c2 t
+        set y [expr {$base($cell) + $t}]
+        pin $data m3 $c1 [expr {$y - 0.3}] $c2 $y [expr {[lsearch $dac_ports $data] + 1}]
+    }
+    set header_pins {PD PD VDDA VDDA VSSA VSSA VDDX VDDX PDA PDA}
+    foreach {net name} $header_pins {
+        lassign [dict get $header_extent $net] c1 b c2 t
+        set y [expr {$header_y + $t}]
+        pin $name m3 $c1 [expr {$y - 0.3}] $c2 $y [expr {[lsearch $dac_ports $name] + 1}]
+    }
+    foreach net {VREFP VREFN} {
+        lassign [dict get $switch_extent(tadc_dac_switch7) $net] c1 b c2 t
+        pin $net m3 $c1 0 $c2 0.3 [expr {[lsearch $dac_ports $net] + 1}]
+    }
+    set out [expr {$lane_y(OUT) + $lane_width(OUT) / 2.0}]
+    rect m3 $ladder_x [expr {$out - 0.5}] [expr {$ladder_x + 1.0}] [expr {$out + 0.5}]
+    pin VDAC m3 $ladder_x [expr {$out - 0.5}] [expr {$ladder_x + 1.0}] [expr {$out + 0.5}] \
+        [expr {[lsearch $dac_ports VDAC] + 1}]
+    return [list [expr {$ladder_x + [lindex $r2r_size 0]}] $top]
+}
+
 # switch sizes from the core's netlist, defaults from the switch's own
 proc spice_values {text} {
     set values {}
@@ -810,7 +955,7 @@ proc switch_sizes {} {
 start_cell tadc_r2r
 lassign [draw_r2r] width height
 puts "layout: tadc_r2r is [um $width] x [um $height] um"
-write_cell tadc_r2r
+set r2r_size [list $width $height]
 
 foreach {cell size} [switch_sizes] {
     puts "layout: $cell $size"
@@ -819,13 +964,16 @@ foreach {cell size} [switch_sizes] {
     set switch_extent($cell) $extent
     set switch_size($cell) [list $width $height]
     puts "layout: $cell is [um $width] x [um $height] um"
-    write_cell $cell
 }
 
 start_cell tadc_header
 lassign [draw_header] width height header_extent
 set header_size [list $width $height]
 puts "layout: tadc_header is [um $width] x [um $height] um"
-write_cell tadc_header
+
+start_cell tadc_dac
+lassign [draw_dac] width height
+puts "layout: tadc_dac is [um $width] x [um $height] um"
+write_cell tadc_dac
 
 quit -noprompt
