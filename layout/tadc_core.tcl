@@ -10,10 +10,10 @@
 # Coordinates are in um, on the 5 nm grid.
 
 # unit resistors
-set msb_w 6.3
-set msb_l 36.5
-set lsb_w 4.45
-set lsb_l 25.71
+set msb_w 8.2
+set msb_l 27.95
+set lsb_w 5.8
+set lsb_l 19.69
 
 # The rppd generator adds a 0.43 um contact head at each end of the body;
 # the Metal2 pad over its contacts ends 0.375 um from the head's outer edge.
@@ -388,6 +388,26 @@ proc folded {name type w l first second gate} {
     return [list $name $type [um [expr {double($w) / $nf}]] $l $nf [alternate $first $second $nf] $gate]
 }
 
+# A series pair of two devices of width w each, first to middle to last.
+# Up to finger_max it is one device of two fingers with an uncontacted
+# middle; wider, each device folds into fingers and the middle is wired.
+proc stacked {name type w l first middle last gate} {
+    global finger_max
+    if {$w <= $finger_max + 1e-6} {
+        return [list $name $type [um $w] $l 2 [list $first - $last] $gate]
+    }
+    set folds [finger_count $w]
+    set contacts {}
+    for {set k 0} {$k <= 2 * $folds} {incr k} {
+        if {$k % 2} {
+            lappend contacts $middle
+        } else {
+            lappend contacts [expr {$k % 4 ? $last : $first}]
+        }
+    }
+    return [list $name $type [um [expr {double($w) / $folds}]] $l [expr {2 * $folds}] $contacts $gate]
+}
+
 # stub from a terminal to the far edge of its track, with a via1 on the track
 proc draw_stub {stub} {
     global stub_half
@@ -477,16 +497,16 @@ proc place_devices {row devices x y sd} {
 
 # devices of one switch: rows of the stack, bottom to top
 proc switch_stack {size} {
-    global row_fingers track_width
+    global row_fingers track_width finger_max
     dict with size {}
     set pairs [expr {int(ceil(max($ngn, $ngp) / double($row_fingers)))}]
     if {$ngn % $pairs || $ngp % $pairs} {
         puts stderr "layout: switch fingers $ngn and $ngp do not split into $pairs rows"
         exit 1
     }
-    if {3 * $wx > 3.6 + 1e-6 || 3 * $wdn > 3.6 + 1e-6} {
-        puts stderr "layout: stacked inverters wider than one finger"
-        exit 1
+    set stack_tracks {}
+    foreach {width middle} [list $wx DINVSTACK $wdn GATENSTACK] {
+        if {3 * $width > $finger_max + 1e-6} {lappend stack_tracks $middle below $track_width}
     }
     set n_fingers [expr {$ngn / $pairs}]
     set p_fingers [expr {$ngp / $pairs}]
@@ -503,8 +523,11 @@ proc switch_stack {size} {
         lappend stack [list channel [list VREFN below $wide LEG below $wide LEG above $wide VREFP above $wide]]
         lappend stack [list row B$k down [list \
             [list MSWP_$k nmos $p_width 0.25 $p_fingers [alternate LEG VREFP $p_fingers] GATEP]]]
+        # A tap rail between pairs keeps every n+ within LU.b's 20 um of a tie.
         if {$k < $pairs} {
-            lappend stack [list channel [list GATEP below $track_width GATEN above $track_width]]
+            lappend stack [list channel [list GATEP below $track_width]]
+            lappend stack {rail VSSA}
+            lappend stack [list channel [list GATEN above $track_width]]
         }
     }
     lappend stack [list channel [list GATEP below $track_width]]
@@ -526,8 +549,8 @@ proc switch_stack {size} {
     lappend stack [list row P up [list \
         {well VDDX} \
         {TAPX ntap 0 0 0 VDDX -} \
-        [list MPX pmos [um [expr {3 * $wx}]] 0.13 2 {VDDX - DINV} D] \
-        [list MPGN pmos [um [expr {3 * $wdn}]] 0.13 2 {VDDX - GATEN} D] \
+        [stacked MPX pmos [expr {3 * $wx}] 0.13 VDDX DINVSTACK DINV D] \
+        [stacked MPGN pmos [expr {3 * $wdn}] 0.13 VDDX GATENSTACK GATEN D] \
         [folded MPGP pmos [expr {2.5 * $wdp}] 0.13 GATEP VDDX DINV] \
         {well VDDA} \
         {TAPA ntap 0 0 0 VDDA -} \
@@ -537,7 +560,7 @@ proc switch_stack {size} {
         {MSWNP pmos 0.15 0.13 1 {LEG VREFN} GATENB}]]
     lappend stack [list channel [list VDDX below $track_width VDDA below $track_width GATEN below $track_width \
         DINV below $track_width GATEP below $track_width GATEPB below $track_width GATENB below $track_width \
-        LEG below $track_width VREFP below $track_width VREFN below $track_width]]
+        LEG below $track_width VREFP below $track_width VREFN below $track_width {*}$stack_tracks]]
     return $stack
 }
 
@@ -796,7 +819,7 @@ proc draw_header {} {
 # wire leaves from when it turns
 set dac_order {
     tadc_dac_switch7 LEG7 D7 top
-    tadc_dac_switch6 LEG6 D6 bottom
+    tadc_dac_switch6 LEG6 D6 top
     tadc_dac_switch5 LEG5 D5 top
     tadc_dac_switch4 LEG4 D4 bottom
     tadc_dac_switch3 LEG3 D3 bottom
