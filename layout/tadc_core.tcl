@@ -831,17 +831,19 @@ set dac_stacks {
 set dac_legs {
     tadc_dac_switch7 LEG7 D7 top
     tadc_dac_switch6 LEG6 D6 bottom
-    tadc_dac_switch5 LEG5 D5 bottom
+    tadc_dac_switch5 LEG5 D5 top
     tadc_dac_switch4 LEG4 D4 top
     tadc_dac_switch3 LEG3 D3 bottom
     tadc_dac_switch2 LEG2 D2 bottom
-    tadc_dac_switch1 LEG1 D1 21.7
+    tadc_dac_switch1 LEG1 D1 20.7
     tadc_dac_switch0 LEG0 D0 top
     tadc_dac_switch_term TERM T bottom
 }
 # Metal5 lanes left to right
 set lane_order {LEG1 LEG0 TERM LEG2 LEG4 LEG3 LEG5 LEG6 LEG7}
-set leg_width 1.0
+# LEG wire widths: a leg's wire resistance shifts its weight by about
+# 2^k / (4 x 894 ohm) LSB per ohm, so the upper legs get wide wires.
+array set leg_width {LEG7 2.6 LEG6 3.0 LEG5 2.0 LEG4 1.5 LEG3 1.0 LEG2 1.0 LEG1 1.0 LEG0 1.0 TERM 1.0}
 set leg_gap 0.6
 set stack_gap 1.0
 # bars of the strip, bottom to top: net and width, each of Metal2 and Metal4
@@ -946,7 +948,7 @@ proc draw_dac {} {
     set lane_x [expr {$x - $stack_gap + 1.0}]
     foreach net $lane_order {
         set lane($net) $lane_x
-        set lane_x [expr {$lane_x + $leg_width + $leg_gap}]
+        set lane_x [expr {$lane_x + $leg_width($net) + $leg_gap}]
     }
     set ladder_x [expr {$lane_x + 0.4}]
     place_cell tadc_r2r xladder $ladder_x 0
@@ -955,8 +957,9 @@ proc draw_dac {} {
     # wire runs straight, otherwise it turns on a lane
     set m4 {}
     set m5 {}
-    set half [expr {$leg_width / 2.0}]
     foreach {cell leg data turn} $dac_legs {
+        set width $leg_width($leg)
+        set half [expr {$width / 2.0}]
         lassign $origin($cell) ox oy
         lassign [dict get $switch_extent($cell) LEG] c1 b c2 t
         set c1 [expr {$c1 + $ox}]
@@ -978,12 +981,12 @@ proc draw_dac {} {
                 set start [expr {$b + $turn}]
             }
             set x $lane($leg)
-            lappend m4 [list $leg $c1 [expr {$start - $half}] [expr {$x + $leg_width}] [expr {$start + $half}]]
+            lappend m4 [list $leg $c1 [expr {$start - $half}] [expr {$x + $width}] [expr {$start + $half}]]
             lappend m4 [list $leg $x [expr {$port - $half}] $end [expr {$port + $half}]]
-            lappend m5 [list $leg $x [expr {min($start, $port) - $half}] [expr {$x + $leg_width}] \
+            lappend m5 [list $leg $x [expr {min($start, $port) - $half}] [expr {$x + $width}] \
                 [expr {max($start, $port) + $half}]]
             foreach y_joint [list $start $port] {
-                via_fill via4 $x [expr {$y_joint - $half}] [expr {$x + $leg_width}] [expr {$y_joint + $half}]
+                via_fill via4 $x [expr {$y_joint - $half}] [expr {$x + $width}] [expr {$y_joint + $half}]
             }
             set joints [list $c1 $c2 [expr {$start - $half}] [expr {$start + $half}]]
         }
