@@ -362,7 +362,10 @@ set stub_half 0.13
 set column_gap 0.4
 
 set left_columns {D 0.3 PD 0.3 VDDX 1.0 VDDA 1.0 VSSA 1.0 VREFN 2.0 VREFP 2.0}
-set right_columns {DINV 0.3 GATEP 0.3 GATEN 0.3 GATEPB 0.3 GATENB 0.3 LEG 1.0}
+# Nets that move against each other are kept apart: DINV, GATEN and GATEPB
+# fall as D rises, GATEP and GATENB rise with it. SPACE is an empty column
+# or track between the two groups.
+set right_columns {DINV 0.3 GATEN 0.3 GATEPB 0.3 SPACE 0.3 GATEP 0.3 GATENB 0.3 LEG 1.0}
 set switch_ports {D PD VREFP VREFN LEG VDDX VDDA VSSA}
 
 # the fewest fingers of at most finger_max, each a multiple of 10 nm
@@ -534,8 +537,8 @@ proc switch_stack {size} {
     lappend stack {rail VSSA}
 
     # drivers
-    lappend stack [list channel [list GATEN above $track_width DINV above $track_width GATEP above $track_width \
-        GATEPB above $track_width GATENB above $track_width]]
+    lappend stack [list channel [list GATEN above $track_width DINV above $track_width GATEPB above $track_width \
+        SPACE above $track_width GATEP above $track_width GATENB above $track_width]]
     lappend stack [list row N down [list \
         [folded MNX nmos $wx 0.13 DINV VSSA D] \
         [folded MNGN nmos $wdn 0.13 GATEN VSSA D] \
@@ -544,8 +547,10 @@ proc switch_stack {size} {
         {MNPDN nmos 0.15 0.13 1 {GATEN VSSA} PD} \
         {MNGPB nmos 0.3 0.13 2 {GATEPB - VSSA} GATEP} \
         {MNGNB nmos 0.3 0.13 2 {GATENB - VSSA} GATEN}]]
-    lappend stack [list channel [list PD below $track_width D below $track_width DINV below $track_width GATEP below $track_width \
-        GATEN below $track_width GATEN above $track_width D above $track_width DINV above $track_width GATEP above $track_width GATEPB above $track_width GATENB above $track_width]]
+    lappend stack [list channel [list D below $track_width GATEP below $track_width PD below $track_width \
+        DINV below $track_width GATEN below $track_width DINV above $track_width GATEN above $track_width \
+        GATEPB above $track_width SPACE above $track_width D above $track_width GATEP above $track_width \
+        GATENB above $track_width]]
     lappend stack [list row P up [list \
         {well VDDX} \
         {TAPX ntap 0 0 0 VDDX -} \
@@ -558,9 +563,9 @@ proc switch_stack {size} {
         {MPGNB pmos 0.3 0.13 1 {GATENB VDDA} GATEN} \
         {MSWPP pmos 0.15 0.13 1 {LEG VREFP} GATEPB} \
         {MSWNP pmos 0.15 0.13 1 {LEG VREFN} GATENB}]]
-    lappend stack [list channel [list VDDX below $track_width VDDA below $track_width GATEN below $track_width \
-        DINV below $track_width GATEP below $track_width GATEPB below $track_width GATENB below $track_width \
-        LEG below $track_width VREFP below $track_width VREFN below $track_width {*}$stack_tracks]]
+    lappend stack [list channel [list VDDX below $track_width GATEN below $track_width DINV below $track_width \
+        GATEPB below $track_width VDDA below $track_width GATEP below $track_width GATENB below $track_width \
+        VREFP below $track_width LEG below $track_width VREFN below $track_width {*}$stack_tracks]]
     return $stack
 }
 
@@ -706,6 +711,7 @@ proc draw_stack {stack left_columns right_columns ports partial {base 0}} {
     dict for {net span} $column {
         lassign $span c1 c2
         set index [expr {[lsearch $ports $net] + 1}]
+        if {$index == 0 && ![dict exists $spans $net]} continue
         if {$index > 0 && [lsearch $partial $net] < 0} {
             set bottom 0
             set top $height
@@ -831,7 +837,7 @@ set dac_stacks {
 set dac_legs {
     tadc_dac_switch7 LEG7 D7 top
     tadc_dac_switch6 LEG6 D6 bottom
-    tadc_dac_switch5 LEG5 D5 top
+    tadc_dac_switch5 LEG5 D5 26.5
     tadc_dac_switch4 LEG4 D4 top
     tadc_dac_switch3 LEG3 D3 bottom
     tadc_dac_switch2 LEG2 D2 bottom
