@@ -14,7 +14,7 @@ LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
 
 .PHONY: all netlists cosim layout wake test pytest signoff clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 

@@ -67,8 +67,8 @@ Findings of the first review
    * - 10
      - At VIN = 0.40 V, ss_cold, the preamplifier pair has no headroom.
      - high
-     - n-well on the common source, L of 0.5 to 1 um, 0.1 V across the tail.
-     - The dc row at code 240.3 at ss_cold; the wake_ends row at 0.40 V.
+     - The pair's n-well sits on its common source, so body effect does not raise its threshold, and the tail takes 0.1 V. The pair is 24/0.13 um, not the plan's long channel: at 0.5 um its gate load on VDAC and its poles would have cost the settling that the slow corners need.
+     - The dc row at code 240.3 and the wake_ends row at 0.40 V at ss_cold; the comparator's latch bench decides at VIN = 0.40 V at ss_cold.
    * - 11
      - A strong-inversion bias drives the preamplifier output common mode out of range at ff, 125 C.
      - medium
@@ -122,3 +122,61 @@ Cases of the second review
      - high
      - The bias settles within 45 ns, before the 16-cycle hold ends.
      - The project's row bias_before_hold (45 ns, at -40 and 125 C) and the wake_ends row at every corner.
+
+Cases of the review of the first schematic runs
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - At ss_cold and ss_hot the loop acts one period late: code 144.3 runs 144, 145, 146, 145, a two-LSB triangle of period four.
+     - high
+     - The step path runs in the kit's cells with Q_N on the selects, the comparator is a faster double-tail design, the ladder settles a carry within 0.31 LSB, and the latch edge waits for the termination step at the slow corners.
+     - The project's rows dc_triangle and dc_triangle_on_level at every corner, and the timing bench. Code 144.3 now holds one LSB at both slow corners; codes 240.3 and 128.0 do not, and are on the pending list.
+   * - 2
+     - The counter's 0.40 ns in the benches was a typical figure; the slow corners' clock-to-D is about twice that.
+     - high
+     - The direction flip-flop and the nine multiplexers that drive the core are the kit's cells in transistors in every loop bench; the co-simulated state registers follow the logic supply's clock-to-output.
+     - The timing bench gives clock to T at each corner (0.74 ns at ss_cold).
+   * - 3
+     - The latch edge came from a 1 um pull-up, 0.31 ns after the falling edge at ss_cold, so it depended on one weak device.
+     - medium
+     - The edge now has to wait at the slow corners, where the step path is slowest, so a 2 um pull-up sets it to 0.17 ns at ss_cold; wider pull-ups made the loop a period late there.
+     - The timing bench's latch edge at each corner; the dc row at ss_cold.
+   * - 4
+     - The mean code error grows to 1.2 LSB at the top of the range at the slow corners.
+     - medium
+     - The ladder's static error there is -0.31 to -0.51 LSB (reference resistors and the VREFP side's weaker switch); the rest was loop timing.
+     - The dc_error row at every corner; the ladder bench's absolute error.
+   * - 5
+     - The preamplifier's output common mode was 0.147 V at ss_cold, and the latch took 0.65 ns for 2 mV at ss.
+     - medium
+     - Pull-ups from the tail give the second stage a share of the supply (0.207 to 0.398 V over the corners), and a double-tail latch replaces the StrongARM.
+     - The dc bench prints the common mode at each input and corner; the latch bench.
+   * - 6
+     - The review table claimed a long-channel preamplifier pair and a level shifter on every VDDD signal.
+     - low
+     - Findings 7 and 10 now say what the circuit holds.
+     - The crossing rows of finding 7.
+   * - 7
+     - The block benches' figures had no committed command.
+     - low
+     - The design benches have their own configuration, outside sign-off.
+     - ``signoff sim benches/design.toml BENCH --corner CORNER``.
+   * - 8
+     - Wake was shown only at 3/4 scale and at the exact range ends, where a blocked step helps the count turn.
+     - high
+     - The wake hold is 16 cycles, 20 ns shorter, since the bias settles in 31 ns at worst.
+     - The project's row wake_near_ends at codes 3.3 and 252.7, every corner.
+   * - 9
+     - The bias was only shown starting from a power-down release.
+     - medium
+     - None was needed: the start-up brings the loop up while VDDA ramps.
+     - The project's row bias_ramp_start, a 1 us VDDA ramp with PD low, at -40 and 125 C at every corner.

@@ -80,6 +80,8 @@ Figures from the benches dc and comparator_clkgate.
 
 **The co-simulated state registers made a select glitch at the fast corner.** The counter's up and down states first left the co-simulation 0.33 ns after the clock edge at every corner, the slowest clock-to-output of the kit's sg13g2_dfrbp_1 (ss, 1.08 V, -40 C). At ff_hot the direction flip-flop, in transistors, switches its selects after about 0.15 ns, so for about 0.2 ns the multiplexers passed the other old state to the core. The loop then acted one period late at code 128.3 (count 127, 128, 129, 128, run dc at ff_hot) and at 144.3 (bench timing at ff_hot). The bridge delay now follows the logic supply at typical process (0.26, 0.20 and 0.17 ns at 1.08, 1.20 and 1.32 V), which keeps the real order of the two paths, and the loop tracks in a one-LSB triangle at ff_hot.
 
+**The latch fired before the termination step had passed the preamplifier.** With the comparator's 8 um clock-gate pull-up, the latch fired 0.06 ns after the falling CLK edge, 1.31 ns into the period. At the slow corners the termination leg switches about 0.9 ns after the rising edge (0.74 ns through the step path's cells, 0.15 to 0.22 ns through the switch), and VDAC is within 0.25 LSB only about 0.45 ns later, so the preamplifier still carried part of the previous cycle's larger, opposite input. The comparator then repeated its last decision at 0.3 to 0.5 LSB, and the count ran 143, 144, 145, 144 at code 144.3 (runs dc at ss_cold and ss_hot). A 2 um pull-up holds the latch edge to 0.17 ns after the falling edge at ss_cold, and code 144.3 then holds a one-LSB triangle at both slow corners (3 um still fails at ss_cold). The period left at ss_cold falls to 0.21 ns (bench timing), below the 0.3 ns kept for the drawn core's wiring, and inputs whose comparator input falls under about 0.35 mV after the ladder's static error still miss (code 240.3 at 2 LSB, code 128.0 at 4 LSB, at both slow corners). These stay on the pending list.
+
 ## Measurement
 
 **A bump on a driven D line read as a whole code.** The cycle record summed the D lines as voltages weighted by their bits. Once the multiplexers of the step path drove the core in transistors, a 10 mV bump on D7 at the release of power-down read as 0.8 LSB, and post.py refused the record (run dc at tt, code 144.3). The record now decodes each line at half the logic level, as the logic does.
