@@ -57,11 +57,11 @@ The model's SNDR and its agreement with the transistors, the logic bench, the re
 | CODE[9:0] | output | VDDD | sum of the last maximum and minimum of the count, so CODE/2 = (VIN - VREFN)/LSB |
 | VALID | output | VDDD | high from the second reversal after the wake hold |
 
-After PD falls, the logic synchronises the release with two flip-flops, holds the count at mid-scale for 24 cycles while the bias settles, and then tracks at one LSB a cycle. The first step sets the direction; VALID rises at the second reversal. A step that the range blocks (down at 0, up at 256) counts as a reversal and loads both extremes, so the code saturates at 0 and 512.
+After PD falls, the logic synchronises the release with two flip-flops, holds the count at mid-scale for 16 cycles while the bias settles, and then tracks at one LSB a cycle. The first step sets the direction; VALID rises at the second reversal. A step that the range blocks (down at 0, up at 256) counts as a reversal and loads both extremes, so the code saturates at 0 and 512.
 
 ## Using it
 
-You need the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), ngspice 45 with d_cosim, xschem, Verilator, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), ngspice 45 with d_cosim, xschem, Verilator, Magic, Python 3 with NumPy, pytest and the klayout module (set PYTHON_EXE to a Python that has it), and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine, build everything and run the main job, the wake bench at the typical corner, which prints the code as it converges:
 
@@ -73,14 +73,17 @@ Run the tests. This is what CI runs: `bash .ci/run` installs the packages it nee
 
 `make test` runs pytest on the measurement code and `signoff run` on every configuration in signoff/.
 
+The leaf cells were sized on design benches, which CI does not run. Run one with `signoff sim benches/design.toml BENCH --corner CORNER` (for example `timing`, which measures each segment of the loop's timing at one corner).
+
 ## Layout of the project
 
 | Folder | What it holds |
 |---|---|
 | xschem/ | leaf cells and their symbols, netlisted by make into build/ |
-| spice/ | the upper levels tadc_core and tadc_analog |
-| rtl/ | the logic and its co-simulation top |
-| benches/ | ngspice benches, one for each transistor row |
+| spice/ | the upper levels tadc_core and tadc_analog, and the step path in the kit's cells |
+| layout/ | the Magic script that draws the core, built by `make layout` into build/layout |
+| rtl/ | the logic: the counter, the step path of kit cells, and the co-simulation top |
+| benches/ | ngspice benches, one for each transistor row, and the design benches of the leaf cells (benches/design.toml) |
 | model/ | the measurement code that the benches call |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, its cases and the planted faults |
