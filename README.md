@@ -29,21 +29,27 @@ The DAC has 257 levels: the termination leg is switched like the other legs and 
 
 ## Results
 
-Every figure below comes from the schematic: the xschem leaf cells with estimated wire loads, the upper levels in SPICE, and the logic in co-simulation. No layout is drawn yet. The run is `signoff run signoff/tadc.toml`, which holds each row at the corners it names; the typical corner is tt, VDDA = VDDD = 1.2 V, 27 C. "Runs of the schematic" in doc/ lists these runs with the per-input figures and the runs for the design review.
+Every figure below comes from the schematic: the xschem leaf cells with estimated wire loads, the upper levels in SPICE, the loop's step path in the kit's standard cells, and the rest of the logic in co-simulation. The DAC is drawn by `make layout`, but no row simulates its extraction yet. The run is `signoff run signoff/tadc.toml`, as CI runs it, which holds each row at the corners it names; the typical corner is tt, VDDA = VDDD = 1.2 V, 27 C. Runs of the schematic lists every row, and Loop timing gives the period's budget at each corner.
 
 | Row | Limit | At tt | Worst corner | Met |
 |---|---|---|---|---|
-| Wake at 3/4 scale (wake_tt, wake) | at most 400 ns | 235 ns | 235 ns | yes |
-| Wake at 0.10 and 0.40 V (wake_ends) | at most 400 ns | 392.5 ns | 395 ns, ss_cold | yes |
-| Mean code of eight DC inputs (dc_error) | at most 2 LSB | 0.2 LSB | 1.2 LSB, ss_cold | yes |
-| Worst DNL, mean + 3 sigma of 40 samples (dnl_mc) | at most 0.5 LSB | 0.333 LSB | | yes |
-| Power-down current (pd_current) | at most 2 uA | | 0.528 uA, ff_hot | yes |
-| Active power (active_power) | at most 0.8 mW | 0.274 mW | | yes |
+| Wake at 3/4 scale (wake_tt, wake) | at most 400 ns | 215 ns | 220 ns, ss_cold and ss_hot | yes |
+| Wake at 0.10 and 0.40 V (wake_ends) | at most 400 ns | 372.5 ns | 372.5 ns, every corner | yes |
+| Wake a few LSB inside the ends (wake_near_ends) | at most 400 ns | 367.5 ns | 370 ns, ss_cold | yes |
+| Wake with VDDD and VDDA apart (wake_logic_high, wake_logic_low) | at most 400 ns | | 225 ns, ss_cold | yes |
+| Mean code of eight DC inputs (dc_error) | at most 2 LSB | 0.8 LSB | 0.8 LSB, tt and ff_hot | yes |
+| Worst DNL, mean + 3 sigma of 40 samples (dnl_mc) | at most 0.5 LSB | 0.446 LSB | | yes |
+| Power-down current (pd_current) | at most 2 uA | | 1.48 uA, ff_hot | yes |
+| Power-down current, VDDD and VDDA apart (pd_logic_high, pd_logic_low) | at most 2 uA | | 1.54 uA, ff_hot | yes |
+| Active power (active_power) | at most 0.8 mW | 0.524 mW | | yes |
 | Bias start-up at -40 and 125 C (bias_start) | at most 100 ns | 20.2 ns | 31.2 ns, ss_cold | yes |
-| Steady triangle (dc_triangle) | at most 1 LSB | 1 LSB | 3 LSB, ss_cold | no |
-| Slew-limited bandwidth (slew_bw, stretch) | at least 499.3 kHz | | 490.1 kHz, ss_cold | no |
+| Bias start-up from a VDDA ramp (bias_ramp_start) | at most 100 ns | 0 ns | 0 ns | yes |
+| Slew-limited bandwidth (slew_bw, stretch) | at least 499.3 kHz | | 499.31 kHz, ss_cold and ss_hot | yes |
+| Steady triangle (dc_triangle) | at most 1 LSB | 2 LSB at code 112.3 | 2 LSB, six of eight inputs at ss_cold and ss_hot | no |
+| Steady triangle on level 128.0 (dc_triangle_on_level) | at most 1 LSB | 1 LSB | 4 LSB, ss_cold and ss_hot | no |
+| Steady triangle, 8 mismatch samples (dc_triangle_mismatch) | at most 1 LSB | 2 LSB in four samples | | no |
 
-The model's SNDR and its agreement with the transistors, the logic bench, the reset test and the flow are not built yet. Those rows, and every other row or part not met or built yet, are on the pending list (signoff/pending), which CI prints.
+The model's SNDR and its agreement with the transistors, the logic bench, the reset test, the flow and the drawn core's sign-off are not built yet. Those rows, the rows above that are not met, and every other part not built yet are on the pending list (signoff/pending), which CI prints.
 
 ## Ports
 

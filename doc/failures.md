@@ -32,7 +32,7 @@ Figures from the benches ladder (`signoff sim signoff/tadc.toml ladder --corner 
 
 **VDDX droops at a carry.** The wider switches draw more gate charge from the header's supply: VDDX droops by 87 mV at tt and 61 mV at ss_cold at a mid-scale carry (44 mV before), and recovers in about 1 ns. The VREFP side, with about 0.1 V of overdrive at ss, follows it, which leaves a slow tail of about 0.15 LSB in the carry residue at tt and ff_hot. It is within the target; more decoupling on VDDX would remove it, and the header is not part of this work. Bench dac_path, tt and ss_cold.
 
-**The schematic's wire loads on the leg nets were far below the drawn ones.** The ladder schematic estimates 5 fF on each LEG net and 4 fF on each ladder node. The drawn DAC (header, switches and ladder, Magic extraction, capacitance only) carries 35 to 43 fF on LEG0 to LEG3 and TERM, 109 fF on LEG6 and 185 fF on LEG7, mostly finger coupling to VREFP and VREFN in the large switches and long leg wires for the small ones. The ladder bench on the extracted DAC then leaves 2.42 LSB of a mid-scale carry and 0.36 LSB of the termination step at the latch instant at ss_cold, against 0.31 and 0.06 LSB on the schematic (0.34 and 0.27 LSB of carry at tt and ff_hot). The static levels are unchanged. The schematic's estimates must rise to the drawn values and the small switches and the layout's leg wires be sized again; this is on the pending list.
+**The schematic's wire loads on the leg nets were far below the drawn ones.** The ladder schematic estimates 5 fF on each LEG net and 4 fF on each ladder node. A Magic extraction of the drawn DAC (header, switches and ladder, capacitance only) found several times that on every leg net, most on LEG7 and LEG6 from finger coupling to VREFP and VREFN, and on the small switches from long leg wires. The ladder bench on the extracted DAC then left a mid-scale carry several times further from settled at the latch instant at ss_cold than the schematic does; the static levels were unchanged. These runs used a configuration outside the project, so no committed command makes their figures yet. The schematic's estimates must rise to the drawn values, and the small switches and the leg wires be sized again.
 
 ## Comparator
 
