@@ -139,7 +139,7 @@ Cases of the review of the first schematic runs
      - At ss_cold and ss_hot the loop acts one period late: code 144.3 runs 144, 145, 146, 145, a two-LSB triangle of period four.
      - high
      - The step path runs in the kit's cells with Q_N on the selects, the comparator is a faster double-tail design, the ladder settles a carry within 0.31 LSB, and the latch edge waits for the termination step at the slow corners.
-     - The project's rows dc_triangle and dc_triangle_on_level at every corner, and the timing bench. Code 144.3 now holds one LSB at both slow corners; codes 240.3 and 128.0 do not, and are on the pending list.
+     - The project's rows dc_triangle and dc_triangle_on_level at every corner, and the timing bench. Code 144.3 now holds one LSB at both slow corners, but six of the eight dc inputs at each slow corner, code 112.3 at tt and code 128.0 at the slow corners still give 2 to 4 LSB, and are on the pending list.
    * - 2
      - The counter's 0.40 ns in the benches was a typical figure; the slow corners' clock-to-D is about twice that.
      - high
