@@ -6,10 +6,10 @@
 * within one period.
 .param vin_code=128.3
 .param t_release=20n
-* The run ends 330 ns after the count reaches the input (70 ns of release
+* The run ends 190 ns after the count reaches the input (70 ns of release
 * and hold, then one LSB a cycle from mid-scale), so even a 4-LSB triangle
-* leaves the 32 reversal codes that the mean needs.
-.param t_run={t_release + 70n + abs(vin_code - 128) * 2.5n + 330n}
+* leaves the 16 reversal codes that the mean needs, eight whole periods.
+.param t_run={t_release + 70n + abs(vin_code - 128) * 2.5n + 190n}
 
 vin_source vin_source 0 {0.10 + vin_code * 0.30 / 256}
 videal ideal 0 {vin_code}

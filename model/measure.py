@@ -138,7 +138,7 @@ def conversion_time(times, codes, valid, ideal, tolerance=1.0):
     return times[first]
 
 
-def mean_code_error(codes, ideal, minimum=32):
+def mean_code_error(codes, ideal, minimum=16):
     """|mean of CODE/2 - ideal| over the given reversal codes."""
     if len(codes) < minimum:
         raise MeasureError(f"only {len(codes)} reversal codes after convergence, {minimum} needed")

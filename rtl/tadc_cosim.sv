@@ -1,16 +1,17 @@
 // tadc counter for d_cosim
 
 // vlnggen reorders ports, so the co-simulated top has one input vector,
-// {direction, pd, clk}, and one output vector, {valid, code, up_state,
-// down_state}. The step path (rtl/tadc_step.sv) runs in transistors beside it.
+// {direction, pd, clk}, and one output vector, {running, valid, code,
+// up_state, down_state}. The step path (rtl/tadc_step.sv) runs in transistors beside it.
 module tadc_cosim (
     input  logic [2:0]  inputs,
-    output logic [28:0] outputs
+    output logic [29:0] outputs
 );
 
     logic [8:0] up_state, down_state;
     logic [9:0] code;
     logic       valid;
+    logic       running;
 
     tadc_counter counter (
         .clk(inputs[0]),
@@ -19,9 +20,10 @@ module tadc_cosim (
         .up_state(up_state),
         .down_state(down_state),
         .code(code),
-        .valid(valid)
+        .valid(valid),
+        .running(running)
     );
 
-    assign outputs = {valid, code, up_state, down_state};
+    assign outputs = {running, valid, code, up_state, down_state};
 
 endmodule

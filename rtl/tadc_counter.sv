@@ -7,7 +7,8 @@ module tadc_counter (
     output logic [8:0] up_state,
     output logic [8:0] down_state,
     output logic [9:0] code,
-    output logic       valid
+    output logic       valid,
+    output logic       running
 );
 
     localparam logic [8:0] MID_STATE = {8'd128, 1'b0};
@@ -19,7 +20,6 @@ module tadc_counter (
 
     logic [1:0] release_sync;
     logic [4:0] hold_count;
-    logic       running;
 
     logic       stepped, last_stepped;
     logic       last_direction;

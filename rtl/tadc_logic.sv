@@ -12,12 +12,13 @@ module tadc_logic (
 
     logic [8:0] up_state, down_state;
     logic       direction;
+    logic       running;
 
     // Count and capture the reversals
     tadc_counter counter (
         .clk(clk), .pd(pd), .direction(direction),
         .up_state(up_state), .down_state(down_state),
-        .code(code), .valid(valid)
+        .code(code), .valid(valid), .running(running)
     );
 
     // Capture the comparator and select the step
@@ -25,8 +26,8 @@ module tadc_logic (
     // selects between the registered up and down states, so a late decision
     // moves the whole count by one step or not at all.
     tadc_step step (
-        .clk(clk), .pd(pd), .cmp(cmp),
-        .up_state(up_state), .down_state(down_state),
+        .clk(clk), .running(running), .cmp(cmp),
+        .up_state(up_state[8:1]), .down_state(down_state[8:1]),
         .d(d), .t(t), .direction(direction)
     );
 

@@ -5,25 +5,23 @@
 // the same instances).
 module tadc_step (
     input  logic       clk,
-    input  logic       pd,
+    input  logic       running,
     input  logic       cmp,
-    input  logic [8:0] up_state,
-    input  logic [8:0] down_state,
+    input  logic [8:1] up_state,
+    input  logic [8:1] down_state,
     output logic [7:0] d,
     output logic       t,
     output logic       direction
 );
 
-    logic       reset_n;
     logic       direction_n;
-    logic [8:0] state;
-
-    // Clear the direction in power-down
-    sg13g2_inv_1 reset_inverter (.Y(reset_n), .A(pd));
+    logic [8:1] state;
 
     // Capture the comparator
+    // The direction is held at down while the count holds at mid-scale (and
+    // in power-down), so it equals the termination bit of the next state.
     sg13g2_dfrbp_2 direction_register (
-        .Q(direction), .Q_N(direction_n), .CLK(clk), .D(cmp), .RESET_B(reset_n)
+        .Q(direction), .Q_N(direction_n), .CLK(clk), .D(cmp), .RESET_B(running)
     );
 
     // Select the next state and drive the core
@@ -37,9 +35,13 @@ module tadc_step (
     sg13g2_mux2_2 select3 (.X(state[3]), .A0(up_state[3]), .A1(down_state[3]), .S(direction_n));
     sg13g2_mux2_2 select2 (.X(state[2]), .A0(up_state[2]), .A1(down_state[2]), .S(direction_n));
     sg13g2_mux2_2 select1 (.X(state[1]), .A0(up_state[1]), .A1(down_state[1]), .S(direction_n));
-    sg13g2_mux2_2 select0 (.X(state[0]), .A0(up_state[0]), .A1(down_state[0]), .S(direction_n));
+
+    // Drive the termination bit
+    // An up step always leaves t = 1 and a down step t = 0, and the hold state
+    // has t = 0 with the direction held at down, so the flip-flop's Q is the
+    // termination bit itself and T skips the multiplexer.
+    assign t = direction;
 
     assign d = state[8:1];
-    assign t = state[0];
 
 endmodule

@@ -24,7 +24,9 @@ xswitch3 D3 PDA VREFP VREFN LEG3 VDDX VDDA VSSA tadc_dac_switch wn=3.04u ngn=8 w
 xswitch2 D2 PDA VREFP VREFN LEG2 VDDX VDDA VSSA tadc_dac_switch wn=1.52u ngn=4 wp=4.24u ngp=4 wx=1.2u wdp=0.6u wdn=0.8u
 xswitch1 D1 PDA VREFP VREFN LEG1 VDDX VDDA VSSA tadc_dac_switch wn=0.76u ngn=2 wp=2.12u ngp=2 wx=1.2u wdp=0.6u wdn=0.8u
 xswitch0 D0 PDA VREFP VREFN LEG0 VDDX VDDA VSSA tadc_dac_switch wn=0.38u ngn=1 wp=1.06u ngp=1 wx=1.2u wdp=0.6u wdn=0.8u
-xswitch_term T PDA VREFP VREFN TERM VDDX VDDA VSSA tadc_dac_switch wn=0.38u ngn=1 wp=1.06u ngp=1 wx=0.6u wdp=0.6u wdn=0.4u
+* T's drivers are twice bit 0's, because T toggles in every cycle of a
+* steady triangle and sits on the loop's critical path.
+xswitch_term T PDA VREFP VREFN TERM VDDX VDDA VSSA tadc_dac_switch wn=0.38u ngn=1 wp=1.06u ngp=1 wx=1.2u wdp=1.2u wdn=0.8u
 
 * ladder
 xladder LEG7 LEG6 LEG5 LEG4 LEG3 LEG2 LEG1 LEG0 TERM VDAC VSSA tadc_r2r
@@ -32,9 +34,9 @@ xladder LEG7 LEG6 LEG5 LEG4 LEG3 LEG2 LEG1 LEG0 TERM VDAC VSSA tadc_r2r
 * comparator
 xpreamp VIN VDAC OUTP OUTN VBP PDA VDDA VSSA tadc_preamp
 xlatch OUTP OUTN LCLK CMP CMPB VDDA VSSA tadc_latch
-* The NOR's 2 um pull-up holds the latch edge until the termination leg's
-* step has passed the preamplifier at the slow corners, where the step path
-* takes longest; at 3 um and above the loop acts a period late at ss, -40 C.
-xclkgate CLK PDA LCLK VDDX VDDA VSSA tadc_clkgate wp=2u
+* The NOR's 3 um pull-up holds the latch edge until a carry's step has
+* passed the preamplifier at the slow corners; at 8 um the count at code
+* 208.3 runs a 2-LSB triangle at ss, 125 C.
+xclkgate CLK PDA LCLK VDDX VDDA VSSA tadc_clkgate wp=3u
 
 .ends tadc_core

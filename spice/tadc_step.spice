@@ -1,16 +1,14 @@
 * tadc step path
 
 * The same kit cells as rtl/tadc_step.sv, from the kit's transistor netlists.
-.subckt tadc_step CLK PD CMP UP8 UP7 UP6 UP5 UP4 UP3 UP2 UP1 UP0
-+ DOWN8 DOWN7 DOWN6 DOWN5 DOWN4 DOWN3 DOWN2 DOWN1 DOWN0
-+ D7 D6 D5 D4 D3 D2 D1 D0 T DIRECTION VDDD VSSD
-
-* clear the direction in power-down
-xreset_inverter RESETN PD VDDD VSSD sg13g2_inv_1
+.subckt tadc_step CLK RUNNING CMP UP8 UP7 UP6 UP5 UP4 UP3 UP2 UP1
++ DOWN8 DOWN7 DOWN6 DOWN5 DOWN4 DOWN3 DOWN2 DOWN1
++ D7 D6 D5 D4 D3 D2 D1 D0 T VDDD VSSD
 
 * capture the comparator
-* Drive 2: its Q_N carries the nine selects.
-xdirection_register DIRECTION DIRECTIONN CLK CMP RESETN VDDD VSSD sg13g2_dfrbp_2
+* Drive 2: its Q_N carries the eight selects, and its Q is the termination
+* bit T itself, because the direction is held at down while the count holds.
+xdirection_register T DIRECTIONN CLK CMP RUNNING VDDD VSSD sg13g2_dfrbp_2
 
 * select the next state and drive the core
 * Selects come from Q_N, one inverter ahead of Q, with the inputs swapped.
@@ -22,8 +20,7 @@ xselect4 D3 UP4 DOWN4 DIRECTIONN VDDD VSSD sg13g2_mux2_2
 xselect3 D2 UP3 DOWN3 DIRECTIONN VDDD VSSD sg13g2_mux2_2
 xselect2 D1 UP2 DOWN2 DIRECTIONN VDDD VSSD sg13g2_mux2_2
 xselect1 D0 UP1 DOWN1 DIRECTIONN VDDD VSSD sg13g2_mux2_2
-xselect0 T UP0 DOWN0 DIRECTIONN VDDD VSSD sg13g2_mux2_2
 
-* select line across the nine cells
+* select line across the eight cells
 xselect_wire DIRECTIONN VSSD cparasitic C=10f
 .ends tadc_step

@@ -96,7 +96,7 @@ def test_mean_code_error_has_a_sign_free_size():
 
 def test_mean_code_error_needs_enough_reversals():
     with pytest.raises(MeasureError):
-        measure.mean_code_error([201] * 31, 100.5)
+        measure.mean_code_error([201] * 15, 100.5)
 
 
 # Ladder

@@ -87,3 +87,8 @@ Figures from the benches dc and comparator_clkgate.
 ## Measurement
 
 **A bump on a driven D line read as a whole code.** The cycle record summed the D lines as voltages weighted by their bits. Once the multiplexers of the step path drove the core in transistors, a 10 mV bump on D7 at the release of power-down read as 0.8 LSB, and post.py refused the record (run dc at tt, code 144.3). The record now decodes each line at half the logic level, as the logic does.
+
+**The termination bit passed a multiplexer.** T took 0.74 ns from the rising CLK edge at both slow corners: the direction flip-flop's Q_N into nine selects, then the select path of sg13g2_mux2_2 (bench timing). A steady input toggles only T, so this was the loop's critical path, and the latch edge had to wait for it. An up step always leaves t = 1 and a down step t = 0, and the hold state has t = 0, so T is now the flip-flop's Q, with the flip-flop held reset by the counter's running flag while the count holds. Clock to T fell to 0.41 and 0.39 ns at ss_cold and ss_hot, and the period left grew from 0.21 and 0.13 ns to 0.33 and 0.28 ns with the latch edge held by a 3 um pull-up. A first try, T from a NOR of Q_N and the up state's t, gained only 0.13 ns, because the NOR's stacked pull-up made a slow rising edge.
+
+**Steady inputs next to a level still run a 2-LSB triangle.** With the faster T, codes 112.3 and 240.3 hold one LSB at ss_cold, 240.3 and 208.3 at ss_hot, but code 16.3 runs 15, 16, 17, 16 at both slow corners and 112.3 runs 111 to 113 at tt (runs dc). The ladder bench gives the same level for both forms of each code, (n, 1) and (n + 1, 0), within 0.04 LSB, so the redundant count is not the cause. At ss_hot the level of code 16 sits 0.02 LSB below the input once the references' 5 ohm drop is counted, and the VIN node, behind its 5 kohm, moves by 0.1 to 0.4 LSB at the latch instant with the count's last step, so the comparator decides a state-dependent input near zero and repeats its last decision. This stays open with the comparator's work.
+

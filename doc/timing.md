@@ -1,6 +1,6 @@
 # Loop timing
 
-The loop must act within one clock period (2.5 ns): the count that the rising CLK edge sets reaches the ladder, VDAC and the preamplifier settle, the latch fires after the falling edge, and its decision must meet the setup of the direction flip-flop before the next rising edge. The direction flip-flop (sg13g2_dfrbp_2) and the nine sg13g2_mux2_2 cells that select the next state and drive the core are the kit's cells, simulated in transistors from the kit's SPICE netlists. The rest of the counter runs in co-simulation.
+The loop must act within one clock period (2.5 ns): the count that the rising CLK edge sets reaches the ladder, VDAC and the preamplifier settle, the latch fires after the falling edge, and its decision must meet the setup of the direction flip-flop before the next rising edge. The direction flip-flop (sg13g2_dfrbp_2) and the eight sg13g2_mux2_2 cells that select the next ladder code and drive D7 to D0 are the kit's cells, simulated in transistors from the kit's SPICE netlists. The flip-flop's Q drives T itself: an up step always leaves t = 1 and a down step t = 0, and while the count holds at mid-scale (t = 0) the counter's running flag holds the flip-flop reset, at down. The rest of the counter runs in co-simulation.
 
 ## Budget at each corner
 
@@ -8,17 +8,17 @@ Every figure comes from the schematic, with the run `signoff sim benches/design.
 
 | Segment | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Rising CLK to T, through the flip-flop and multiplexer (ns) | 0.47 | 0.74 | 0.73 | 0.33 |
-| T to the termination leg, through the switch cell (ns) | 0.12 | 0.22 | 0.27 | 0.09 |
-| Leg to VDAC within 0.25 LSB (ns) | 0.35 | 0.46 | 0.47 | 0.32 |
-| VDAC's residue when the latch fires (LSB) | 0.09 | 0.14 | 0.17 | 0.13 |
-| Falling CLK to the latch edge, through the clock gate (ns) | 0.12 | 0.17 | 0.17 | 0.09 |
-| Latch edge to CMP, decision and SR stage (ns) | 0.40 | 0.73 | 0.81 | 0.32 |
-| CMP to the next rising CLK edge (ns) | 0.73 | 0.35 | 0.27 | 0.84 |
+| Rising CLK to T, the direction flip-flop's Q (ns) | 0.26 | 0.41 | 0.39 | 0.18 |
+| T to the termination leg, through the switch cell (ns) | 0.12 | 0.22 | 0.26 | 0.09 |
+| Leg to VDAC within 0.25 LSB (ns) | 0.34 | 0.42 | 0.44 | 0.30 |
+| VDAC's residue when the latch fires (LSB) | 0.02 | 0.02 | 0.06 | 0.06 |
+| Falling CLK to the latch edge, through the clock gate (ns) | 0.08 | 0.12 | 0.12 | 0.06 |
+| Latch edge to CMP, decision and SR stage (ns) | 0.38 | 0.66 | 0.71 | 0.31 |
+| CMP to the next rising CLK edge (ns) | 0.79 | 0.47 | 0.42 | 0.87 |
 | Setup of the direction flip-flop (ns) | 0.08 | 0.14 | 0.14 | 0.08 |
-| Period left (ns) | 0.65 | 0.21 | 0.13 | 0.76 |
+| Period left (ns) | 0.71 | 0.33 | 0.28 | 0.79 |
 
-The loop keeps 0.3 ns of the period for the drawn core's wiring. The slow corners leave 0.21 and 0.13 ns, so they miss that margin on the schematic, and this is on the pending list. The latch edge is held by the clock gate's 2 um pull-up, because at the slow corners the termination step needs until about 1.3 ns after the rising edge to pass the preamplifier. A faster edge makes the comparator repeat its previous decision there.
+The loop keeps 0.3 ns of the period for the drawn core's wiring; ss_hot leaves 0.28 ns, so this is on the pending list. A carry's D lines still pass the multiplexers (about 0.74 ns from the rising edge at ss), so the clock gate's 3 um pull-up holds the latch edge until a carry's step has passed the preamplifier: with 8 um the latch fires 0.06 ns after the falling edge and the period left grows to 0.43 and 0.37 ns at ss_cold and ss_hot, but the count at code 208.3 runs a 2-LSB triangle at ss_hot.
 
 ## The co-simulation bridges
 
