@@ -52,6 +52,8 @@ proc via {type x1 y1 x2 y2} {
 }
 
 proc pin {name layer x1 y1 x2 y2 index} {
+    global pins
+    lappend pins [list $name $layer $x1 $y1 $x2 $y2]
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
     select area label
@@ -272,8 +274,9 @@ proc draw_r2r {} {
             set left [expr {min($left, $a)}]
             set right [expr {max($right, $b)}]
         }
-        # ports run to the left edge
+        # ports run to the left edge, OUT also to the right one for the comparator
         if {[lsearch $ports $net] >= 0} {set left 0}
+        if {$net eq "OUT"} {set right $width}
         set track($net) [list $left $right]
     }
 
@@ -354,6 +357,7 @@ set track_gap 0.25
 set device_row_gap 0.35
 set rail_height 0.8
 set device_gap 0.5
+set resistor_gap 1.0
 set well_gap 1.6
 set well_margin 0.4
 set finger_max 3.6
@@ -442,7 +446,9 @@ proc terminal {instance label} {
 # "well NET" starts an n-well group. Collects terminals and wells; returns
 # the row's right end and top.
 proc place_devices {row devices x y sd} {
-    global device_gap well_gap terminals wells
+    global device_gap resistor_gap well_gap terminals wells stub_half
+    set joints {}
+    set gap $device_gap
     set gate_side [expr {$sd eq "up" ? "down" : "up"}]
     set top $y
     set group ""
@@ -454,7 +460,27 @@ proc place_devices {row devices x y sd} {
             lappend wells [list $group $x $y $x $y]
             continue
         }
-        if {$type eq "ptap" || $type eq "ntap"} {
+        set gap $device_gap
+        if {$type eq "rppd"} {
+            # ends: R2 at the bottom, R1 at the top; a net that starts with
+            # = joins two neighbours' ends by Metal1
+            box values [um $x] [um $y] [um $x] [um $y]
+            magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0
+            select cell $name
+            lassign [box values] left bottom right device_top
+            select clear
+            foreach label {R2 R1} net $contacts direction {down up} {
+                lassign [terminal $name $label] end_x end_y
+                # The generator's Metal2 pad on a narrow resistor is below M2.d's area.
+                rect m2 [expr {$end_x - 0.25}] [expr {$end_y - 0.2}] [expr {$end_x + 0.25}] [expr {$end_y + 0.2}]
+                if {[string index $net 0] eq "="} {
+                    dict lappend joints $net [list $end_x $end_y]
+                } else {
+                    lappend terminals [list $row $net $end_x $end_y $direction]
+                }
+            }
+            set gap $resistor_gap
+        } elseif {$type eq "ptap" || $type eq "ntap"} {
             set centre_x [expr {$x + 0.4}]
             set centre_y [expr {$y + 0.4}]
             tap_cell $type $centre_x $centre_y
@@ -493,9 +519,14 @@ proc place_devices {row devices x y sd} {
             lset wells end [list $group {*}[lrange [lindex $wells end] 1 2] $right [expr {max($device_top, [lindex $wells end 4])}]]
         }
         set top [expr {max($top, $device_top)}]
-        set x [expr {$right + $device_gap}]
+        set x [expr {$right + $gap}]
     }
-    return [list [expr {$x - $device_gap}] $top]
+    dict for {net ends} $joints {
+        lassign $ends a b
+        rect m1 [expr {[lindex $a 0] - $stub_half}] [expr {[lindex $a 1] - $stub_half}] \
+            [expr {[lindex $b 0] + $stub_half}] [expr {[lindex $b 1] + $stub_half}]
+    }
+    return [list [expr {$x - $gap}] $top]
 }
 
 # devices of one switch: rows of the stack, bottom to top
@@ -888,7 +919,7 @@ proc pieces {y1 y2 cuts} {
 
 proc draw_dac {} {
     global dac_stacks dac_legs lane_order leg_width leg_gap dac_ports stack_gap bars bar_gap bar_column
-    global switch_extent switch_size header_size header_extent r2r_size lane_y lane_width
+    global switch_extent switch_size header_size header_extent r2r_size lane_y lane_width dac_base
 
     # strip of bars
     set y 0
@@ -897,6 +928,7 @@ proc draw_dac {} {
         set y [expr {$y + $width + $bar_gap}]
     }
     set base $y
+    set dac_base $base
 
     # header; its columns join the bars
     place_cell tadc_header xheader 0 $base
@@ -1066,6 +1098,302 @@ proc draw_dac {} {
     return [list [expr {$ladder_x + [lindex $r2r_size 0]}] [expr {max($top, [lindex $r2r_size 1])}]]
 }
 
+#----------------------------------------------------------------
+# tadc_preamp, tadc_latch, tadc_clkgate
+#----------------------------------------------------------------
+
+# Devices come from the built netlists, with the parameters that
+# spice/tadc_core.spice gives the instance, so a new size flows through.
+# Each cell is a stack as in the switch: rows of devices, channels of
+# Metal2 tracks, ports in Metal3 columns at the left, joined nets at the
+# right. Matched pairs stand in one row in the order ABBA.
+
+# longest drawn rppd segment; a longer resistor becomes a chain of segments
+set resistor_max 13.0
+
+# a size in um from a netlist value: 2u, 1e-6 or an expression of parameters
+proc size_um {text parameters} {
+    set text [string trim $text ']
+    regsub -all {([0-9.]+)[eE]-6\M} $text {(\1)} text
+    regsub -all {([0-9.]+)u\M} $text {(\1)} text
+    dict for {key value} $parameters {
+        regsub -all "\\m$key\\M" $text "([size_um $value {}])" text
+    }
+    return [expr double($text)]
+}
+
+# devices of a cell: name -> {type nets w l ng}, w and l in um
+proc cell_devices {cell} {
+    set file [open build/$cell.spice]
+    set netlist [read $file]
+    close $file
+    set file [open spice/tadc_core.spice]
+    set core [read $file]
+    close $file
+    regexp -line "^\\.subckt $cell .*$" $netlist header
+    set parameters [spice_values $header]
+    if {[regexp -line "^x\\S+ .* ${cell}( .*)?$" $core line rest]} {
+        set parameters [dict merge $parameters [spice_values $rest]]
+    }
+    set devices {}
+    foreach line [split $netlist \n] {
+        if {![regexp {^X(\S+) (.*)$} $line match name rest]} continue
+        set words [split [regsub -all { +} [string trim $rest] " "] " "]
+        set model [lsearch -inline -regexp $words {^(sg13_lv_[np]mos|rppd)$}]
+        set nets [lrange $words 0 [lsearch $words $model]-1]
+        set values {ng 1}
+        foreach word $words {
+            if {[regexp {^(w|l|ng)=(.*)$} $word match key value]} {dict set values $key $value}
+        }
+        set type [dict get {sg13_lv_nmos nmos sg13_lv_pmos pmos rppd rppd} $model]
+        dict set devices $name [list $type $nets \
+            [size_um [dict get $values w] $parameters] [size_um [dict get $values l] $parameters] \
+            [expr {int([size_um [dict get $values ng] $parameters])}]]
+    }
+    return $devices
+}
+
+# a MOS device as a stack item, fingers alternating source and drain
+proc device {name} {
+    global devices
+    lassign [dict get $devices $name] type nets w l ng
+    lassign $nets drain gate source
+    return [list $name $type [um [expr {$w / $ng}]] $l $ng [alternate $source $drain $ng] $gate]
+}
+
+# a matched pair in units of one or two fingers, in the order ABBA
+# (common centroid for an even number of units, interdigitated otherwise)
+proc pair {a b} {
+    global devices
+    lassign [dict get $devices $a] type nets w l ng
+    set nf [expr {$ng % 4 == 0 ? 2 : 1}]
+    set units [expr {$ng / $nf}]
+    set items {}
+    for {set k 0} {$k < 2 * $units} {incr k} {
+        set name [expr {$k % 4 == 0 || $k % 4 == 3 ? $a : $b}]
+        lassign [dict get $devices $name] type nets w l ng
+        lassign $nets drain gate source
+        lappend items [list ${name}_$k $type [um [expr {$w / $ng}]] $l $nf [alternate $source $drain $nf] $gate]
+    }
+    return $items
+}
+
+# a resistor as a chain of equal segments of at most resistor_max,
+# joined at alternate ends; its first net at the top of the first segment
+proc resistor {name} {
+    global devices resistor_max
+    lassign [dict get $devices $name] type nets w l ng
+    lassign $nets first last
+    set count [expr {int(ceil($l / $resistor_max - 1e-6))}]
+    set items {}
+    set previous $first
+    for {set k 1} {$k <= $count} {incr k} {
+        set next [expr {$k == $count ? $last : "=${name}_$k"}]
+        set ends [expr {$k % 2 ? [list $next $previous] : [list $previous $next]}]
+        lappend items [list ${name}_$k rppd $w [um [expr {$l / $count}]] 1 $ends -]
+        set previous $next
+    }
+    return $items
+}
+
+proc preamp_stack {} {
+    global track_width supply_track
+    set t $track_width
+    set resistors {}
+    foreach name {R1 R2 R3 R4 R5 R6} {lappend resistors {*}[resistor $name]}
+    set stack [list {rail VSSA}]
+    lappend stack [list channel [list SPACE above 1.0]]
+    lappend stack [list row R down $resistors]
+    lappend stack [list channel [list O1N below $t O1P below $t OUTN below $t OUTP below $t TAIL below $t \
+        INP above $t INN above $t O1P above $t O1N above $t]]
+    lappend stack [list row IN up [list {well CS1} {TAPCS1 ntap 0 0 0 CS1 -} {*}[pair M1 M2] \
+        {TAPCS1B ntap 0 0 0 CS1 -} {well CS2} {TAPCS2 ntap 0 0 0 CS2 -} {*}[pair M3 M4]]]
+    lappend stack [list channel [list CS1 below $t O1N below $t O1P below $t CS2 below $t OUTN below $t \
+        OUTP below $t VBP above $t PD above $t]]
+    lappend stack [list row TAIL up [list {well VDDA} {TAPA ntap 0 0 0 VDDA -} \
+        [device MPD] [device MTAIL1] [device MTAIL2] {TAPB ntap 0 0 0 VDDA -}]]
+    lappend stack [list channel [list VDDA below $supply_track TAIL below $t CS1 below $t CS2 below $t]]
+    return $stack
+}
+
+proc latch_stack {} {
+    global track_width supply_track
+    set t $track_width
+    set stack [list {rail VSSA}]
+    # input stage and clock driver
+    lappend stack [list channel [list LCLKB above $t DN above $t DP above $t]]
+    lappend stack [list row N1 down [list [device MCLKN] [device MR1] [device MR2]]]
+    lappend stack [list channel [list LCLK below $t LCLKB below $t \
+        LCLK above $t LCLKB above $t INP above $t INN above $t]]
+    lappend stack [list row P1 up [list {well VDDA} {TAPA ntap 0 0 0 VDDA -} \
+        [device MCLKP] [device MT1] {*}[pair MIN1 MIN2] [device MK1] [device MK2] {TAPB ntap 0 0 0 VDDA -}]]
+    lappend stack [list channel [list VDDA below $supply_track LCLKB below $t TAIL1 below $t \
+        DN below $t DP below $t LCLK below $t]]
+    # regenerating stage, buffers and SR latch
+    lappend stack {rail VSSA}
+    set outputs {OUTA OUTB SET RST SETB RSTB CMP CMPB}
+    set tracks {}
+    foreach net [list TAIL2 {*}$outputs NQ NQB] {lappend tracks $net above $t}
+    lappend stack [list channel $tracks]
+    lappend stack [list row N2 down [list [device MT2] [device MNA] [device MNB] [device MI1N] [device MI2N] \
+        [device MI3N] [device MI4N] [device MQ3] [device MQ4] [device MQB3] [device MQB4]]]
+    set tracks {}
+    foreach net [list LCLK {*}$outputs] {lappend tracks $net below $t}
+    foreach net [list DN DP {*}$outputs] {lappend tracks $net above $t}
+    lappend stack [list channel $tracks]
+    lappend stack [list row P2 up [list {well VDDA} {TAPC ntap 0 0 0 VDDA -} \
+        [device MPA] [device MPB] [device MHA] [device MHB] [device MI1P] [device MI2P] [device MI3P] \
+        [device MI4P] [device MQ1] [device MQ2] [device MQB1] [device MQB2] {TAPD ntap 0 0 0 VDDA -}]]
+    set tracks [list VDDA below $supply_track]
+    foreach net $outputs {lappend tracks $net below $t}
+    lappend stack [list channel $tracks]
+    return $stack
+}
+
+proc clkgate_stack {} {
+    global track_width supply_track
+    set t $track_width
+    set stack [list {rail VSSA}]
+    lappend stack [list channel [list LCLK above $t]]
+    lappend stack [list row N down [list [device MCLKN] [device MPDN]]]
+    lappend stack [list channel [list CLK below $t PD below $t CLK above $t PD above $t]]
+    lappend stack [list row P up [list {well VDDX} {TAPX ntap 0 0 0 VDDX -} [device MPD] [device MCLKP]]]
+    lappend stack [list channel [list VDDX below $supply_track STACK below $t LCLK below $t]]
+    return $stack
+}
+
+# columns: ports at the left, joined nets at the right; the nets that
+# join the next cell face it
+set comparator_cells {
+    tadc_preamp {INN 0.3 INP 0.3 VBP 0.3 PD 0.3 VDDA 1.0 VSSA 1.0}
+                {TAIL 0.6 CS1 0.6 CS2 0.6 O1N 0.3 O1P 0.3 OUTN 0.3 OUTP 0.3}
+                {INP INN OUTP OUTN VBP PD VDDA VSSA} preamp_stack
+    tadc_latch  {INP 0.3 INN 0.3 VDDA 1.0 VSSA 1.0}
+                {LCLKB 0.3 DN 0.3 DP 0.3 OUTA 0.3 OUTB 0.3 SET 0.3 RST 0.3 SETB 0.3 RSTB 0.3 CMPB 0.3 CMP 0.3 LCLK 0.3}
+                {INP INN LCLK CMP CMPB VDDA VSSA} latch_stack
+    tadc_clkgate {LCLK 0.3 CLK 0.3 PD 0.3 VDDX 1.0 VSSA 1.0}
+                {}
+                {CLK PD LCLK VDDX VDDA VSSA} clkgate_stack
+}
+
+#----------------------------------------------------------------
+# tadc_core
+#----------------------------------------------------------------
+
+# The comparator stands to the right of the ladder: VDAC leaves the
+# ladder's OUT lane on Metal3 into the preamplifier's INN column, and
+# each cell meets the next by Metal4 between facing columns. A strip of
+# Metal4 bars above everything brings the header's supplies and PDA.
+set comparator_gap 2.0
+set core_bars {VSSA 2.0 VDDA 2.0 VDDX 1.0 PDA 0.6}
+
+# Metal3 from a column's top up to a bar, with via3 on the bar
+proc column_to_bar {net x1 x2 top} {
+    global core_bar
+    lassign $core_bar($net) y1 y2
+    rect m3 $x1 $top $x2 $y2
+    via_fill via3 $x1 $y1 $x2 $y2
+    return [list $x1 $x2]
+}
+
+proc draw_core {} {
+    global dac_size dac_base dac_pins header_extent lane_y lane_width comparator_cells comparator_gap
+    global cell_size cell_extent core_bars core_bar core_ports
+    place_cell tadc_dac xdac 0 0
+    lassign $dac_size x top
+
+    # comparator cells side by side, the preamplifier's INN over VDAC's height
+    set vdac [expr {$lane_y(OUT) + $lane_width(OUT) / 2.0}]
+    set y [expr {max(0.0, $vdac - [lindex $cell_size(tadc_preamp) 1] / 2.0)}]
+    foreach {cell left right ports build} $comparator_cells {
+        set x [expr {$x + $comparator_gap}]
+        place_cell $cell x$cell $x $y
+        set origin($cell) [list $x $y]
+        set x [expr {$x + [lindex $cell_size($cell) 0]}]
+        set top [expr {max($top, $y + [lindex $cell_size($cell) 1])}]
+    }
+    set width $x
+
+    # VDAC: the OUT lane on to the INN column
+    lassign $origin(tadc_preamp) px py
+    lassign [dict get $cell_extent(tadc_preamp) INN] c1 b c2 t
+    set half [expr {$lane_width(OUT) / 2.0}]
+    rect m3 [expr {[lindex $dac_size 0] - 1.0}] [expr {$vdac - $half}] [expr {$px + $c2}] [expr {$vdac + $half}]
+    set vdac_pin [list VDAC m3 [expr {$px + $c1}] [expr {$vdac - $half}] [expr {$px + $c2}] [expr {$vdac + $half}]]
+
+    # links between facing columns
+    set links {
+        tadc_preamp OUTP tadc_latch INP
+        tadc_preamp OUTN tadc_latch INN
+        tadc_latch LCLK tadc_clkgate LCLK
+    }
+    set step 0
+    foreach {a net_a b net_b} $links {
+        lassign $origin($a) ax ay
+        lassign $origin($b) bx by
+        lassign [dict get $cell_extent($a) $net_a] a1 ab a2 at
+        lassign [dict get $cell_extent($b) $net_b] b1 bb b2 bt
+        set y1 [expr {max($ay + $ab, $by + $bb) + 1.0 + $step}]
+        rect m4 [expr {$ax + $a1}] $y1 [expr {$bx + $b2}] [expr {$y1 + 0.6}]
+        via_fill via3 [expr {$ax + $a1}] $y1 [expr {$ax + $a2}] [expr {$y1 + 0.6}]
+        via_fill via3 [expr {$bx + $b1}] $y1 [expr {$bx + $b2}] [expr {$y1 + 0.6}]
+        set step [expr {$step + 1.5}]
+    }
+
+    # bars above everything, with the columns up to them
+    set y [expr {$top + 1.0}]
+    foreach {net size} $core_bars {
+        set core_bar($net) [list $y [expr {$y + $size}]]
+        set y [expr {$y + $size + 0.6}]
+    }
+    set height [expr {$y - 0.6}]
+    set joins {}
+    foreach net {PDA VDDX VDDA VSSA} {
+        lassign [dict get $header_extent $net] c1 b c2 t
+        lappend joins $net {*}[column_to_bar $net $c1 $c2 [expr {$dac_base + $t}]]
+    }
+    set feeds {
+        tadc_preamp {PD PDA VDDA VDDA VSSA VSSA}
+        tadc_latch {VDDA VDDA VSSA VSSA}
+        tadc_clkgate {PD PDA VDDX VDDX VSSA VSSA}
+    }
+    foreach {cell nets} $feeds {
+        lassign $origin($cell) ox oy
+        foreach {column net} $nets {
+            lassign [dict get $cell_extent($cell) $column] c1 b c2 t
+            lappend joins $net {*}[column_to_bar $net [expr {$ox + $c1}] [expr {$ox + $c2}] [expr {$oy + $t}]]
+        }
+    }
+    foreach {net x1 x2} $joins {lappend span($net) $x1 $x2}
+    foreach {net size} $core_bars {
+        lassign $core_bar($net) y1 y2
+        rect m4 [tcl::mathfunc::min {*}$span($net)] $y1 [tcl::mathfunc::max {*}$span($net)] $y2
+    }
+
+    # ports: the DAC's again in this cell, the comparator's, the supplies on their bars
+    set pins_here [list $vdac_pin]
+    foreach entry $dac_pins {
+        lassign $entry name layer x1 y1 x2 y2
+        if {$name ne "VDAC" && [lsearch $core_ports $name] >= 0} {lappend pins_here $entry}
+    }
+    foreach {cell column name} {tadc_preamp INP VIN tadc_preamp VBP VBP tadc_latch CMP CMP tadc_clkgate CLK CLK} {
+        lassign $origin($cell) ox oy
+        lassign [dict get $cell_extent($cell) $column] c1 b c2 t
+        lappend pins_here [list $name m3 [expr {$ox + $c1}] [expr {$oy + $t - 0.3}] [expr {$ox + $c2}] [expr {$oy + $t}]]
+    }
+    foreach net {VDDA VSSA} {
+        lassign $core_bar($net) y1 y2
+        set x1 [tcl::mathfunc::min {*}$span($net)]
+        lappend pins_here [list $net m4 $x1 $y1 [expr {$x1 + 2.0}] $y2]
+    }
+    foreach entry $pins_here {
+        lassign $entry name layer x1 y1 x2 y2
+        rect $layer $x1 $y1 $x2 $y2
+        pin $name $layer $x1 $y1 $x2 $y2 [expr {[lsearch $core_ports $name] + 1}]
+    }
+    return [list $width $height]
+}
+
 # switch sizes from the core's netlist, defaults from the switch's own
 proc spice_values {text} {
     set values {}
@@ -1112,9 +1440,28 @@ lassign [draw_header] width height header_extent
 set header_size [list $width $height]
 puts "layout: tadc_header is [um $width] x [um $height] um"
 
+foreach {cell left right ports build} $comparator_cells {
+    puts "layout: $cell"
+    set devices [cell_devices $cell]
+    start_cell $cell
+    lassign [draw_stack [$build] $left $right $ports {}] width height extent
+    set cell_extent($cell) $extent
+    set cell_size($cell) [list $width $height]
+    puts "layout: $cell is [um $width] x [um $height] um"
+}
+
+set pins {}
 start_cell tadc_dac
-lassign [draw_dac] width height
-puts "layout: tadc_dac is [um $width] x [um $height] um"
-write_cell tadc_dac
+set dac_size [draw_dac]
+set dac_pins $pins
+puts "layout: tadc_dac is [um [lindex $dac_size 0]] x [um [lindex $dac_size 1]] um"
+
+set file [open spice/tadc_core.spice]
+regexp -line {^\.subckt tadc_core (.*)$} [read $file] match core_ports
+close $file
+start_cell tadc_core
+lassign [draw_core] width height
+puts "layout: tadc_core is [um $width] x [um $height] um"
+write_cell tadc_core
 
 quit -noprompt
