@@ -531,7 +531,7 @@ proc place_devices {row devices x y sd} {
 
 # devices of one switch: rows of the stack, bottom to top
 proc switch_stack {size} {
-    global row_fingers track_width finger_max
+    global row_fingers track_width track_gap finger_max
     dict with size {}
     set pairs [expr {int(ceil(max($ngn, $ngp) / double($row_fingers)))}]
     if {$ngn % $pairs || $ngp % $pairs} {
@@ -547,6 +547,7 @@ proc switch_stack {size} {
     set n_width [um [expr {double($wn) / $ngn}]]
     set p_width [um [expr {double($wp) / $ngp}]]
     set wide [um [expr {min(1.5, max(0.3, 0.05 * max($n_fingers, $p_fingers)))}]]
+    set leg_track [um [expr {min(0.6, $wide)}]]
 
     # NMOS switches in pairs of rows: VREFN side below, VREFP side above
     set stack [list {rail VSSA}]
@@ -554,7 +555,10 @@ proc switch_stack {size} {
     for {set k 1} {$k <= $pairs} {incr k} {
         lappend stack [list row A$k up [list \
             [list MSWN_$k nmos $n_width 0.13 $n_fingers [alternate LEG VREFN $n_fingers] GATEN]]]
-        lappend stack [list channel [list VREFN below $wide LEG below $wide LEG above $wide VREFP above $wide]]
+        # LEG tracks lie nearest the rows and narrow, so each LEG stub runs
+        # only a short way beside its neighbours to VREFN and VREFP.
+        lappend stack [list channel [list LEG below $leg_track SPACE below $track_gap VREFN below $wide \
+            VREFP above $wide SPACE above $track_gap LEG above $leg_track]]
         lappend stack [list row B$k down [list \
             [list MSWP_$k nmos $p_width 0.25 $p_fingers [alternate LEG VREFP $p_fingers] GATEP]]]
         # A tap rail between pairs keeps every n+ within LU.b's 20 um of a tie.
