@@ -12,7 +12,7 @@ LAYOUT_TOP := tadc_core
 LAYOUTS := tadc_r2r $(SWITCHES) tadc_header tadc_dac tadc_preamp tadc_latch tadc_clkgate $(LAYOUT_TOP)
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
 
-.PHONY: all netlists cosim layout wake test pytest signoff clean
+.PHONY: all netlists cosim layout picture wake test pytest signoff clean
 
 all: netlists cosim layout
 
@@ -73,6 +73,10 @@ $(LAYOUT_GDS): build/layout/%.gds: build/layout/magic.stamp scripts/extblock.py
 	@$(PYTHON_EXE) scripts/extblock.py build/layout/$(LAYOUT_TOP).magic.gds $@ $*
 
 layout: $(LAYOUT_GDS)
+
+# the picture of the core for the documents, committed
+picture: build/layout/tadc_core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/tadc_core.gds doc/tadc_core_layout.png 1200
 
 # main job: wake at the typical corner, with the code as it converges
 wake: all

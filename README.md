@@ -29,7 +29,7 @@ The DAC has 257 levels: the termination leg is switched like the other legs and 
 
 ## Results
 
-Every figure below comes from the schematic: the xschem leaf cells with estimated wire loads, the upper levels in SPICE, the loop's step path in the kit's standard cells, and the rest of the logic in co-simulation. The DAC is drawn by `make layout`, but no row simulates its extraction yet. The run is `signoff run signoff/tadc.toml`, as CI runs it, which holds each row at the corners it names; the typical corner is tt, VDDA = VDDD = 1.2 V, 27 C. Runs of the schematic lists every row, and Loop timing gives the period's budget at each corner.
+Every figure below comes from the schematic: the xschem leaf cells with estimated wire loads, the upper levels in SPICE, the loop's step path in the kit's standard cells, and the rest of the logic in co-simulation. The core is drawn by `make layout`; signoff/tadc_core.toml judges its DRC, its LVS and the ladder's DNL on its extraction (Core layout), while the rows below still simulate the schematic. The run is `signoff run signoff/tadc.toml`, as CI runs it, which holds each row at the corners it names; the typical corner is tt, VDDA = VDDD = 1.2 V, 27 C. Runs of the schematic lists every row, and Loop timing gives the period's budget at each corner.
 
 | Row | Limit | At tt | Worst corner | Met |
 |---|---|---|---|---|
@@ -93,4 +93,4 @@ The leaf cells were sized on design benches, which CI does not run. Run one with
 | model/ | the measurement code that the benches call |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, its cases and the planted faults |
-| doc/ | the design review table, the runs and the design failures |
+| doc/ | the design review table, the runs, the core layout and the design failures |

@@ -87,3 +87,16 @@ Figures from the benches dc and comparator_clkgate.
 ## Measurement
 
 **A bump on a driven D line read as a whole code.** The cycle record summed the D lines as voltages weighted by their bits. Once the multiplexers of the step path drove the core in transistors, a 10 mV bump on D7 at the release of power-down read as 0.8 LSB, and post.py refused the record (run dc at tt, code 144.3). The record now decodes each line at half the logic level, as the logic does.
+
+## Core layout
+
+Figures from `signoff run signoff/tadc_core.toml` and from Magic's extraction of the drawn core.
+
+**A resistor chain came out 4 % short.** R5 and R6 (100 um) are drawn as eight segments, and Tcl divided the integer length by the integer count, so each segment was 12 um in place of 12.5 um. LVS found 96 um against 100 um. Sizes read from a netlist are now always real numbers.
+
+**The generator's pads on narrow resistors were too small.** On the 0.5 um preamplifier resistors the Metal2 pad over each end's contacts is below M2.d's 0.144 um2. Each end gets a 0.5 x 0.4 um Metal2 patch.
+
+**The preamplifier's input row was too long for one tie.** With twelve units of M1 and M2 the far PMOS lay more than 20 um from the n-well tie (LU.a). The CS1 well has a tie at each end.
+
+**Leg fingers coupled to the references.** In the switches each LEG stub crossed a 1.5 um reference track to reach its own, so every LEG finger ran about 2 um beside its VREFN or VREFP neighbours; LEG7 carried 185 fF, 118 fF of it to the references. The LEG tracks now lie nearest the rows, 0.6 um wide, and LEG7 carries 122 fF (Core layout, section Leg nets).
+

@@ -1,0 +1,56 @@
+# Core layout
+
+tadc_core is drawn as one cell by `make layout`, which runs layout/tadc_core.tcl in Magic with the kit's device generators and writes build/layout/tadc_core.gds (and each subcell's GDS beside it). The script reads every device size from the netlists that `make netlists` writes from xschem, and the switch and clock-gate parameters from spice/tadc_core.spice, so a new size needs no edit of the script. The bias stays a schematic block beside the core.
+
+![tadc_core](tadc_core_layout.png)
+
+`make picture` draws this picture from the GDS with scripts/layout_png.py.
+
+## Floor plan
+
+From left to right: the header with its 60 x 60 um MIM capacitor, four stacks of leg switches (bits 1, 0 and T; bits 4 to 2; bits 6 and 5; bit 7 alone, nearest the ladder), the Metal5 lanes of the leg wires, the common-centroid ladder, and the comparator: preamplifier, latch and clock gate. A strip of Metal4 bars along the top edge brings VSSA, VDDA, VDDX and PDA from the header to the comparator.
+
+| Cell | Width x height (um) | Drawn as |
+|---|---|---|
+| tadc_core | 443.2 x 123.4 | the cells below, bars and links |
+| tadc_dac | 333.7 x 115.0 | header, nine switches and ladder, as before |
+| tadc_preamp | 53.6 x 38.5 | resistor row, input row (M1/M2 and M3/M4 in ABBA order, each pair in its own n-well on its common source), tail row |
+| tadc_latch | 38.6 x 50.4 | input stage and clock driver (MIN1/MIN2 interdigitated), then the regenerating stage, buffers and SR latch |
+| tadc_clkgate | 11.3 x 12.1 | one NMOS row and one PMOS row |
+
+Each comparator cell is a stack of device rows and channels of Metal2 tracks, with its ports in Metal3 columns at its left and the nets that join its rows in columns at its right, as in the switches. Facing columns of neighbouring cells meet on Metal4 (OUTP, OUTN and LCLK), and VDAC leaves the ladder's OUT lane on Metal3 straight into the preamplifier's INN column. A matched pair is split into units of one or two fingers placed ABBA, which is common centroid when each device has an even number of units (M1/M2, M3/M4) and interdigitated otherwise (MIN1/MIN2, three fingers each). A resistor longer than 13 um is drawn as a chain of equal segments joined by Metal1 at alternate ends (R5 and R6, 100 um, as eight segments); LVS merges the chain.
+
+## Ports
+
+| Port | Layer | Place |
+|---|---|---|
+| VDDA, VSSA | Metal4 | bars along the top edge, at the left end |
+| VREFP, VREFN | Metal3 | bottom edge, under the bit-7 switch |
+| D7 to D0, T | Metal3 | top of each switch's D column |
+| PD | Metal3 | top of the header's PD column |
+| VIN, VBP | Metal3 | top of the preamplifier's INP and VBP columns |
+| CLK | Metal3 | top of the clock gate's CLK column |
+| CMP | Metal3 | top of the latch's CMP column |
+| VDAC | Metal3 | where the OUT lane meets the preamplifier's INN column |
+
+## Sign-off
+
+signoff/tadc_core.toml judges the drawn core: DRC in the kit's KLayout deck, LVS against build/lvs/tadc_core.spice, and the row dnl_mc on the extracted core (capacitance only) with the ladder bench. `make netlists` writes build/lvs/tadc_core.spice from the leaf netlists without their cap_cpara wire loads, followed by spice/tadc_core.spice; the xschem cells keep their estimates for the schematic runs.
+
+## Leg nets
+
+The switches' LEG tracks now lie nearest the device rows and are at most 0.6 um wide, with an empty track's gap before the VREFN and VREFP tracks, so each LEG stub runs only a short way beside its neighbours to the references. Total capacitance of each leg net in Magic's extraction, before (tadc_dac as main has it) and after:
+
+| Net | Before (fF) | After (fF) |
+|---|---|---|
+| LEG7 | 184.9 | 121.8 |
+| LEG6 | 109.0 | 78.2 |
+| LEG5 | 67.6 | 51.5 |
+| LEG4 | 48.1 | 44.8 |
+| LEG3 | 39.0 | 38.5 |
+| LEG2 | 35.2 | 35.5 |
+| LEG1 | 42.7 | 43.0 |
+| LEG0 | 38.4 | 38.2 |
+| TERM | 35.3 | 36.3 |
+
+The lower legs are still dominated by their Metal4 wires across the switch stacks to the lanes. VDAC carries 33.5 fF of wiring.
