@@ -35,7 +35,14 @@ Each comparator cell is a stack of device rows and channels of Metal2 tracks, wi
 
 ## Sign-off
 
-signoff/tadc_core.toml judges the drawn core: DRC in the kit's KLayout deck, LVS against build/lvs/tadc_core.spice, and the row dnl_mc on the extracted core (capacitance only) with the ladder bench. `make netlists` writes build/lvs/tadc_core.spice from the leaf netlists without their cap_cpara wire loads, followed by spice/tadc_core.spice; the xschem cells keep their estimates for the schematic runs.
+signoff/tadc_core.toml judges the drawn core: DRC in the kit's KLayout deck, LVS against build/lvs/tadc_core.spice, and the row dnl_mc on the extracted core (capacitance only) with the ladder bench. `make netlists` writes build/lvs/tadc_core.spice from the leaf netlists without their cap_cpara wire loads, followed by spice/tadc_core.spice; the xschem cells keep their estimates for the schematic runs. The bias, which the ladder bench needs for VBP, is included as a netlist rather than listed as a cell, since it is never drawn with the core.
+
+| Check | Result |
+|---|---|
+| DRC, kit's KLayout deck | no error |
+| LVS | match |
+| dnl_mc, at most 0.5 LSB | 0.432 LSB, mean plus three sigma of 40 samples on the extracted core at tt; 0.395 LSB without mismatch, as on the schematic |
+| Fault short_ladder_unit | 0.78, 0.88 and 1.02 LSB in the first three samples |
 
 ## Leg nets
 
