@@ -35,8 +35,8 @@ bdacstep dacsource dacbase v=30m - 0.25m * (floor(max(time - 1n, 0) / 2.5n)
 + + min(1, (max(time - 1n, 0) / 2.5n - floor(max(time - 1n, 0) / 2.5n)) * 50))
 rdac dacsource vdac 1.5k
 
-* comparator
-xclkgate clk pda lclk vddx vdda 0 tadc_clkgate
+* comparator; the clock gate has the core's 2 um pull-up
+xclkgate clk pda lclk vddx vdda 0 tadc_clkgate wp=2u
 xpreamp vin vdac outp outn vbp pda vdda 0 tadc_preamp
 xlatch outp outn lclk cmp cmpb vdda 0 tadc_latch
 

@@ -77,8 +77,8 @@ vdacstep dacsource dacbase pwl(
 + 256.05n 0.6m)
 rdac dacsource vdac 1.5k
 
-* comparator
-xclkgate clk pda lclk vddx vdda 0 tadc_clkgate
+* comparator; the clock gate has the core's 2 um pull-up
+xclkgate clk pda lclk vddx vdda 0 tadc_clkgate wp=2u
 xpreamp vin vdac outp outn vbp pda vdda 0 tadc_preamp
 xlatch outp outn lclk cmp cmpb vdda 0 tadc_latch
 

@@ -2,8 +2,12 @@ Comparator at 400 MHz: clock gate, preamplifier and latch
 * VIN is held and VDAC steps once a cycle, 1.0 ns after the rising CLK edge,
 * as the termination leg does at the slow corners. The sign of VIN - VDAC
 * alternates as in the loop's triangle, so CMP toggles in every cycle that
-* decides right. Each input size runs for six cycles, and the last four are
-* judged and timed. Times are from the falling CLK edge (half of VDDD).
+* decides right. Each input pattern runs for six cycles, and the last four
+* are judged and timed. The symmetric patterns (2, 1, 0.35 and 0.1 mV) are
+* followed by the steady triangle's own, a small input after 0.8 mV of the
+* opposite sign (0.3 LSB after 0.7 LSB), in both signs. Times are from the
+* falling CLK edge (half of VDDD) and from the latch edge (LCLK at half of
+* VDDA) to CMP at half of VDDA. The clock gate has the core's 2 um pull-up.
 .param vin=0.25
 .options method=gear reltol=1e-4
 
@@ -43,14 +47,24 @@ vdacstep dacsource dacbase pwl(
 + 41.05n -1m 43.50n -1m 43.55n 1m 46.00n 1m 46.05n -0.35m 48.50n -0.35m
 + 48.55n 0.35m 51.00n 0.35m 51.05n -0.35m 53.50n -0.35m 53.55n 0.35m
 + 56.00n 0.35m 56.05n -0.35m 58.50n -0.35m 58.55n 0.35m 61.00n 0.35m
-+ 61.05n -0.1m 63.50n -0.1m 63.55n 0.1m 66.00n 0.1m 66.05n -0.1m
-+ 68.50n -0.1m 68.55n 0.1m 71.00n 0.1m 71.05n -0.1m 73.50n -0.1m 73.55n 0.1m
-+ 76.00n 0.1m 76.05n -2m 78.50n -2m 78.55n 2m 81.00n 2m 81.05n -2m
-+ 83.50n -2m 83.55n 2m 86.00n 2m 86.05n -2m 88.50n -2m 88.55n 2m)
++ 61.05n -0.1m 63.50n -0.1m 63.55n 0.1m 66.00n 0.1m 66.05n -0.1m 68.50n -0.1m
++ 68.55n 0.1m 71.00n 0.1m 71.05n -0.1m 73.50n -0.1m 73.55n 0.1m 76.00n 0.1m
++ 76.05n -0.8m 78.50n -0.8m 78.55n 0.35m 81.00n 0.35m 81.05n -0.8m
++ 83.50n -0.8m 83.55n 0.35m 86.00n 0.35m 86.05n -0.8m 88.50n -0.8m
++ 88.55n 0.35m 91.00n 0.35m 91.05n 0.8m 93.50n 0.8m 93.55n -0.35m
++ 96.00n -0.35m 96.05n 0.8m 98.50n 0.8m 98.55n -0.35m 101.00n -0.35m
++ 101.05n 0.8m 103.50n 0.8m 103.55n -0.35m 106.00n -0.35m 106.05n -0.8m
++ 108.50n -0.8m 108.55n 0.1m 111.00n 0.1m 111.05n -0.8m 113.50n -0.8m
++ 113.55n 0.1m 116.00n 0.1m 116.05n -0.8m 118.50n -0.8m 118.55n 0.1m
++ 121.00n 0.1m 121.05n 0.8m 123.50n 0.8m 123.55n -0.1m 126.00n -0.1m
++ 126.05n 0.8m 128.50n 0.8m 128.55n -0.1m 131.00n -0.1m 131.05n 0.8m
++ 133.50n 0.8m 133.55n -0.1m 136.00n -0.1m 136.05n -2m 138.50n -2m 138.55n 2m
++ 141.00n 2m 141.05n -2m 143.50n -2m 143.55n 2m 146.00n 2m 146.05n -2m
++ 148.50n -2m 148.55n 2m)
 rdac dacsource vdac 1.5k
 
-* comparator
-xclkgate clk pda lclk vddx vdda 0 tadc_clkgate
+* comparator; the clock gate has the core's 2 um pull-up
+xclkgate clk pda lclk vddx vdda 0 tadc_clkgate wp=2u
 xpreamp vin vdac outp outn vbp pda vdda 0 tadc_preamp
 xlatch outp outn lclk cmp cmpb vddlatch 0 tadc_latch
 
@@ -68,7 +82,7 @@ xmloadn cmpload cmp 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 .control
 save clk lclk xlatch.lclkb cmp vdda vddd vddlatch#branch vddgate#branch
-tran 2p 90.5n
+tran 2p 150.5n
 
 * thresholds: half of VDDD for CLK, half of VDDA for LCLK, LCLKB and CMP
 meas tran vhigh find v(vdda) at=1n
@@ -78,18 +92,28 @@ let halflogic = vlogic/2
 let low = 0.1*vhigh
 let high = 0.9*vhigh
 
-compose seq values (10) (-10) (10) (-10) (10) (-10) (2) (-2) (2) (-2) (2) (-2) (1) (-1) (1) (-1) (1) (-1) (0.35) (-0.35) (0.35) (-0.35) (0.35) (-0.35) (0.1) (-0.1) (0.1) (-0.1) (0.1) (-0.1) (2) (-2) (2) (-2) (2) (-2)
-compose judged values 0 0 1 1 1 1 0 0 1 1 1 1 0 0 1 1 1 1 0 0 1 1 1 1 0 0 1 1 1 1 0 0 1 1 1 1
+compose seq values (10) (-10) (10) (-10) (10) (-10) (2) (-2) (2) (-2) (2) (-2)
++ (1) (-1) (1) (-1) (1) (-1) (0.35) (-0.35) (0.35) (-0.35) (0.35) (-0.35)
++ (0.1) (-0.1) (0.1) (-0.1) (0.1) (-0.1) (0.8) (-0.35) (0.8) (-0.35) (0.8)
++ (-0.35) (-0.8) (0.35) (-0.8) (0.35) (-0.8) (0.35) (0.8) (-0.1) (0.8) (-0.1)
++ (0.8) (-0.1) (-0.8) (0.1) (-0.8) (0.1) (-0.8) (0.1) (2) (-2) (2) (-2) (2)
++ (-2)
+compose judged values 0 0 1 1 1 1 0 0 1 1 1 1 0 0 1 1 1 1 0 0 1 1 1 1 0 0 1 1
++ 1 1 0 0 1 1 1 1 0 0 1 1 1 1 0 0 1 1 1 1 0 0 1 1 1 1 0 0 1 1 1 1
+* timing class of each cycle: 2, 1, 0.35 and 0.1 mV after their own size,
+* 0.35 and 0.1 mV after 0.8 mV, and the 0.8 mV cycles; 7 is not timed
+compose class values 7 7 7 7 7 7 0 0 0 0 0 0 1 1 1 1 1 1 2 2 2 2 2 2 3 3
++ 3 3 3 3 6 4 6 4 6 4 6 4 6 4 6 4 6 5 6 5 6 5 6 5 6 5 6 5 0 0 0 0 0 0
 let ncycle = length(seq)
 let period = 2.5e-9
 let errors = 0
 let holdbad = 0
 let worstedge = 0
 let worstlclk = 0
-let mags = vector(4)
-compose mags values 2 1 0.35 0.1
-let worsttable = vector(4)*0
-let missed = vector(4)*0
+let nclass = 7
+let worsttable = vector(7)*0
+let worstfromedge = vector(7)*0
+let missed = vector(7)*0
 
 * decide each cycle
 let k = 2
@@ -119,8 +143,12 @@ while k < ncycle
   let tabled = judged[k]
   let errors = errors + tabled * wrong
   let fromclk = -1
+  let fromedge = -1
   if (tcmp gt 0) * (wrong eq 0)
     let fromclk = (tcmp - tclkf)*1e9
+    if tlclk gt 0
+      let fromedge = (tcmp - tlclk)*1e9
+    end
   end
   let edge = -1
   let lclkrise = -1
@@ -156,48 +184,65 @@ while k < ncycle
     end
   end
 
-* worst time of each input size over both signs; a judged cycle that
+* worst time of each class over both signs; a judged cycle that
 * decides wrong, or only in an earlier cycle, counts as missed
-  let j = 0
-  while j < 4
-    if tabled * (abs(d) eq mags[j])
-      if fromclk lt 0
-        let missed[j] = missed[j] + 1
-      end
-      if fromclk gt worsttable[j]
-        let worsttable[j] = fromclk
-      end
+  let c = class[k]
+  if tabled * (c lt nclass)
+    if fromclk lt 0
+      let missed[c] = missed[c] + 1
     end
-    let j = j + 1
+    if fromclk gt worsttable[c]
+      let worsttable[c] = fromclk
+    end
+    if fromedge gt worstfromedge[c]
+      let worstfromedge[c] = fromedge
+    end
   end
-  echo "cycle $&k input_mv $&d cmp $&got right $&want t_edge_ns $&edge t_clk_ns $&fromclk"
+  echo "cycle $&k input_mv $&d cmp $&got right $&want t_edge_ns $&edge t_clk_ns $&fromclk t_from_edge_ns $&fromedge"
   let k = k + 1
 end
 
-* figures; an input size with a missed cycle reports a whole period
+* figures; a class with a missed cycle reports a whole period
 let j = 0
-while j < 4
+while j < nclass
   if missed[j] gt 0
     let worsttable[j] = period*1e9
+    let worstfromedge[j] = period*1e9
   end
   let j = j + 1
 end
 let holdok = holdbad eq 0
-meas tran ilatch avg i(vddlatch) from=5n to=90n
-meas tran igate avg i(vddgate) from=5n to=90n
+meas tran ilatch avg i(vddlatch) from=5n to=150n
+meas tran igate avg i(vddgate) from=5n to=150n
 let ilatchua = -ilatch*1e6
 let igateua = -igate*1e6
 let table2 = worsttable[0]
 let table1 = worsttable[1]
 let table035 = worsttable[2]
 let table01 = worsttable[3]
-let missed01 = missed[3]
+let table035after = worsttable[4]
+let table01after = worsttable[5]
+let table08 = worsttable[6]
+let edge2 = worstfromedge[0]
+let edge035 = worstfromedge[2]
+let edge01 = worstfromedge[3]
+let edge035after = worstfromedge[4]
+let edge01after = worstfromedge[5]
+let missed01 = missed[3] + missed[5]
 echo "t_edge_ns = $&worstedge"
 echo "t_lclk_ns = $&worstlclk"
 echo "t_decide_2mv_ns = $&table2"
 echo "t_decide_1mv_ns = $&table1"
 echo "t_decide_0p35mv_ns = $&table035"
 echo "t_decide_0p1mv_ns = $&table01"
+echo "t_decide_0p8mv_ns = $&table08"
+echo "t_decide_0p35mv_after_0p8mv_ns = $&table035after"
+echo "t_decide_0p1mv_after_0p8mv_ns = $&table01after"
+echo "t_edge_to_cmp_2mv_ns = $&edge2"
+echo "t_edge_to_cmp_0p35mv_ns = $&edge035"
+echo "t_edge_to_cmp_0p1mv_ns = $&edge01"
+echo "t_edge_to_cmp_0p35mv_after_0p8mv_ns = $&edge035after"
+echo "t_edge_to_cmp_0p1mv_after_0p8mv_ns = $&edge01after"
 echo "cmp_errors = $&errors"
 echo "cmp_errors_0p1mv = $&missed01"
 echo "cmp_hold_ok = $&holdok"
