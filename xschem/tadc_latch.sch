@@ -27,7 +27,7 @@ C {lab_pin.sym} 120 440 0 0 {name=l9 lab=VDDA}
 C {lab_pin.sym} 80 470 0 0 {name=l10 lab=LCLKB}
 C {lab_pin.sym} 120 500 0 0 {name=l11 lab=TAIL1}
 C {lab_pin.sym} 120 470 0 0 {name=l12 lab=VDDA}
-T {integration current; wider speeds DN and DP alike and loses the difference} 160 510 0 0 0.2 0.2 {}
+T {integration current; 4u is 0.02 ns faster at ss_cold but moves the offset to -0.1 mV at ff_hot} 160 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 470 0 0 {name=MIN1 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 440 0 0 {name=l13 lab=TAIL1}
 C {lab_pin.sym} 600 470 0 0 {name=l14 lab=INP}
@@ -95,38 +95,38 @@ C {lab_pin.sym} 80 1330 0 0 {name=l54 lab=OUTA}
 C {lab_pin.sym} 120 1360 0 0 {name=l55 lab=TAIL2}
 C {lab_pin.sym} 120 1330 0 0 {name=l56 lab=VSSA}
 T {matches MNA} 160 1370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1330 0 0 {name=MHA l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1330 0 0 {name=MHA l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 1300 0 0 {name=l57 lab=VDDA}
 C {lab_pin.sym} 600 1330 0 0 {name=l58 lab=DN}
 C {lab_pin.sym} 640 1360 0 0 {name=l59 lab=OUTA}
 C {lab_pin.sym} 640 1330 0 0 {name=l60 lab=VDDA}
-T {holds OUTA high against MT2 until DN rises; 1u lets the outputs sag} 680 1370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 1330 0 0 {name=MHB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4u: holds OUTA near VDDA until DN rises, so MNA and MNB start regenerating at a high common mode; 2u lets the outputs sag} 680 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 1330 0 0 {name=MHB l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 1300 0 0 {name=l61 lab=VDDA}
 C {lab_pin.sym} 1120 1330 0 0 {name=l62 lab=DP}
 C {lab_pin.sym} 1160 1360 0 0 {name=l63 lab=OUTB}
 C {lab_pin.sym} 1160 1330 0 0 {name=l64 lab=VDDA}
 T {matches MHA} 1200 1370 0 0 0.2 0.2 {}
 T {buffers: SET and RST rise when OUTB and OUTA fall; INP above INN makes OUTB fall} 0 1590 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1670 0 0 {name=MI1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1670 0 0 {name=MI1P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1640 0 0 {name=l65 lab=VDDA}
 C {lab_pin.sym} 80 1670 0 0 {name=l66 lab=OUTB}
 C {lab_pin.sym} 120 1700 0 0 {name=l67 lab=SET}
 C {lab_pin.sym} 120 1670 0 0 {name=l68 lab=VDDA}
-T {strong PMOS: trips early on the falling winner} 160 1710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 1670 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.5u against 1u: a lower threshold, so the common-mode dip of the loser lifts SET only part way at ss_hot; 2u against 0.5u set both SET and RST and made CMP glitch} 160 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 1670 0 0 {name=MI1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 1640 0 0 {name=l69 lab=SET}
 C {lab_pin.sym} 600 1670 0 0 {name=l70 lab=OUTB}
 C {lab_pin.sym} 640 1700 0 0 {name=l71 lab=VSSA}
 C {lab_pin.sym} 640 1670 0 0 {name=l72 lab=VSSA}
-T {weak NMOS: the threshold stays above the loser's sag} 680 1710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1140 1670 0 0 {name=MI2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u: sets the threshold with MI1P} 680 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1140 1670 0 0 {name=MI2P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 1640 0 0 {name=l73 lab=VDDA}
 C {lab_pin.sym} 1120 1670 0 0 {name=l74 lab=OUTA}
 C {lab_pin.sym} 1160 1700 0 0 {name=l75 lab=RST}
 C {lab_pin.sym} 1160 1670 0 0 {name=l76 lab=VDDA}
 T {matches MI1P} 1200 1710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1670 0 0 {name=MI2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 1670 0 0 {name=MI2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 1640 0 0 {name=l77 lab=RST}
 C {lab_pin.sym} 1640 1670 0 0 {name=l78 lab=OUTA}
 C {lab_pin.sym} 1680 1700 0 0 {name=l79 lab=VSSA}
