@@ -62,6 +62,20 @@ Figures from the benches latch, preamp, comparator_clkgate and comparator_offset
 
 **The clock gate's 1 um pull-up set the latch edge.** It put LCLK 0.31 ns after the falling CLK edge at ss_cold and made the latch edge depend on one weak device. The pull-up is back at 8 um: the latch's LCLKB falls 0.13 ns after the CLK edge at ss_cold (comparator_clkgate).
 
+## Comparator with the core's clock gate
+
+Figures from the benches latch and comparator_offset with the clock gate at the core's 2 um pull-up (`signoff sim benches/design.toml BENCH --corner CORNER -j 1 --samples 0`). The latch bench now also times a small input after 0.8 mV of the opposite sign, as the steady triangle has it, and times CMP from the latch edge as well as from the falling CLK edge.
+
+**The SR stage glitched when both outputs dipped.** Both second-stage outputs fall to the cross-coupled pair's common mode (about 0.46 V at ss_hot) before they part. The 2u/0.5u inverters behind them switch at about 0.6 VDDA, so both SET and RST rose, SETB and RSTB fell together and drove CMP and CMPB high; CMP could fall only once the loser had recovered to about 1.0 V. A negative decision at 0.35 mV after 0.8 mV took 0.83 ns from the latch edge at ss_hot, 0.3 ns more than the positive one (latch, ss_hot). The inverters are now 1.5u/1u: the dip lifts SET and RST only part way, and the negative decision takes 0.73 ns.
+
+**The second stage started regenerating at the bottom of its dip.** DN and DP rise from 0 to VDDA in about 0.15 ns, the 2u hold devices let go at once, and the outputs reached the common mode with 2 to 5 mV between them, where the cross-coupled pair regenerates with a time constant of about 80 ps at ss_cold. The hold devices are now 4u, which holds the outputs higher while the difference builds. A weaker first-stage tail (MT1 4u) gained another 0.02 ns at ss_cold but moved the offset from 0 to -0.1 mV at ff_hot (comparator_offset, ff_hot), so MT1 stays at 8u. Shorter cross-coupled NMOS (0.2 um) helped only at ss_hot (0.69 against 0.83 ns) and slowed ss_cold.
+
+**Two faster SR stages were tried and not kept.** PMOS pull-ups on CMP and CMPB driven straight from OUTB and OUTA (one gate to CMP) decided 0.35 mV after 0.8 mV in 0.65 ns at ss_cold, but their gate load follows the stored state: comparator_offset gave a hysteresis of -0.3 to -0.8 mV at tt, ss_cold and ss_hot, a band in which the comparator favours the opposite of its last decision. NMOS set and reset devices driven by SET and RST, with weak keepers (one gate less on the falling path, no NAND stack), gave 0.67 and 0.57 ns at ss_cold and ss_hot against 0.75 and 0.88 ns for the NAND stage at the same sizes: 0.08 ns at ss_cold is below the 0.1 ns that a change of topology must buy at both slow corners, so the NAND stage stays.
+
+**The 8 um clock gate hid an offset at ss_hot.** With the core's 2 um pull-up, LCLK rises about 0.1 ns before LCLKB falls, the rising-LCLK gate capacitors MK1 and MK2 no longer cancel the input pair's turn-on kick, and comparator_offset gives -0.11 mV at ss_hot before and after this work (within 0.025 mV with 8 um). MK1 and MK2 from 0.25 to 1.5 um move it by 0.06 mV at most. It stays open.
+
+**A small input after a larger opposite one decides wrong.** 0.1 mV after 0.8 mV of the opposite sign decides like the previous cycle at every corner, tt included (latch). The VDAC step moves the input pair's common source, VIN follows it through the gate and n-well capacitance of M1 (0.21 mV for a 0.9 mV step, 23 %), and returns through the 5 kohm source in about 0.3 ns; at the latch edge the preamplifier output still carries about a fifth of the previous cycle's input. With 1 kohm on VIN it still failed, so the preamplifier's own lag matters as well. It stays open: it needs a faster preamplifier or a later latch edge.
+
 ## Bias
 
 Figures from the benches bias and bias_cycle.
