@@ -42,7 +42,7 @@ Loop timing, section Budget at each corner, gives each segment of the period at 
 
 ## Comparator offset under mismatch
 
-`signoff sim benches/design.toml comparator_mismatch --corner tt --samples 8` (schematic) gives the input-referred offset of the preamplifier, latch and clock gate together for eight fixed-seed mismatch samples: -6.1, 1.6, -7.9, 10.9, -5.9, -13.1, 5.4 and -0.1 mV, a mean of -1.9 mV and a sample sigma of 7.8 mV. No limit binds it. It is several LSB, so it moves each sample's code, and it is on the pending list. The systematic offset without mismatch is within 0.025 mV at every corner (bench comparator_offset).
+`signoff sim benches/design.toml comparator_mismatch --corner tt -j 1 --samples 8` (schematic, with the clock gate at the core's 2 um pull-up) gives the input-referred offset of the preamplifier, latch and clock gate together for eight fixed-seed mismatch samples: -6.4, 3.1, -2.6, 2.9, -4.9, -6.4, -2.4 and -2.1 mV, a mean of -2.3 mV and a sample sigma of 3.7 mV. No limit binds it. It is several LSB, so it moves each sample's code, and it is on the pending list. The systematic offset without mismatch is -0.09 to +0.04 mV over the four corners (bench comparator_offset).
 
 ## Block benches
 
@@ -50,10 +50,15 @@ The leaf cells were sized on design benches, which CI does not run: `signoff sim
 
 | Bench | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| latch | decision at 0.35 mV from the falling CLK edge, worst of VIN 0.10, 0.25 and 0.40 V | 0.530 ns | 0.806 ns | 0.850 ns | 0.414 ns |
-| latch | decision at 0.1 mV, every decision right | 0.581 ns | 0.938 ns | 0.962 ns | 0.472 ns |
+| latch | latch edge to CMP at 0.35 mV after 0.8 mV of the opposite sign (the steady triangle), worst of VIN 0.10, 0.25 and 0.40 V at ss, VIN 0.25 V elsewhere | 0.464 ns | 0.788 ns | 0.736 ns | 0.409 ns |
+| latch | the same from the falling CLK edge, VIN 0.25 V | 0.599 ns | 0.984 ns | 0.935 ns | 0.507 ns |
+| latch | latch edge to CMP at 0.35 mV after 0.35 mV | 0.430 ns | 0.775 ns | 0.702 ns | 0.358 ns |
+| latch | latch edge to CMP at 0.1 mV after 0.1 mV | 0.507 ns | 0.856 ns | wrong decision | 0.441 ns |
+| latch | 0.1 mV after 0.8 mV of the opposite sign | wrong decision | wrong decision | wrong decision | wrong decision |
+| latch | supply current of the latch and of the clock gate | 93.6, 21.0 uA | 72.4, 18.4 uA | 80.8, 18.5 uA | 131.6, 23.9 uA |
+| comparator_offset | systematic offset and hysteresis | 0.013, 0 mV | 0.038, 0.050 mV | -0.088, 0 mV | -0.038, 0 mV |
 | preamp | gain and -3 dB frequency | 4.09, 1.45 GHz | 3.45, 1.32 GHz | 4.01, 1.31 GHz | 4.00, 1.63 GHz |
 | preamp | output common mode | 0.286 V | 0.207 V | 0.305 V | 0.398 V |
 | ladder (signoff/tadc.toml) | mid-scale carry residue at the corner's latch instant | 0.14 LSB | 0.31 LSB | 0.31 LSB | 0.20 LSB |
 
-The latch, comparator_offset and comparator_mismatch benches instantiate the clock gate with its default 8 um pull-up, not the 2 um of the core, so the latch edge in their figures is earlier than the loop's. The loop's own edge is in Loop timing.
+The latch, comparator_offset and comparator_mismatch benches instantiate the clock gate with the core's 2 um pull-up, so their latch edge is the loop's. The latch and comparator_offset rows come from `signoff sim benches/design.toml BENCH --corner CORNER -j 1 --samples 0` (schematic), the VIN sweep at ss from `--at vin=0.10,0.40` added to the same command. A wrong decision is one that a cycle of the pattern decided like the cycle before it. The comparator_offset limit of 0.05 mV is missed at ss_hot, and 0.1 mV after a larger opposite input is missed at every corner; Design failures, section Comparator with the core's clock gate, gives the causes.
