@@ -35,7 +35,7 @@ bdacstep dacsource dacbase v=30m - 0.25m * (floor(max(time - 1n, 0) / 2.5n)
 + + min(1, (max(time - 1n, 0) / 2.5n - floor(max(time - 1n, 0) / 2.5n)) * 50))
 rdac dacsource vdac 1.5k
 
-* comparator; the clock gate has the core's 2 um pull-up
+* comparator; the clock gate has the core's 4 um pull-up
 xclkgate clk pda lclk vddx vdda 0 tadc_clkgate wp=4u
 xpreamp vin vdac outp outn vbp pda vdda 0 tadc_preamp
 xlatch outp outn lclk cmp cmpb vdda 0 tadc_latch

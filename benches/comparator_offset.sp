@@ -77,7 +77,7 @@ vdacstep dacsource dacbase pwl(
 + 256.05n 0.6m)
 rdac dacsource vdac 1.5k
 
-* comparator; the clock gate has the core's 2 um pull-up
+* comparator; the clock gate has the core's 4 um pull-up
 xclkgate clk pda lclk vddx vdda 0 tadc_clkgate wp=4u
 xpreamp vin vdac outp outn vbp pda vdda 0 tadc_preamp
 xlatch outp outn lclk cmp cmpb vdda 0 tadc_latch

@@ -7,7 +7,7 @@ Comparator at 400 MHz: clock gate, preamplifier and latch
 * followed by the steady triangle's own, a small input after 0.8 mV of the
 * opposite sign (0.3 LSB after 0.7 LSB), in both signs. Times are from the
 * falling CLK edge (half of VDDD) and from the latch edge (LCLK at half of
-* VDDA) to CMP at half of VDDA. The clock gate has the core's 2 um pull-up.
+* VDDA) to CMP at half of VDDA. The clock gate has the core's 4 um pull-up.
 .param vin=0.25
 .options method=gear reltol=1e-4
 
@@ -63,7 +63,7 @@ vdacstep dacsource dacbase pwl(
 + 148.50n -2m 148.55n 2m)
 rdac dacsource vdac 1.5k
 
-* comparator; the clock gate has the core's 2 um pull-up
+* comparator; the clock gate has the core's 4 um pull-up
 xclkgate clk pda lclk vddx vdda 0 tadc_clkgate wp=4u
 xpreamp vin vdac outp outn vbp pda vdda 0 tadc_preamp
 xlatch outp outn lclk cmp cmpb vddlatch 0 tadc_latch
