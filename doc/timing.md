@@ -10,13 +10,13 @@ Every figure comes from the schematic, with the run `signoff sim benches/design.
 |---|---|---|---|---|
 | Rising CLK to T, the direction flip-flop's Q (ns) | 0.26 | 0.41 | 0.40 | 0.18 |
 | T to the termination leg, through the switch cell (ns) | 0.12 | 0.22 | 0.26 | 0.09 |
-| Leg to VDAC within 0.25 LSB (ns) | 0.34 | 0.42 | 0.44 | 0.30 |
+| Leg to VDAC within 0.25 LSB (ns) | 0.33 | 0.42 | 0.44 | 0.30 |
 | VDAC's residue when the latch fires (LSB) | 0.05 | 0.05 | 0.03 | 0.03 |
 | Falling CLK to the latch edge, through the clock gate (ns) | 0.07 | 0.10 | 0.10 | 0.05 |
-| Latch edge to CMP, decision and SR stage (ns) | 0.37 | 0.64 | 0.70 | 0.31 |
-| CMP to the next rising CLK edge (ns) | 0.81 | 0.51 | 0.45 | 0.89 |
+| Latch edge to CMP, decision and SR stage (ns) | 0.34 | 0.63 | 0.60 | 0.25 |
+| CMP to the next rising CLK edge (ns) | 0.84 | 0.52 | 0.56 | 0.95 |
 | Setup of the direction flip-flop (ns) | 0.08 | 0.14 | 0.14 | 0.08 |
-| Period left (ns) | 0.73 | 0.37 | 0.31 | 0.81 |
+| Period left (ns) | 0.76 | 0.38 | 0.42 | 0.87 |
 
 The loop keeps at least 0.3 ns of the period for the drawn core's wiring at every corner. A carry's D lines still pass the multiplexers (about 0.74 ns from the rising edge at ss), so the clock gate's 4 um pull-up holds the latch edge until a carry's step has passed the preamplifier. With 8 um the latch fires 0.06 ns after the falling edge and the period left grows to 0.43 and 0.37 ns at ss_cold and ss_hot, but the count at code 208.3 runs a 2-LSB triangle at ss_hot; with 3 um ss_hot keeps only 0.28 ns.
 
