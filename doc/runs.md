@@ -59,6 +59,6 @@ The leaf cells were sized on design benches, which CI does not run: `signoff sim
 | comparator_offset | systematic offset and hysteresis | 0.013, 0 mV | 0.038, 0.050 mV | -0.088, 0 mV | -0.038, 0 mV |
 | preamp | gain and -3 dB frequency | 4.09, 1.45 GHz | 3.45, 1.32 GHz | 4.01, 1.31 GHz | 4.00, 1.63 GHz |
 | preamp | output common mode | 0.286 V | 0.207 V | 0.305 V | 0.398 V |
-| ladder (signoff/tadc.toml) | mid-scale carry residue at the corner's latch instant | 0.14 LSB | 0.31 LSB | 0.31 LSB | 0.20 LSB |
+| ladder | mid-scale carry residue at the corner's latch instant | 0.14 LSB | 0.31 LSB | 0.31 LSB | 0.20 LSB |
 
 The latch, comparator_offset and comparator_mismatch benches instantiate the clock gate with the core's 2 um pull-up, so their latch edge is the loop's. The latch and comparator_offset rows come from `signoff sim benches/design.toml BENCH --corner CORNER -j 1 --samples 0` (schematic), the VIN sweep at ss from `--at vin=0.10,0.40` added to the same command. A wrong decision is one that a cycle of the pattern decided like the cycle before it. The comparator_offset limit of 0.05 mV is missed at ss_hot, and 0.1 mV after a larger opposite input is missed at every corner; Design failures, section Comparator with the core's clock gate, gives the causes.
