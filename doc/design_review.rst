@@ -138,17 +138,17 @@ Cases of the review of the first schematic runs
    * - 1
      - At ss_cold and ss_hot the loop acts one period late: code 144.3 runs 144, 145, 146, 145, a two-LSB triangle of period four.
      - high
-     - The step path runs in the kit's cells with Q_N on the selects, the comparator is a faster double-tail design, the ladder settles a carry within 0.31 LSB, and the latch edge waits for the termination step at the slow corners.
-     - The project's rows dc_triangle and dc_triangle_on_level at every corner, and the timing bench. Code 144.3 now holds one LSB at both slow corners, but six of the eight dc inputs at each slow corner, code 112.3 at tt and code 128.0 at the slow corners still give 2 to 4 LSB, and are on the pending list.
+     - The step path runs in the kit's cells; T is the direction flip-flop's Q, so it skips the multiplexers; the comparator is a faster double-tail design with a resized latch; the ladder settles a carry within 0.31 LSB; a 4 um clock-gate pull-up holds the latch edge until a carry's step has passed the preamplifier.
+     - The project's rows dc_triangle and dc_triangle_on_level at every corner, and the timing bench, which now leaves 0.38 and 0.42 ns of the period at ss_cold and ss_hot. Codes 16.3 and 48.3 at ss_cold, 208.3 at ss_hot and 112.3 at tt still run a 2-LSB triangle, and code 128.0 a 4-LSB triangle at tt; they are on the pending list.
    * - 2
      - The counter's 0.40 ns in the benches was a typical figure; the slow corners' clock-to-D is about twice that.
      - high
-     - The direction flip-flop and the nine multiplexers that drive the core are the kit's cells in transistors in every loop bench; the co-simulated state registers follow the logic supply's clock-to-output.
-     - The timing bench gives clock to T at each corner (0.74 ns at ss_cold).
+     - The direction flip-flop and the eight multiplexers that drive D7 to D0 are the kit's cells in transistors in every loop bench, and the flip-flop's Q drives T; the co-simulated state registers follow the logic supply's clock-to-output.
+     - The timing bench gives clock to T at each corner (0.41 ns at ss_cold, 0.74 ns through a multiplexer before).
    * - 3
      - The latch edge came from a 1 um pull-up, 0.31 ns after the falling edge at ss_cold, so it depended on one weak device.
      - medium
-     - The edge now has to wait at the slow corners, where the step path is slowest, so a 2 um pull-up sets it to 0.17 ns at ss_cold; wider pull-ups made the loop a period late there.
+     - The edge has to wait for a carry's step at the slow corners, so a 4 um pull-up sets it to 0.10 ns after the falling edge at ss_cold and ss_hot; 8 um made a 2-LSB triangle at code 208.3 at ss_hot, and 3 um left under 0.3 ns of the period there.
      - The timing bench's latch edge at each corner; the dc row at ss_cold.
    * - 4
      - The mean code error grows to 1.2 LSB at the top of the range at the slow corners.

@@ -1,6 +1,6 @@
 # Runs of the schematic
 
-tadc was run as schematics: the xschem leaf cells with estimated wire loads, tadc_core and tadc_analog in SPICE, the loop's step path (the direction flip-flop and the nine multiplexers that drive the core) in the kit's standard cells from their SPICE netlists, and the rest of the counter in co-simulation through d_cosim. The DAC is drawn (make layout), but no bench simulates its extraction yet, so no figure here comes from an extracted layout. The rows come from `signoff run signoff/tadc.toml`, which CI runs; a single bench at one corner runs with `signoff sim signoff/tadc.toml BENCH --corner CORNER`.
+tadc was run as schematics: the xschem leaf cells with estimated wire loads, tadc_core and tadc_analog in SPICE, the loop's step path (the direction flip-flop, whose Q drives T, and the eight multiplexers that drive D7 to D0) in the kit's standard cells from their SPICE netlists, and the rest of the counter in co-simulation through d_cosim. The core is drawn (make layout), and signoff/tadc_core.toml judges the ladder's DNL on its extraction (Core layout); every other row here simulates the schematic. The rows come from `signoff run signoff/tadc.toml`, which CI runs; a single bench at one corner runs with `signoff sim signoff/tadc.toml BENCH --corner CORNER`.
 
 ## Rows of the specification
 
