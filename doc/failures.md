@@ -110,6 +110,12 @@ Figures from the benches timing and dc.
 
 **Steady inputs next to a level still run a 2-LSB triangle.** With the faster T, codes 112.3 and 240.3 hold one LSB at ss_cold, 240.3 and 208.3 at ss_hot, but code 16.3 runs 15, 16, 17, 16 at both slow corners and 112.3 runs 111 to 113 at tt (runs dc). The ladder bench gives the same level for both forms of each code, (n, 1) and (n + 1, 0), within 0.04 LSB, so the redundant count is not the cause. At ss_hot the level of code 16 sits 0.02 LSB below the input once the references' 5 ohm drop is counted, and the VIN node, behind its 5 kohm, moves by 0.1 to 0.4 LSB at the latch instant with the count's last step, so the comparator decides a state-dependent input near zero and repeats its last decision. This stays open with the comparator's work.
 
+**A filter capacitor on VIN made the triangle wander.** About 1 pF (cap_cmim, 26 x 26 um) from VIN to VSSA inside the core was meant to hold the coupled steps and the latch's kick on VIN to a few hundredths of an LSB. The kick then averaged into a slow shift of VIN through the 5 kohm (time constant 5 ns), and the count wandered: code 16.3 ran a 3-LSB triangle at ss_cold and code 112.3 a 2-LSB triangle with a mean error of 0.58 LSB at tt (runs dc). The capacitor was removed.
+
+**Wider switches for the lowest bits broke the ladder's binary balance.** Bits 0 and 1 and the termination leg at four fingers, instead of one, two and one, raised the ladder's worst DNL at tt from 0.39 to 0.93 LSB, at the carries of the three lowest bits (bench ladder, tt and ss_hot, no mismatch). The switch widths stay binary.
+
+**The resized latch and the 4 um latch edge leave four dc inputs and code 128.0 at tt.** With the latch's hold devices at 4 um and its SR inverters at 1.5/1 um, the period left is 0.38 and 0.42 ns at ss_cold and ss_hot (bench timing). The dc runs then hold one LSB at 27 of the 32 inputs of tt, ss_cold and ss_hot; codes 16.3 and 48.3 at ss_cold, 208.3 at ss_hot and 112.3 at tt run 2 LSB, and code 128.0 runs 4 LSB at tt while it holds one LSB at both slow corners. The remaining cause is the comparator's memory: VIN follows a VDAC step through the input pair's gate and n-well capacitance by about 23 %, and a decision of 0.1 mV after 0.8 mV of the other sign goes wrong at every corner (bench latch).
+
 ## Core layout
 
 Figures from `signoff run signoff/tadc_core.toml` and from Magic's extraction of the drawn core.
