@@ -42,7 +42,7 @@ Loop timing, section Budget at each corner, gives each segment of the period at 
 
 ## Comparator offset under mismatch
 
-`signoff sim benches/design.toml comparator_mismatch --corner tt -j 1 --samples 8` (schematic, with the clock gate at the core's 2 um pull-up) gives the input-referred offset of the preamplifier, latch and clock gate together for eight fixed-seed mismatch samples: -6.4, 3.1, -2.6, 2.9, -4.9, -6.4, -2.4 and -2.1 mV, a mean of -2.3 mV and a sample sigma of 3.7 mV. No limit binds it. It is several LSB, so it moves each sample's code, and it is on the pending list. The systematic offset without mismatch is -0.09 to +0.04 mV over the four corners (bench comparator_offset).
+`signoff sim benches/design.toml comparator_mismatch --corner tt -j 2 --samples 8` (schematic, with the clock gate at the core's 4 um pull-up) gives the input-referred offset of the preamplifier, latch and clock gate together for eight fixed-seed mismatch samples: -6.1, 3.4, -3.4, 3.4, -4.6, -7.1, -2.1 and -1.6 mV, a mean of -2.3 mV and a sample sigma of 4.0 mV. No limit binds it. It is several LSB, so it moves each sample's code, and it is on the pending list. The systematic offset without mismatch is -0.05 to +0.03 mV over the four corners (bench comparator_offset).
 
 ## Block benches
 
@@ -50,15 +50,15 @@ The leaf cells were sized on design benches, which CI does not run: `signoff sim
 
 | Bench | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| latch | latch edge to CMP at 0.35 mV after 0.8 mV of the opposite sign (the steady triangle), worst of VIN 0.10, 0.25 and 0.40 V at ss, VIN 0.25 V elsewhere | 0.464 ns | 0.788 ns | 0.736 ns | 0.409 ns |
-| latch | the same from the falling CLK edge, VIN 0.25 V | 0.599 ns | 0.984 ns | 0.935 ns | 0.507 ns |
-| latch | latch edge to CMP at 0.35 mV after 0.35 mV | 0.430 ns | 0.775 ns | 0.702 ns | 0.358 ns |
-| latch | latch edge to CMP at 0.1 mV after 0.1 mV | 0.507 ns | 0.856 ns | wrong decision | 0.441 ns |
+| latch | latch edge to CMP at 0.35 mV after 0.8 mV of the opposite sign (the steady triangle) | 0.506 ns | 0.749 ns | 0.750 ns | wrong decision |
+| latch | the same from the falling CLK edge | 0.583 ns | 0.861 ns | 0.864 ns | wrong decision |
+| latch | latch edge to CMP at 0.35 mV after 0.35 mV | 0.418 ns | 0.716 ns | 0.663 ns | 0.354 ns |
+| latch | latch edge to CMP at 0.1 mV after 0.1 mV | 0.503 ns | 0.796 ns | 0.877 ns | 0.528 ns |
 | latch | 0.1 mV after 0.8 mV of the opposite sign | wrong decision | wrong decision | wrong decision | wrong decision |
-| latch | supply current of the latch and of the clock gate | 93.6, 21.0 uA | 72.4, 18.4 uA | 80.8, 18.5 uA | 131.6, 23.9 uA |
-| comparator_offset | systematic offset and hysteresis | 0.013, 0 mV | 0.038, 0.050 mV | -0.088, 0 mV | -0.038, 0 mV |
+| latch | supply current of the latch and of the clock gate | 94.8, 22.1 uA | 73.8, 19.4 uA | 82.1, 19.5 uA | 129.2, 25.1 uA |
+| comparator_offset | systematic offset and hysteresis | -0.013, 0 mV | 0.025, 0.025 mV | -0.050, 0.025 mV | -0.038, 0 mV |
 | preamp | gain and -3 dB frequency | 4.09, 1.45 GHz | 3.45, 1.32 GHz | 4.01, 1.31 GHz | 4.00, 1.63 GHz |
 | preamp | output common mode | 0.286 V | 0.207 V | 0.305 V | 0.398 V |
 | ladder | mid-scale carry residue at the corner's latch instant | 0.14 LSB | 0.31 LSB | 0.31 LSB | 0.20 LSB |
 
-The latch, comparator_offset and comparator_mismatch benches instantiate the clock gate with the core's 2 um pull-up, so their latch edge is the loop's. The latch and comparator_offset rows come from `signoff sim benches/design.toml BENCH --corner CORNER -j 1 --samples 0` (schematic), the VIN sweep at ss from `--at vin=0.10,0.40` added to the same command. A wrong decision is one that a cycle of the pattern decided like the cycle before it. The comparator_offset limit of 0.05 mV is missed at ss_hot, and 0.1 mV after a larger opposite input is missed at every corner; Design failures, section Comparator with the core's clock gate, gives the causes.
+The latch, comparator_offset and comparator_mismatch benches instantiate the clock gate with the core's 4 um pull-up, so their latch edge is the loop's. The latch and comparator_offset rows come from `signoff sim benches/design.toml BENCH --corner CORNER -j 1 --samples 0` (schematic) at VIN 0.25 V. The latch bench steps VDAC 1.0 ns after the rising CLK edge at every corner, as the termination leg does at the slow corners; at ff_hot the latch fires before that step has passed the preamplifier, so the decision after a larger opposite input goes wrong there, while in the loop the termination leg moves 0.27 ns after the edge at ff_hot (Loop timing). A wrong decision is one that a cycle of the pattern decided like the cycle before it. A decision of 0.1 mV after a larger opposite input is wrong at every corner; Design failures, section Comparator with the core's clock gate, gives the causes. The preamp rows and the ladder's carry residue were not run again after the latch changes.
