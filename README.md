@@ -2,7 +2,7 @@
 
 tadc is an 8-bit tracking ADC hard macro for IHP SG13G2, made for the digital control loop of a buck converter. It converts an input of 0.10 to 0.40 V from an analog supply of 1.08 to 1.32 V over -40 to 125 C, clocked at 400 MHz, and gives a valid code within 400 ns of the release of power-down, so that the loop can duty-cycle it between bursts.
 
-An up/down counter drives an R-2R DAC as a triangular stair-step around the input, and a preamplifier and a StrongARM latch decide each period whether the DAC is above or below the input. The sum of the last maximum and the last minimum of the count at the comparator's reversals is the code, a double-data-rate code with no bit-bobble (see "A novel Approach for Extending the Bandwidth Limitation of Tracking-ADCs", Bachmann and Hofmann, section II.A, for the tracking loop and its slope limit).
+An up/down counter drives an R-2R DAC as a triangular stair-step around the input, and a preamplifier and a double-tail latch decide each period whether the DAC is above or below the input. The sum of the last maximum and the last minimum of the count at the comparator's reversals is the code, a double-data-rate code with no bit-bobble (see "A novel Approach for Extending the Bandwidth Limitation of Tracking-ADCs", Bachmann and Hofmann, section II.A, for the tracking loop and its slope limit).
 
 ## Block diagram
 
@@ -16,7 +16,7 @@ An up/down counter drives an R-2R DAC as a triangular stair-step around the inpu
  VIN ----------------------------------------------> [tadc_preamp] <--------+
                                                     PMOS input, rppd loads
                                                              |  OUTP, OUTN
- CLK --> [tadc_clkgate] -- LCLK ------------------> [tadc_latch] StrongARM, SR
+ CLK --> [tadc_clkgate] -- LCLK ------------------> [tadc_latch] double-tail, SR
  PD ---> [tadc_header] -- PDA to every block                 |  CMP
   |                                                          v
   +-------------------------------------------------> [tadc_logic] SystemVerilog
@@ -29,27 +29,27 @@ The DAC has 257 levels: the termination leg is switched like the other legs and 
 
 ## Results
 
-Every figure below comes from the schematic: the xschem leaf cells with estimated wire loads, the upper levels in SPICE, the loop's step path in the kit's standard cells, and the rest of the logic in co-simulation. The core is drawn by `make layout`; signoff/tadc_core.toml judges its DRC, its LVS and the ladder's DNL on its extraction (Core layout), while the rows below still simulate the schematic. The run is `signoff run signoff/tadc.toml`, as CI runs it, which holds each row at the corners it names; the typical corner is tt, VDDA = VDDD = 1.2 V, 27 C. Runs of the schematic lists every row, and Loop timing gives the period's budget at each corner.
+Every figure below comes from the schematic: the xschem leaf cells with estimated wire loads, the upper levels in SPICE, the loop's step path in the kit's standard cells (the direction flip-flop, whose Q drives T, and the eight multiplexers of D7 to D0), and the rest of the logic in co-simulation. The run is `signoff run signoff/tadc.toml`, as CI's script ran it on a clean clone, which holds each row at the corners it names; the typical corner is tt, VDDA = VDDD = 1.2 V, 27 C. The core is drawn whole by `make layout`, and `signoff run signoff/tadc_core.toml` judges its DRC (clean), its LVS (a match) and the ladder's DNL on its extraction (0.434 LSB, mean plus three sigma of 40 samples, met), with a planted layout fault that the DNL row catches (Core layout); the rows below do not yet simulate that extraction. Runs of the schematic lists every row, and Loop timing gives the period's budget at each corner.
 
 | Row | Limit | At tt | Worst corner | Met |
 |---|---|---|---|---|
 | Wake at 3/4 scale (wake_tt, wake) | at most 400 ns | 215 ns | 220 ns, ss_cold and ss_hot | yes |
 | Wake at 0.10 and 0.40 V (wake_ends) | at most 400 ns | 372.5 ns | 372.5 ns, every corner | yes |
-| Wake a few LSB inside the ends (wake_near_ends) | at most 400 ns | 367.5 ns | 370 ns, ss_cold | yes |
+| Wake a few LSB inside the ends (wake_near_ends) | at most 400 ns | 367.5 ns | 370 ns, ss_hot | yes |
 | Wake with VDDD and VDDA apart (wake_logic_high, wake_logic_low) | at most 400 ns | | 225 ns, ss_cold | yes |
 | Mean code of eight DC inputs (dc_error) | at most 2 LSB | 0.8 LSB | 0.8 LSB, tt and ff_hot | yes |
 | Worst DNL, mean + 3 sigma of 40 samples (dnl_mc) | at most 0.5 LSB | 0.446 LSB | | yes |
-| Power-down current (pd_current) | at most 2 uA | | 1.48 uA, ff_hot | yes |
-| Power-down current, VDDD and VDDA apart (pd_logic_high, pd_logic_low) | at most 2 uA | | 1.54 uA, ff_hot | yes |
-| Active power (active_power) | at most 0.8 mW | 0.524 mW | | yes |
+| Power-down current (pd_current) | at most 2 uA | | 1.47 uA, ff_hot | yes |
+| Power-down current, VDDD and VDDA apart (pd_logic_high, pd_logic_low) | at most 2 uA | | 1.53 uA, ff_hot | yes |
+| Active power (active_power) | at most 0.8 mW | 0.534 mW | | yes |
 | Bias start-up at -40 and 125 C (bias_start) | at most 100 ns | 20.2 ns | 31.2 ns, ss_cold | yes |
 | Bias start-up from a VDDA ramp (bias_ramp_start) | at most 100 ns | 0 ns | 0 ns | yes |
 | Slew-limited bandwidth (slew_bw, stretch) | at least 499.3 kHz | | 499.31 kHz, ss_cold and ss_hot | yes |
-| Steady triangle (dc_triangle) | at most 1 LSB | 2 LSB at code 112.3 | 2 LSB, six of eight inputs at ss_cold and ss_hot | no |
-| Steady triangle on level 128.0 (dc_triangle_on_level) | at most 1 LSB | 1 LSB | 4 LSB, ss_cold and ss_hot | no |
-| Steady triangle, 8 mismatch samples (dc_triangle_mismatch) | at most 1 LSB | 2 LSB in four samples | | no |
+| Steady triangle (dc_triangle) | at most 1 LSB | 2 LSB at code 112.3 | 2 LSB at 5 of the 32 inputs | no |
+| Steady triangle on level 128.0 (dc_triangle_on_level) | at most 1 LSB | 4 LSB | one LSB at ss_cold, ss_hot and ff_hot | no |
+| Steady triangle, 8 mismatch samples (dc_triangle_mismatch) | at most 1 LSB | 1 LSB in every sample | | yes |
 
-The model's SNDR and its agreement with the transistors, the logic bench, the reset test, the flow and the drawn core's sign-off are not built yet. Those rows, the rows above that are not met, and every other part not built yet are on the pending list (signoff/pending), which CI prints.
+The model's SNDR and its agreement with the transistors, the logic bench, the reset test and the flow are not built yet. Those rows, the rows above that are not met, and every other part not built yet are on the pending list (signoff/pending), which CI prints.
 
 ## Ports
 

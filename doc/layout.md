@@ -37,16 +37,18 @@ Each comparator cell is a stack of device rows and channels of Metal2 tracks, wi
 
 signoff/tadc_core.toml judges the drawn core: DRC in the kit's KLayout deck, LVS against build/lvs/tadc_core.spice, and the row dnl_mc on the extracted core (capacitance only) with the ladder bench. `make netlists` writes build/lvs/tadc_core.spice from the leaf netlists without their cap_cpara wire loads, followed by spice/tadc_core.spice; the xschem cells keep their estimates for the schematic runs. The bias, which the ladder bench needs for VBP, is included as a netlist rather than listed as a cell, since it is never drawn with the core.
 
+The results below come from `signoff run signoff/tadc_core.toml` as CI runs it.
+
 | Check | Result |
 |---|---|
 | DRC, kit's KLayout deck | no error |
-| LVS | match |
-| dnl_mc, at most 0.5 LSB | 0.432 LSB, mean plus three sigma of 40 samples on the extracted core at tt; 0.395 LSB without mismatch, as on the schematic |
-| Fault short_ladder_unit | 0.78, 0.88 and 1.02 LSB in the first three samples |
+| LVS | match, 266 devices and 19 ports |
+| dnl_mc, at most 0.5 LSB | 0.434 LSB, mean plus three sigma of 40 fixed-seed samples on the extracted core at tt |
+| Fault short_ladder_unit (an MSB unit drawn 27.59 um long in place of 27.95 um) | caught: dnl_mc 1.26 LSB, mean plus three sigma of 40 samples |
 
 ## Leg nets
 
-The switches' LEG tracks now lie nearest the device rows and are at most 0.6 um wide, with an empty track's gap before the VREFN and VREFP tracks, so each LEG stub runs only a short way beside its neighbours to the references. Total capacitance of each leg net in Magic's extraction, before (tadc_dac as main has it) and after:
+The switches' LEG tracks now lie nearest the device rows and are at most 0.6 um wide, with an empty track's gap before the VREFN and VREFP tracks, so each LEG stub runs only a short way beside its neighbours to the references. Total capacitance of each leg net in Magic's extraction, before this drawing of the switches and after:
 
 | Net | Before (fF) | After (fF) |
 |---|---|---|

@@ -4,7 +4,7 @@ tadc was run as schematics: the xschem leaf cells with estimated wire loads, tad
 
 ## Rows of the specification
 
-From `signoff run signoff/tadc.toml` in CI's script on a clean clone (schematic, every corner the row names). The dc bench's window after the count arrives was then lengthened from 200 to 330 ns, so that a 4-LSB triangle still gives a mean; only code 128.0 at the slow corners was run again after that change (`signoff sim signoff/tadc.toml dc --corner ss_cold,ss_hot --at vin_code=128.0 --samples 0`), and its figures are the ones given here.
+From `signoff run signoff/tadc.toml` in CI's script on a clean clone (schematic, every corner the row names).
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
@@ -12,8 +12,8 @@ From `signoff run signoff/tadc.toml` in CI's script on a clean clone (schematic,
 | wake | at most 400 ns | 215 to 220 ns | ss_cold, ss_hot |
 | dc_error | at most 2 LSB | 0.2 to 0.8 LSB at every corner | tt and ff_hot, codes 16.3 to 112.3 |
 | dnl_mc | at most 0.5 LSB | 0.446 LSB, mean plus three sigma of 40 samples | tt |
-| pd_current | at most 2 uA | 1.48 uA | ff_hot |
-| active_power | at most 0.8 mW | 0.524 mW | tt |
+| pd_current | at most 2 uA | 1.47 uA | ff_hot |
+| active_power | at most 0.8 mW | 0.534 mW | tt |
 | bias_start | at most 100 ns | 8.9 to 31.2 ns | ss, -40 C |
 | slew_bw (stretch) | at least 499.3 kHz | 499.31 kHz, one LSB a cycle | ss_cold and ss_hot |
 
@@ -24,15 +24,15 @@ The rows of the model, the logic bench, the reset test and the flow have no benc
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
 | wake_ends | at most 400 ns | 372.5 ns at 0.10 and 0.40 V | every corner |
-| wake_near_ends | at most 400 ns | 365 to 370 ns at codes 3.3 and 252.7 | ss_cold and ss_hot, code 3.3 |
+| wake_near_ends | at most 400 ns | 365 to 370 ns at codes 3.3 and 252.7 | ss_hot, code 3.3 |
 | wake_over_range | at most 400 ns | 372.5 ns at 0.41 V, CODE/2 saturated at 256 | every corner |
 | wake_carry | at most 400 ns | 217.5 ns at code 193.3 from below | ss_cold and ss_hot |
 | wake_logic_high, wake_logic_low | at most 400 ns | 215 to 225 ns | ss_cold, VDDD 1.08 V with VDDA 1.32 V |
-| pd_logic_high, pd_logic_low | at most 2 uA | 1.26 and 1.54 uA at ff_hot, under 4 nA at ss_cold | ff_hot, VDDD 1.08 V with VDDA 1.32 V |
-| dc_triangle | at most 1 LSB | 1 LSB at every input at ff_hot and at seven of eight at tt; 2 LSB at six of eight inputs at ss_cold and ss_hot, missed | ss_cold, ss_hot |
-| dc_triangle_on_level | at most 1 LSB | 1 LSB at tt and ff_hot; 4 LSB at ss_cold and ss_hot, missed | ss_cold, ss_hot |
-| dc_triangle_mismatch | at most 1 LSB | 2 LSB in four of eight samples, missed | tt, code 144.3, 8 samples |
-| dc_on_level | at most 2 LSB | 0.5 LSB at tt and ff_hot, 0.03 LSB at ss_cold, 0.26 LSB at ss_hot | tt, ff_hot |
+| pd_logic_high, pd_logic_low | at most 2 uA | 1.26 and 1.53 uA at ff_hot, under 4 nA at ss_cold | ff_hot, VDDD 1.08 V with VDDA 1.32 V |
+| dc_triangle | at most 1 LSB | 1 LSB at 27 of the 32 inputs; 2 LSB at codes 16.3 and 48.3 at ss_cold, 208.3 at ss_hot and 112.3 at tt and ff_hot, missed | ss_cold, ss_hot, tt, ff_hot |
+| dc_triangle_on_level | at most 1 LSB | 1 LSB at ss_cold, ss_hot and ff_hot; 4 LSB at tt, missed | tt |
+| dc_triangle_mismatch | at most 1 LSB | 1 LSB in each of eight samples | tt, code 144.3, 8 samples |
+| dc_on_level | at most 2 LSB | 0.49 to 0.5 LSB at every corner | ss_cold, ss_hot, ff_hot |
 | bias_before_hold | at most 45 ns | 31.2 ns | ss, -40 C |
 | bias_ramp_start | at most 100 ns | 0 ns: the bias is within 5 % before VDDA ends its 1 us ramp, at -40 and 125 C | every corner |
 
