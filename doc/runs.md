@@ -42,7 +42,7 @@ Loop timing, section Budget at each corner, gives each segment of the period at 
 
 ## Comparator offset under mismatch
 
-`signoff sim benches/design.toml comparator_mismatch --corner tt -j 2 --samples 8` (schematic, with the clock gate at the core's 4 um pull-up) gives the input-referred offset of the preamplifier, latch and clock gate together for eight fixed-seed mismatch samples: -6.1, 3.4, -3.4, 3.4, -4.6, -7.1, -2.1 and -1.6 mV, a mean of -2.3 mV and a sample sigma of 4.0 mV. No limit binds it. It is several LSB, so it moves each sample's code, and it is on the pending list. The systematic offset without mismatch is -0.05 to +0.03 mV over the four corners (bench comparator_offset).
+`signoff sim benches/design.toml comparator_mismatch --corner tt -j 2 --samples 8` (schematic, with the clock gate at the core's 4 um pull-up) gives the input-referred offset of the preamplifier, latch and clock gate together for eight fixed-seed mismatch samples: -6.1, 3.4, -3.4, 3.4, -4.6, -7.1, -2.1 and -1.6 mV, a mean of -2.3 mV and a sample sigma of 4.0 mV. No limit binds it. It is several LSB, so it moves each sample's code; the whole loop still holds a one-LSB triangle in each of the eight samples (row dc_triangle_mismatch). The systematic offset without mismatch is -0.05 to +0.03 mV over the four corners (bench comparator_offset).
 
 ## Block benches
 
