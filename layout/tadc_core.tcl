@@ -707,6 +707,7 @@ proc draw_stack {stack left_columns right_columns ports partial {base 0}} {
     foreach stub $stubs {draw_stub $stub}
 
     # tracks of Metal2, joined to their column by via2
+    set ends {}
     dict for {key xs} $reach {
         lassign [split $key ,] i net side
         lassign [dict get $tracks $i $net,$side] y1 y2
@@ -719,6 +720,20 @@ proc draw_stack {stack left_columns right_columns ports partial {base 0}} {
             rect via2 [expr {$c1 + 0.05}] [expr {$y1 + 0.05}] [expr {$c2 - 0.05}] [expr {$y2 - 0.05}]
             dict lappend spans $net $y1 $y2
         }
+        dict set ends $key [list $left $right]
+    }
+    # The two tracks of a matched pair in one channel span the same x, so
+    # that both carry the same wire and coupling.
+    global mirror
+    dict for {key span} $ends {
+        lassign [split $key ,] i net side
+        lassign $span left right
+        if {[dict exists $mirror $net] && [dict exists $ends $i,[dict get $mirror $net],$side]} {
+            lassign [dict get $ends $i,[dict get $mirror $net],$side] other_left other_right
+            set left [expr {min($left, $other_left)}]
+            set right [expr {max($right, $other_right)}]
+        }
+        lassign [dict get $tracks $i $net,$side] y1 y2
         rect m2 $left $y1 $right $y2
     }
 
@@ -1208,16 +1223,40 @@ proc preamp_stack {} {
     set stack [list {rail VSSA}]
     lappend stack [list channel [list SPACE above 1.0]]
     lappend stack [list row R down $resistors]
-    lappend stack [list channel [list O1N below $t O1P below $t OUTN below $t OUTP below $t TAIL below $t \
-        INP above $t INN above $t O1P above $t O1N above $t]]
+    # Track orders mirror about the centre (INP, O1N, OUTP against INN, O1P,
+    # OUTN), so each side of the pair sees the same neighbours. Tracks that
+    # the row below reaches stay under those of the row above.
+    lappend stack [list channel [list O1N below $t OUTP below $t TAIL below $t OUTN below $t O1P below $t \
+        O1N above $t INP above $t INN above $t O1P above $t]]
     lappend stack [list row IN up [list {well CS1} {TAPCS1 ntap 0 0 0 CS1 -} {*}[pair M1 M2] \
         {TAPCS1B ntap 0 0 0 CS1 -} {well CS2} {TAPCS2 ntap 0 0 0 CS2 -} {*}[pair M3 M4]]]
-    lappend stack [list channel [list CS1 below $t O1N below $t O1P below $t CS2 below $t OUTN below $t \
-        OUTP below $t VBP above $t PD above $t]]
+    lappend stack [list channel [list CS2 below $t OUTP below $t O1N below $t CS1 below $t O1P below $t \
+        OUTN below $t PD above $t VBP above $t]]
     lappend stack [list row TAIL up [list {well VDDA} {TAPA ntap 0 0 0 VDDA -} \
         [device MPD] [device MTAIL1] [device MTAIL2] {TAPB ntap 0 0 0 VDDA -}]]
     lappend stack [list channel [list VDDA below $supply_track TAIL below $t CS1 below $t CS2 below $t]]
     return $stack
+}
+
+# matched nets of the comparator, each with its partner
+set mirror {}
+foreach {a b} {INP INN O1N O1P OUTP OUTN DN DP OUTA OUTB RST SET RSTB SETB CMPB CMP NQB NQ} {
+    dict set mirror $a $b
+    dict set mirror $b $a
+}
+
+# An empty track between each output and its inverter's output: the
+# inverter's Miller coupling is the largest load on OUTA and OUTB, and
+# tracks of unequal length leave it unequal.
+proc spaced {tracks} {
+    global track_width
+    set result {}
+    set count 0
+    foreach {net side width} $tracks {
+        if {$net in {OUTA SET}} {lappend result SPACE[incr count] $side $track_width}
+        lappend result $net $side $width
+    }
+    return $result
 }
 
 proc latch_stack {} {
@@ -1225,31 +1264,40 @@ proc latch_stack {} {
     set t $track_width
     set stack [list {rail VSSA}]
     # input stage and clock driver
-    lappend stack [list channel [list LCLKB above $t DN above $t DP above $t]]
+    # Track and column orders mirror about the centre (DN, OUTA, RST, RSTB,
+    # CMPB against DP, OUTB, SET, SETB, CMP), so the regenerating nodes see
+    # the same neighbours on each side; DN and DP meet only clocks of one phase.
+    lappend stack [list channel [list SPACE1 above $t DN above $t LCLKB above $t DP above $t]]
     lappend stack [list row N1 down [list [device MCLKN] [device MR1] [device MR2]]]
     lappend stack [list channel [list LCLK below $t LCLKB below $t \
-        LCLK above $t LCLKB above $t INP above $t INN above $t]]
+        LCLK above $t LCLKB above $t SPACE1 above $t INP above $t INN above $t SPACE2 above $t]]
     lappend stack [list row P1 up [list {well VDDA} {TAPA ntap 0 0 0 VDDA -} \
         [device MCLKP] [device MT1] {*}[pair MIN1 MIN2] [device MK1] [device MK2] {TAPB ntap 0 0 0 VDDA -}]]
-    lappend stack [list channel [list VDDA below $supply_track LCLKB below $t TAIL1 below $t \
-        DN below $t DP below $t LCLK below $t]]
+    lappend stack [list channel [list LCLK below $t LCLKB below $t VDDA below $supply_track \
+        SPACE1 below $t DN below $t TAIL1 below $t DP below $t SPACE2 below $t]]
     # regenerating stage, buffers and SR latch
     lappend stack {rail VSSA}
-    set outputs {OUTA OUTB SET RST SETB RSTB CMP CMPB}
+    set side_a {OUTA RST RSTB CMPB}
+    set side_b {OUTB SET SETB CMP}
     set tracks {}
-    foreach net [list TAIL2 {*}$outputs NQ NQB] {lappend tracks $net above $t}
+    foreach net [list NQB {*}[lreverse $side_a] TAIL2 {*}$side_b NQ] {lappend tracks $net above $t}
+    set tracks [spaced $tracks]
     lappend stack [list channel $tracks]
     lappend stack [list row N2 down [list [device MT2] [device MNA] [device MNB] [device MI1N] [device MI2N] \
         [device MI3N] [device MI4N] [device MQ3] [device MQ4] [device MQB3] [device MQB4]]]
     set tracks {}
-    foreach net [list LCLK {*}$outputs] {lappend tracks $net below $t}
-    foreach net [list DN DP {*}$outputs] {lappend tracks $net above $t}
+    foreach net [list {*}[lreverse $side_a] LCLK {*}$side_b] {lappend tracks $net below $t}
+    foreach net [list {*}[lreverse $side_a] DN DP {*}$side_b] {lappend tracks $net above $t}
+    set tracks [spaced $tracks]
     lappend stack [list channel $tracks]
     lappend stack [list row P2 up [list {well VDDA} {TAPC ntap 0 0 0 VDDA -} \
         [device MPA] [device MPB] [device MHA] [device MHB] [device MI1P] [device MI2P] [device MI3P] \
         [device MI4P] [device MQ1] [device MQ2] [device MQB1] [device MQB2] {TAPD ntap 0 0 0 VDDA -}]]
-    set tracks [list VDDA below $supply_track]
-    foreach net $outputs {lappend tracks $net below $t}
+    set tracks {}
+    foreach net [lreverse $side_a] {lappend tracks $net below $t}
+    lappend tracks VDDA below $supply_track
+    foreach net $side_b {lappend tracks $net below $t}
+    set tracks [spaced $tracks]
     lappend stack [list channel $tracks]
     return $stack
 }
@@ -1269,11 +1317,11 @@ proc clkgate_stack {} {
 # columns: ports at the left, joined nets at the right; the nets that
 # join the next cell face it
 set comparator_cells {
-    tadc_preamp {INN 0.3 INP 0.3 VBP 0.3 PD 0.3 VDDA 1.0 VSSA 1.0}
-                {TAIL 0.6 CS1 0.6 CS2 0.6 O1N 0.3 O1P 0.3 OUTN 0.3 OUTP 0.3}
+    tadc_preamp {INN 0.3 VBP 0.3 INP 0.3 PD 0.3 VDDA 1.0 VSSA 1.0}
+                {TAIL 0.6 OUTP 0.3 O1N 0.3 CS1 0.6 O1P 0.3 OUTN 0.3 CS2 0.6}
                 {INP INN OUTP OUTN VBP PD VDDA VSSA} preamp_stack
-    tadc_latch  {INP 0.3 INN 0.3 VDDA 1.0 VSSA 1.0}
-                {LCLKB 0.3 DN 0.3 DP 0.3 OUTA 0.3 OUTB 0.3 SET 0.3 RST 0.3 SETB 0.3 RSTB 0.3 CMPB 0.3 CMP 0.3 LCLK 0.3}
+    tadc_latch  {INP 0.3 INN 0.3 SPACE 0.3 VDDA 1.0 VSSA 1.0}
+                {CMPB 0.3 RSTB 0.3 RST 0.3 SPACE1 0.3 OUTA 0.3 DN 0.3 LCLKB 0.3 DP 0.3 OUTB 0.3 SPACE2 0.3 SET 0.3 SETB 0.3 CMP 0.3 LCLK 0.3}
                 {INP INN LCLK CMP CMPB VDDA VSSA} latch_stack
     tadc_clkgate {LCLK 0.3 CLK 0.3 PD 0.3 VDDX 1.0 VSSA 1.0}
                 {}
