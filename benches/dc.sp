@@ -22,16 +22,11 @@ videal ideal 0 {vin_code}
 .options method=gear reltol=1e-3
 .save v(clk) v(pd) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(t) v(valid)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(ideal) v(level) v(xdut.xcore.outp) v(xdut.xcore.outn)
++ v(ideal) v(level)
 .tran 50p {t_run}
 
 .control
 run
-* preamplifier output common mode over the last 100 ns
-let common_mode = (v(xdut.xcore.outp) + v(xdut.xcore.outn)) / 2
-let run_end = time[length(time) - 1]
-let average_from = run_end - 100n
-meas tran vcm_out_v avg common_mode from=$&average_from to=$&run_end
 source $ROOT/benches/tadc_record.spice
 .endc
 .end

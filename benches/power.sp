@@ -24,9 +24,11 @@ videal ideal 0 {code_start}
 
 .control
 * steady input at a major carry
-run
+* It tracks from about 90 ns after the release, so 250 ns of its two-cycle
+* pattern make the steady mean; only the ramp needs the whole run.
+tran 50p 400n
 let power = -(v(vdda) * i(vvdda) + v(vrefp) * i(vrefp_source) + v(vrefn) * i(vrefn_source))
-meas tran p_steady_w avg power from=200n to=700n
+meas tran p_steady_w avg power from=150n to=400n
 * quarter-range ramp
 alterparam code_start=96
 alterparam ramp_lsb=64
