@@ -12,9 +12,9 @@ LAYOUT_TOP := tadc_core
 LAYOUTS := tadc_r2r $(SWITCHES) tadc_header tadc_dac tadc_preamp tadc_latch tadc_clkgate $(LAYOUT_TOP)
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
 
-.PHONY: all netlists cosim layout picture wake test pytest signoff clean
+.PHONY: all netlists cosim layout pex picture wake test pytest signoff clean
 
-all: netlists cosim layout
+all: netlists cosim layout pex
 
 netlists: $(NETLISTS) build/lvs/tadc_core.spice
 
@@ -73,6 +73,23 @@ $(LAYOUT_GDS): build/layout/%.gds: build/layout/magic.stamp scripts/extblock.py
 	@$(PYTHON_EXE) scripts/extblock.py build/layout/$(LAYOUT_TOP).magic.gds $@ $*
 
 layout: $(LAYOUT_GDS)
+
+# The extracted core that sign-off simulates: Magic extracts the GDS flat,
+# capacitance only, and merge_fingers.py makes each multi-finger MOS one
+# instance again. Magic exits 0 even when the script fails, so its netlist
+# is removed first and must exist afterwards.
+build/pex/tadc_core.spice: build/layout/tadc_core.gds layout/extract.tcl scripts/merge_fingers.py \
+	    build/lvs/tadc_core.spice
+	@mkdir -p build/pex
+	@echo "pex: magic layout/extract.tcl"
+	@rm -f build/pex/tadc_core.magic.spice $@
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null \
+	    > build/pex/magic.log 2>&1; \
+	    grep "^pex:" build/pex/magic.log; \
+	    test -s build/pex/tadc_core.magic.spice || { tail -n 20 build/pex/magic.log; exit 1; }
+	@python3 scripts/merge_fingers.py build/pex/tadc_core.magic.spice build/lvs/tadc_core.spice $@
+
+pex: build/pex/tadc_core.spice
 
 # the picture of the core for the documents, committed
 picture: build/layout/tadc_core.gds scripts/layout_png.py
