@@ -129,4 +129,6 @@ Figures from `signoff run signoff/tadc_core.toml` and from Magic's extraction of
 **Leg fingers coupled to the references.** In the switches each LEG stub crossed a 1.5 um reference track to reach its own, so every LEG finger ran about 2 um beside its VREFN or VREFP neighbours; LEG7 carried 185 fF, 118 fF of it to the references. The LEG tracks now lie nearest the rows, 0.6 um wide, and LEG7 carries 122 fF (Core layout, section Leg nets).
 
 
-**The drawn latch decided on its wiring, not its input.** Tracks and columns were laid in the order the nets were listed, so OUTB ran beside SET in every channel and in its column (17.9 fF) while OUTA had no such neighbour, DN beside LCLKB (6.6 fF) and DP beside OUTA. A StrongARM turns a load mismatch of a few per cent into millivolts of offset: on Magic's extraction the comparator in the core held CMP high 20 LSB below its trip point at tt, and the dc run at code 144.3 settled into a 4-LSB triangle near code 184. The comparator's tracks and columns now mirror about the centre (each matched net has its partner's neighbours), an empty track separates each output from its inverter's output, and the two tracks of a matched pair span the same length. DN and DP then differ by 0.7 fF in 33 fF, OUTA and OUTB by 0.06 fF, and the extracted comparator trips between 0.5 and 1 LSB above the level at tt (a scratch bench stepping VIN about level 144 with the code held, on the extraction before the last 0.3 fF of DN's balance).
+**The drawn latch decided on its wiring, not its input.** Tracks and columns were laid in the order the nets were listed, so OUTB ran beside SET in every channel and in its column (17.9 fF) while OUTA had no such neighbour, DN beside LCLKB (6.6 fF) and DP beside OUTA. A StrongARM turns a load mismatch of a few per cent into millivolts of offset: on Magic's extraction the comparator in the core held CMP high 20 LSB below its trip point at tt, and the dc run at code 144.3 settled into a 4-LSB triangle near code 184. The comparator's tracks and columns now mirror about the centre (each matched net has its partner's neighbours), an empty track separates each output from its inverter's output, and the two tracks of a matched pair span the same length. DN and DP then differ by 0.7 fF in 33 fF, OUTA and OUTB by 0.06 fF, and the extracted comparator trips 0.625 LSB above the level of code 144 at tt with no hysteresis at quarter-LSB steps (`signoff sim benches/core.toml core_comparator --corner tt`).
+
+**The drawn comparator decides a period late.** Every net of the comparator's cells runs as a track across its stack to a column at the cell's right edge, so in the extraction view OUTA and OUTB carry about 37 fF each, SETB and RSTB about 43 fF and CMP about 39 fF, against a few femtofarads of estimated wire on the schematic. The regeneration and the SR stage then take so long that CMP reaches the direction flip-flop after the next rising edge, and the loop runs a 3-LSB triangle at code 144.3 at tt and a 4-LSB triangle at ss_cold (`signoff sim benches/core.toml dc --corner CORNER --at vin_code=144.3`). An SR stage about three times as wide left both triangles as they were and was reverted. The fix is a compact latch drawn with short internal nets, which is open; signoff/tadc.toml keeps the schematic until then.

@@ -61,9 +61,18 @@ Magic writes every finger as its own device, and each PSP instance costs evaluat
 | spec group | 865 s | 282 s | the same |
 | faults group | 771 s | 299 s | the same |
 | whole run | 27 min 16 s | 9 min 42 s | the same |
-| closed-loop dc run at tt, vin_code 144.3 | 411 s, an earlier run (schematic 147 s) | 190 s | `signoff sim CONFIG dc --corner tt --at vin_code=144.3 --samples 0 -j 1` |
+| closed-loop dc run at tt, vin_code 144.3 | 411 s, an earlier run (schematic 147 s) | 209 s | `signoff sim benches/core.toml dc --corner tt --at vin_code=144.3 --samples 0 -j 1` |
 
-The column for Magic's extraction ran the same configuration without `extracted`, so that signoff extracts the core itself. The dc run used a copy of signoff/tadc.toml in which tadc_core, with this extraction, replaces the leaf cells drawn in it. Its transient completed, but the bench's probes v(xdut.xcore.outp) and v(xdut.xcore.outn) name nets that are not labelled in the layout's top cell; Magic calls them xtadc_preamp.OUTP and xtadc_preamp.OUTN, so the run gave no figure. Labels OUTP and OUTN in the top cell would give the bench its names.
+The column for Magic's extraction ran the same configuration without `extracted`, so that signoff extracts the core itself. benches/core.toml lists tadc_core with this extraction in place of the leaf cells drawn in it; CI does not run it.
+
+## Comparator
+
+The comparator's tracks and columns mirror about the centre: each matched net (INP, O1N, OUTP, DN, OUTA, RST, RSTB, CMPB against its partner) has its partner's neighbours, an empty track parts each latch output from its inverter's output, and the two tracks of a matched pair in a channel span the same length. The drawn nets are still long, since every net runs to a column at its cell's right edge, and the latch decides a period late on the extraction (Design failures, section Core layout).
+
+| Figure, extraction view at tt | Result | Command |
+|---|---|---|
+| Trip point with code 144 held, VIN stepped in quarter LSB | 0.625 LSB above the level, no hysteresis | `signoff sim benches/core.toml core_comparator --corner tt` |
+| dc run at code 144.3: mean error, triangle | 0.8 LSB, 3 LSB | `signoff sim benches/core.toml dc --corner tt --at vin_code=144.3 --samples 0` |
 
 ## Leg nets
 
