@@ -37,21 +37,21 @@ Each comparator cell is a stack of device rows and channels of Metal2 tracks, wi
 
 signoff/tadc_core.toml judges the drawn core: DRC in the kit's KLayout deck, LVS against build/lvs/tadc_core.spice, and the row dnl_mc with the ladder bench on the extraction view that `make pex` writes (below). `make netlists` writes build/lvs/tadc_core.spice from the leaf netlists without their cap_cpara wire loads, followed by spice/tadc_core.spice; the xschem cells keep their estimates for the schematic runs. The bias, which the ladder bench needs for VBP, is included as a netlist rather than listed as a cell, since it is never drawn with the core.
 
-The results below come from `signoff run signoff/tadc_core.toml -j 4`.
+The results below come from `signoff run signoff/tadc_core.toml`, as CI's script ran it on a clean clone with the mirrored comparator.
 
 | Check | Result |
 |---|---|
 | DRC, kit's KLayout deck | no error |
 | LVS | match, 266 devices and 19 ports; the extraction view matches too |
-| pex | 3523 fF of wiring in the extraction view |
-| dnl_mc, at most 0.5 LSB | 0.442 LSB, mean plus three sigma of 40 fixed-seed samples on the extraction view at tt |
-| Fault short_ladder_unit (an MSB unit drawn 27.59 um long in place of 27.95 um) | caught: dnl_mc 1.23 LSB, mean plus three sigma of 40 samples |
+| pex | 3535 fF of wiring in the extraction view |
+| dnl_mc, at most 0.5 LSB | 0.433 LSB, mean plus three sigma of 40 fixed-seed samples on the extraction view at tt |
+| Fault short_ladder_unit (an MSB unit drawn 27.59 um long in place of 27.95 um) | caught: dnl_mc 1.28 LSB, mean plus three sigma of 40 samples |
 
 ## Extraction view
 
 `make pex` writes build/pex/tadc_core.spice, the netlist that sign-off simulates for the core. layout/extract.tcl reads build/layout/tadc_core.gds into Magic, flattens it and extracts it with capacitance only (to substrate and coupling, no threshold, no resistance), keeping the schematic's port order and the names of Magic's labels. scripts/merge_fingers.py then makes each multi-finger MOS one instance again: fingers with the same model, gate, bulk, l and source and drain nets become one device whose w is the total width and ng the finger count, with Magic's diffusion areas and perimeters summed. That is the kit's convention, and it gives each device one mismatch draw of the right size, where m would share one draw among copies and overstate the mismatch. Every capacitor and resistor is kept; the 51 resistor-body nets, which carry only capacitance, are tied to ground through 1e15 ohm, since ngspice cannot find an operating point with them floating.
 
-Magic writes every finger as its own device, and each PSP instance costs evaluation time and internal nodes, so the merge is what makes the extracted core fast enough for the closed-loop rows. You see the figures below at 4 cores, with the machine shared.
+Magic writes every finger as its own device, and each PSP instance costs evaluation time and internal nodes, so the merge is what makes the extracted core fast enough for the closed-loop rows. You see the figures below at 4 cores, with the machine shared, on the layout before the comparator's tracks were mirrored.
 
 | Figure | Magic's extraction | Extraction view | Command |
 |---|---|---|---|
