@@ -722,17 +722,9 @@ proc draw_stack {stack left_columns right_columns ports partial {base 0}} {
         }
         dict set ends $key [list $left $right]
     }
-    # The two tracks of a matched pair in one channel span the same x, so
-    # that both carry the same wire and coupling.
-    global mirror
     dict for {key span} $ends {
         lassign [split $key ,] i net side
         lassign $span left right
-        if {[dict exists $mirror $net] && [dict exists $ends $i,[dict get $mirror $net],$side]} {
-            lassign [dict get $ends $i,[dict get $mirror $net],$side] other_left other_right
-            set left [expr {min($left, $other_left)}]
-            set right [expr {max($right, $other_right)}]
-        }
         lassign [dict get $tracks $i $net,$side] y1 y2
         rect m2 $left $y1 $right $y2
     }
@@ -1118,14 +1110,11 @@ proc draw_dac {} {
 }
 
 #----------------------------------------------------------------
-# tadc_preamp, tadc_latch, tadc_clkgate
+# comparator: sizes and placement
 #----------------------------------------------------------------
 
 # Devices come from the built netlists, with the parameters that
 # spice/tadc_core.spice gives the instance, so a new size flows through.
-# Each cell is a stack as in the switch: rows of devices, channels of
-# Metal2 tracks, ports in Metal3 columns at the left, joined nets at the
-# right. Matched pairs stand in one row in the order ABBA.
 
 # longest drawn rppd segment; a longer resistor becomes a chain of segments
 set resistor_max 13.0
@@ -1141,7 +1130,8 @@ proc size_um {text parameters} {
     return [expr double($text)]
 }
 
-# devices of a cell: name -> {type nets w l ng}, w and l in um
+# Devices of a cell: name -> {type nets w l ng}, w and l in um. Other
+# elements, such as the schematic's wire loads, are skipped.
 proc cell_devices {cell} {
     set file [open build/$cell.spice]
     set netlist [read $file]
@@ -1159,6 +1149,7 @@ proc cell_devices {cell} {
         if {![regexp {^X(\S+) (.*)$} $line match name rest]} continue
         set words [split [regsub -all { +} [string trim $rest] " "] " "]
         set model [lsearch -inline -regexp $words {^(sg13_lv_[np]mos|rppd)$}]
+        if {$model eq ""} continue
         set nets [lrange $words 0 [lsearch $words $model]-1]
         set values {ng 1}
         foreach word $words {
@@ -1172,170 +1163,557 @@ proc cell_devices {cell} {
     return $devices
 }
 
-# a MOS device as a stack item, fingers alternating source and drain
-proc device {name} {
+# The comparator's cells are drawn by placement. Each device is the kit's
+# generator with its gates contacted on one side and no vias. Devices of
+# a row stand side by side, and share their facing contact where it is
+# one net and their fingers are as wide. A net is joined where its
+# devices meet: a Metal1 bar over its gate contacts, Metal1 between the
+# bars of facing rows, a Metal2 strap over a row with a via1 on each of
+# its contacts, and short Metal3 hops where it must cross a row. Every
+# wire is recorded with its net and checked for spacing before the cell
+# is written.
+
+# generator geometry, from the kit's rules
+set contact_edge [expr {[dict get $sg13g2::ruleset diff_surround] + [dict get $sg13g2::ruleset contact_size] / 2.0}]
+set contact_reach [dict get $sg13g2::ruleset gate_to_diffcont]
+set gate_reach [dict get $sg13g2::ruleset gate_to_polycont]
+set head_reach [expr {$gate_reach + [dict get $sg13g2::ruleset contact_size] / 2.0 \
+    + [dict get $sg13g2::ruleset poly_surround]}]
+set poly_reach [dict get $sg13g2::ruleset gate_extension]
+set well_reach [dict get $sg13g2::ruleset sub_surround]
+
+# wire rules
+array set wire_space {m1 0.18 m2 0.21 m3 0.21}
+set strap_width 0.3
+set diffusion_gap 0.25
+# A gate bar covers the contacts 0.08 um on the diffusion's side and 0.26
+# um on the other, which gives a via1 its enclosure and the bar its area.
+set bar_inner 0.08
+set bar_outer 0.26
+
+proc finger_width {device} {
     global devices
-    lassign [dict get $devices $name] type nets w l ng
-    lassign $nets drain gate source
-    return [list $name $type [um [expr {$w / $ng}]] $l $ng [alternate $source $drain $ng] $gate]
+    lassign [dict get $devices $device] type nets w l ng
+    return [um [expr {$w / $ng}]]
 }
 
-# a matched pair in units of one or two fingers, in the order ABBA
-# (common centroid for an even number of units, interdigitated otherwise)
-proc pair {a b} {
-    global devices
-    lassign [dict get $devices $a] type nets w l ng
-    set nf [expr {$ng % 4 == 0 ? 2 : 1}]
-    set units [expr {$ng / $nf}]
-    set items {}
-    for {set k 0} {$k < 2 * $units} {incr k} {
-        set name [expr {$k % 4 == 0 || $k % 4 == 3 ? $a : $b}]
-        lassign [dict get $devices $name] type nets w l ng
-        lassign $nets drain gate source
-        lappend items [list ${name}_$k $type [um [expr {$w / $ng}]] $l $nf [alternate $source $drain $nf] $gate]
+proc finger_pitch {device} {
+    global devices contact_reach
+    lassign [dict get $devices $device] type nets w l ng
+    return [expr {$l + 2 * $contact_reach}]
+}
+
+# width of a unit's diffusion: {instance device contacts ?side?}
+proc unit_width {unit} {
+    global contact_edge
+    lassign $unit instance device contacts
+    return [expr {2 * $contact_edge + ([llength $contacts] - 1) * [finger_pitch $device]}]
+}
+
+# a wire of a net on a layer, recorded for the spacing check
+proc wire {net layer x1 y1 x2 y2} {
+    global shapes
+    set box [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+    lappend shapes [list $layer $net {*}$box]
+    rect $layer {*}$box
+}
+
+# a via of the given type centred at x y; its metals cover 0.2 um
+proc cut {type x y} {
+    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# a label that names a net in the extraction
+proc name_net {net layer x y} {
+    box values [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
+    label $net c $layer
+}
+
+# Place fingers of a netlist device: the generator's instance, the
+# device, the diffusion's lower-left corner, the side of its gate contacts
+# (up or down) and the nets of its contacts from left to right. Draws the
+# gate bar and records the contacts; returns the diffusion's right end.
+proc fet {instance device x y side contacts} {
+    global devices fets fingers contact_edge gate_reach head_reach poly_reach well_reach bar_inner bar_outer
+    lassign [dict get $devices $device] type nets w l ng
+    set gate [lindex $nets 1]
+    set width [finger_width $device]
+    set pitch [finger_pitch $device]
+    set nf [expr {[llength $contacts] - 1}]
+    set dx [expr {$type eq "pmos" ? $well_reach : 0.0}]
+    if {$side eq "up"} {
+        set dy [expr {$type eq "pmos" ? max($poly_reach, $well_reach) : $poly_reach}]
+        set yc [expr {$y + $width + $gate_reach}]
+        set bar [list [expr {$yc - $bar_inner}] [expr {$yc + $bar_outer}]]
+    } else {
+        set dy $head_reach
+        set yc [expr {$y - $gate_reach}]
+        set bar [list [expr {$yc - $bar_outer}] [expr {$yc + $bar_inner}]]
     }
-    return $items
-}
-
-# a resistor as a chain of equal segments of at most resistor_max,
-# joined at alternate ends; its first net at the top of the first segment
-proc resistor {name} {
-    global devices resistor_max
-    lassign [dict get $devices $name] type nets w l ng
-    lassign $nets first last
-    set count [expr {int(ceil($l / $resistor_max - 1e-6))}]
-    set items {}
-    set previous $first
-    for {set k 1} {$k <= $count} {incr k} {
-        set next [expr {$k == $count ? $last : "=${name}_$k"}]
-        set ends [expr {$k % 2 ? [list $next $previous] : [list $previous $next]}]
-        lappend items [list ${name}_$k rppd $w [um [expr {$l / $count}]] 1 $ends -]
-        set previous $next
+    box values [um [expr {$x - $dx}]] [um [expr {$y - $dy}]] [um [expr {$x - $dx}]] [um [expr {$y - $dy}]]
+    magic::gencell sg13g2::sg13_lv_$type $instance w $width l $l nf $nf \
+        topc [expr {$side eq "up"}] botc [expr {$side eq "down"}] \
+        viasrc 0 viadrn 0 viagate 0 guard 0 conn_gates 0
+    select cell $instance
+    lassign [box values] left bottom
+    select clear
+    if {abs($left - ($x - $dx)) > 0.003 || abs($bottom - ($y - $dy)) > 0.003} {
+        puts stderr "layout: $instance lies at $left $bottom, not [um [expr {$x - $dx}]] [um [expr {$y - $dy}]]"
+        exit 1
     }
-    return $items
+    set xs {}
+    foreach net $contacts {
+        set cx [expr {$x + $contact_edge + [llength $xs] * $pitch}]
+        lappend xs $cx
+        wire $net m1 [expr {$cx - 0.13}] [expr {$y + 0.07}] [expr {$cx + 0.13}] [expr {$y + $width - 0.07}]
+    }
+    set first [expr {$x + $contact_edge + $pitch / 2.0}]
+    set last [expr {$first + ($nf - 1) * $pitch}]
+    wire $gate m1 [expr {$first - 0.13}] [lindex $bar 0] [expr {$last + 0.13}] [lindex $bar 1]
+    dict set fets $instance [dict create type $type device $device x $x y $y width $width side $side \
+        right [expr {$x + 2 * $contact_edge + $nf * $pitch}] contacts $contacts xs $xs gate $gate \
+        gates [list $first $last] yc $yc bar $bar]
+    dict incr fingers $device $nf
+    return [dict get $fets $instance right]
 }
 
-proc preamp_stack {} {
-    global track_width supply_track
-    set t $track_width
-    set resistors {}
-    foreach name {R1 R2 R3 R4 R5 R6} {lappend resistors {*}[resistor $name]}
-    set stack [list {rail VSSA}]
-    lappend stack [list channel [list SPACE above 1.0]]
-    lappend stack [list row R down $resistors]
-    # Track orders mirror about the centre (INP, O1N, OUTP against INN, O1P,
-    # OUTN), so each side of the pair sees the same neighbours. Tracks that
-    # the row below reaches stay under those of the row above.
-    lappend stack [list channel [list O1N below $t OUTP below $t TAIL below $t OUTN below $t O1P below $t \
-        O1N above $t INP above $t INN above $t O1P above $t]]
-    lappend stack [list row IN up [list {well CS1} {TAPCS1 ntap 0 0 0 CS1 -} {*}[pair M1 M2] \
-        {TAPCS1B ntap 0 0 0 CS1 -} {well CS2} {TAPCS2 ntap 0 0 0 CS2 -} {*}[pair M3 M4]]]
-    lappend stack [list channel [list CS2 below $t OUTP below $t O1N below $t CS1 below $t O1P below $t \
-        OUTN below $t PD above $t VBP above $t]]
-    lappend stack [list row TAIL up [list {well VDDA} {TAPA ntap 0 0 0 VDDA -} \
-        [device MPD] [device MTAIL1] [device MTAIL2] {TAPB ntap 0 0 0 VDDA -}]]
-    lappend stack [list channel [list VDDA below $supply_track TAIL below $t CS1 below $t CS2 below $t]]
-    return $stack
+# Place units left to right from x, each {instance device contacts ?side?}.
+# A unit shares its first contact with the unit before when the nets and
+# finger widths agree. Diffusions align at edge: their tops in a row whose
+# gates face up, their bottoms otherwise. Returns the right end.
+proc pack {units x edge side} {
+    global devices fets contact_edge diffusion_gap
+    set previous ""
+    foreach unit $units {
+        lassign $unit instance device contacts own_side
+        if {$own_side eq ""} {set own_side $side}
+        set width [finger_width $device]
+        if {$previous ne ""} {
+            set before [dict get $fets $previous]
+            if {[lindex [dict get $before contacts] end] eq [lindex $contacts 0]
+                && [dict get $before width] == $width
+                && [dict get $before type] eq [lindex [dict get $devices $device] 0]} {
+                set x [expr {[dict get $before right] - 2 * $contact_edge}]
+            } else {
+                set x [expr {[dict get $before right] + $diffusion_gap}]
+            }
+        }
+        set y [expr {$side eq "up" ? $edge - $width : $edge}]
+        fet $instance $device $x $y $own_side $contacts
+        set previous $instance
+    }
+    return [dict get $fets $previous right]
 }
 
-# matched nets of the comparator, each with its partner
-set mirror {}
-foreach {a b} {INP INN O1N O1P OUTP OUTN DN DP OUTA OUTB RST SET RSTB SETB CMPB CMP NQB NQ} {
-    dict set mirror $a $b
-    dict set mirror $b $a
+# width of packed units
+proc packed_width {units} {
+    global contact_edge diffusion_gap
+    set total 0.0
+    set before ""
+    foreach unit $units {
+        lassign $unit instance device contacts
+        if {$before ne ""} {
+            lassign $before b_instance b_device b_contacts
+            if {[lindex $b_contacts end] eq [lindex $contacts 0]
+                && [finger_width $b_device] == [finger_width $device]} {
+                set total [expr {$total - 2 * $contact_edge}]
+            } else {
+                set total [expr {$total + $diffusion_gap}]
+            }
+        }
+        set total [expr {$total + [unit_width $unit]}]
+        set before $unit
+    }
+    return $total
 }
 
-# An empty track between each output and its inverter's output: the
-# inverter's Miller coupling is the largest load on OUTA and OUTB, and
-# tracks of unequal length leave it unequal.
-proc spaced {tracks} {
-    global track_width
+# The left half of a row from its right half: units in reverse order,
+# contacts reversed, names of the two sides exchanged.
+proc mirror_units {units} {
+    global partner
     set result {}
-    set count 0
-    foreach {net side width} $tracks {
-        if {$net in {OUTA SET}} {lappend result SPACE[incr count] $side $track_width}
-        lappend result $net $side $width
+    foreach unit [lreverse $units] {
+        lassign $unit instance device contacts side
+        set swapped {}
+        foreach net [lreverse $contacts] {lappend swapped [partner_of $net]}
+        lappend result [list [partner_of $instance] [partner_of $device] $swapped $side]
     }
     return $result
 }
 
-proc latch_stack {} {
-    global track_width supply_track
-    set t $track_width
-    set stack [list {rail VSSA}]
-    # input stage and clock driver
-    # Track and column orders mirror about the centre (DN, OUTA, RST, RSTB,
-    # CMPB against DP, OUTB, SET, SETB, CMP), so the regenerating nodes see
-    # the same neighbours on each side; DN and DP meet only clocks of one phase.
-    lappend stack [list channel [list SPACE1 above $t DN above $t LCLKB above $t DP above $t]]
-    lappend stack [list row N1 down [list [device MCLKN] [device MR1] [device MR2]]]
-    lappend stack [list channel [list LCLK below $t LCLKB below $t \
-        LCLK above $t LCLKB above $t SPACE1 above $t INP above $t INN above $t SPACE2 above $t]]
-    lappend stack [list row P1 up [list {well VDDA} {TAPA ntap 0 0 0 VDDA -} \
-        [device MCLKP] [device MT1] {*}[pair MIN1 MIN2] [device MK1] [device MK2] {TAPB ntap 0 0 0 VDDA -}]]
-    lappend stack [list channel [list LCLK below $t LCLKB below $t VDDA below $supply_track \
-        SPACE1 below $t DN below $t TAIL1 below $t DP below $t SPACE2 below $t]]
-    # regenerating stage, buffers and SR latch
-    lappend stack {rail VSSA}
-    set side_a {OUTA RST RSTB CMPB}
-    set side_b {OUTB SET SETB CMP}
-    set tracks {}
-    foreach net [list NQB {*}[lreverse $side_a] TAIL2 {*}$side_b NQ] {lappend tracks $net above $t}
-    set tracks [spaced $tracks]
-    lappend stack [list channel $tracks]
-    lappend stack [list row N2 down [list [device MT2] [device MNA] [device MNB] [device MI1N] [device MI2N] \
-        [device MI3N] [device MI4N] [device MQ3] [device MQ4] [device MQB3] [device MQB4]]]
-    set tracks {}
-    foreach net [list {*}[lreverse $side_a] LCLK {*}$side_b] {lappend tracks $net below $t}
-    foreach net [list {*}[lreverse $side_a] DN DP {*}$side_b] {lappend tracks $net above $t}
-    set tracks [spaced $tracks]
-    lappend stack [list channel $tracks]
-    lappend stack [list row P2 up [list {well VDDA} {TAPC ntap 0 0 0 VDDA -} \
-        [device MPA] [device MPB] [device MHA] [device MHB] [device MI1P] [device MI2P] [device MI3P] \
-        [device MI4P] [device MQ1] [device MQ2] [device MQB1] [device MQB2] {TAPD ntap 0 0 0 VDDA -}]]
-    set tracks {}
-    foreach net [lreverse $side_a] {lappend tracks $net below $t}
-    lappend tracks VDDA below $supply_track
-    foreach net $side_b {lappend tracks $net below $t}
-    set tracks [spaced $tracks]
-    lappend stack [list channel $tracks]
-    return $stack
+proc partner_of {name} {
+    global partner
+    if {[regexp {^(.*?)(_[0-9]+)?$} $name match base suffix] && [dict exists $partner $base]} {
+        return [dict get $partner $base]$suffix
+    }
+    return $name
 }
 
-proc clkgate_stack {} {
-    global track_width supply_track
-    set t $track_width
-    set stack [list {rail VSSA}]
-    lappend stack [list channel [list LCLK above $t]]
-    lappend stack [list row N down [list [device MCLKN] [device MPDN]]]
-    lappend stack [list channel [list CLK below $t PD below $t CLK above $t PD above $t]]
-    lappend stack [list row P up [list {well VDDX} {TAPX ntap 0 0 0 VDDX -} [device MPD] [device MCLKP]]]
-    lappend stack [list channel [list VDDX below $supply_track STACK below $t LCLK below $t]]
-    return $stack
+# contact x positions of a net in the given instances
+proc contacts_of {net instances} {
+    global fets
+    set result {}
+    foreach instance $instances {
+        foreach x [dict get $fets $instance xs] c [dict get $fets $instance contacts] {
+            if {$c eq $net} {lappend result $x}
+        }
+    }
+    return $result
 }
 
-# columns: ports at the left, joined nets at the right; the nets that
-# join the next cell face it
-set comparator_cells {
-    tadc_preamp {INN 0.3 VBP 0.3 INP 0.3 PD 0.3 VDDA 1.0 VSSA 1.0}
-                {TAIL 0.6 OUTP 0.3 O1N 0.3 CS1 0.6 O1P 0.3 OUTN 0.3 CS2 0.6}
-                {INP INN OUTP OUTN VBP PD VDDA VSSA} preamp_stack
-    tadc_latch  {INP 0.3 INN 0.3 SPACE 0.3 VDDA 1.0 VSSA 1.0}
-                {CMPB 0.3 RSTB 0.3 RST 0.3 SPACE1 0.3 OUTA 0.3 DN 0.3 LCLKB 0.3 DP 0.3 OUTB 0.3 SPACE2 0.3 SET 0.3 SETB 0.3 CMP 0.3 LCLK 0.3}
-                {INP INN LCLK CMP CMPB VDDA VSSA} latch_stack
-    tadc_clkgate {LCLK 0.3 CLK 0.3 PD 0.3 VDDX 1.0 VSSA 1.0}
-                {}
-                {CLK PD LCLK VDDX VDDA VSSA} clkgate_stack
+# A Metal2 strap of a net at height y over the given instances, with a
+# via1 on each of the net's contacts there; it reaches the x in extra too.
+# Returns its left and right ends.
+proc strap {net y instances {extra {}}} {
+    global strap_width
+    set xs [contacts_of $net $instances]
+    foreach x $xs {cut via1 $x $y}
+    set all [concat $xs $extra]
+    if {[llength $all] == 0} {
+        puts stderr "layout: strap $net finds no contact"
+        exit 1
+    }
+    set left [expr {[tcl::mathfunc::min {*}$all] - 0.15}]
+    set right [expr {[tcl::mathfunc::max {*}$all] + 0.15}]
+    # a short strap grows taller, to Metal2's area
+    set half [expr {max($strap_width / 2.0, 0.145 / ($right - $left) / 2.0)}]
+    wire $net m2 $left [expr {$y - $half}] $right [expr {$y + $half}]
+    return [list $left $right]
 }
+
+# Metal1 from each contact of a net in the given instances to height y
+proc to_rail {net y instances} {
+    global fets
+    foreach instance $instances {
+        set fet [dict get $fets $instance]
+        set bottom [expr {[dict get $fet y] + 0.07}]
+        set top [expr {[dict get $fet y] + [dict get $fet width] - 0.07}]
+        foreach x [contacts_of $net [list $instance]] {
+            if {$y > $top} {
+                wire $net m1 [expr {$x - 0.13}] $top [expr {$x + 0.13}] $y
+            } else {
+                wire $net m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $bottom
+            }
+        }
+    }
+}
+
+# a via1 on an instance's gate bar at x, with a Metal2 pad; returns the
+# via's height
+proc gate_via {instance x} {
+    global fets
+    set fet [dict get $fets $instance]
+    set yc [dict get $fet yc]
+    set y [expr {[dict get $fet side] eq "up" ? $yc + 0.09 : $yc - 0.09}]
+    set net [dict get $fet gate]
+    # the bar under a via is widened to keep its endcap
+    lassign [dict get $fet bar] b1 b2
+    wire $net m1 [expr {$x - 0.15}] $b1 [expr {$x + 0.15}] $b2
+    cut via1 $x $y
+    # the pad reaches into the channel for Metal2's area
+    set reach [expr {[dict get $fet side] eq "up" ? 0.25 : -0.25}]
+    wire $net m2 [expr {$x - 0.2}] [expr {$y - 0.15 * ($reach > 0 ? 1 : -1)}] [expr {$x + 0.2}] [expr {$y + $reach}]
+    return $y
+}
+
+# Metal1 between the gate bars of two instances at x; a bar that does
+# not reach x is drawn on to it
+proc join_gates {a b x} {
+    global fets
+    set net [dict get $fets $a gate]
+    set y1 1e9
+    set y2 -1e9
+    foreach instance [list $a $b] {
+        lassign [dict get $fets $instance bar] b1 b2
+        lassign [dict get $fets $instance gates] first last
+        if {$x < $first - 1e-6 || $x > $last + 1e-6} {
+            wire $net m1 [expr {min($x, $first) - 0.13}] $b1 [expr {max($x, $last) + 0.13}] $b2
+        }
+        set y1 [expr {min($y1, $b1)}]
+        set y2 [expr {max($y2, $b2)}]
+    }
+    wire $net m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+}
+
+# A via1 on a net's Metal1 join at x_join, height y, with a Metal2 pad
+# of the given height: the via sits on a stub off the join by land
+# (negative to the left), so that the pad keeps clear of a wire at the
+# join's side. Returns its x.
+proc land {net x_join y {land 0} {pad 0.3}} {
+    set x_via [expr {$x_join + $land}]
+    wire $net m1 [expr {min($x_join, $x_via) - 0.15}] [expr {$y - 0.15}] [expr {max($x_join, $x_via) + 0.15}] [expr {$y + 0.15}]
+    cut via1 $x_via $y
+    wire $net m2 [expr {$x_via - 0.15}] [expr {$y - $pad / 2.0}] [expr {$x_via + 0.15}] [expr {$y + $pad / 2.0}]
+    return $x_via
+}
+
+# the middle of an instance's gates
+proc gate_middle {instance} {
+    global fets
+    lassign [dict get $fets $instance gates] first last
+    return [expr {($first + $last) / 2.0}]
+}
+
+# A Metal3 hop of a net through the points given, each x y; a via2 with a
+# Metal2 pad at both ends
+proc hop {net points} {
+    global strap_width
+    set half [expr {$strap_width / 2.0}]
+    lassign [lindex $points 0] x0 y0
+    foreach point [lrange $points 1 end] {
+        lassign $point x y
+        wire $net m3 [expr {min($x0, $x) - $half}] [expr {min($y0, $y) - $half}] \
+            [expr {max($x0, $x) + $half}] [expr {max($y0, $y) + $half}]
+        set x0 $x
+        set y0 $y
+    }
+    foreach point [list [lindex $points 0] [lindex $points end]] {
+        lassign $point x y
+        cut via2 $x $y
+        wire $net m2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# Rail of tap under Metal1 from x1 to x2, bottom y: p+ for VSSA, n+ in
+# the n-well for VDDA
+proc rail {net x1 x2 y {height 0.8}} {
+    set y2 [expr {$y + $height}]
+    if {$net eq "VSSA"} {
+        rect psd $x1 $y $x2 $y2
+        rect psc [expr {$x1 + 0.2}] [expr {$y + 0.25}] [expr {$x2 - 0.2}] [expr {$y2 - 0.25}]
+    } else {
+        rect nsd $x1 $y $x2 $y2
+        rect nsc [expr {$x1 + 0.2}] [expr {$y + 0.25}] [expr {$x2 - 0.2}] [expr {$y2 - 0.25}]
+    }
+    wire $net m1 $x1 $y $x2 $y2
+}
+
+# Spacing check of the recorded wires: two wires of different nets on one
+# layer must keep the layer's space. Reports and counts the faults.
+proc check_shapes {cell} {
+    global shapes wire_space
+    set faults 0
+    set count [llength $shapes]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $shapes $i] layer net x1 y1 x2 y2
+        set gap $wire_space($layer)
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $shapes $j] layer_b net_b u1 v1 u2 v2
+            if {$layer_b ne $layer || $net_b eq $net} continue
+            if {$x1 < $u2 + $gap - 1e-6 && $u1 < $x2 + $gap - 1e-6
+                && $y1 < $v2 + $gap - 1e-6 && $v1 < $y2 + $gap - 1e-6} {
+                puts stderr "layout: $cell: $layer of $net and $net_b meet near [um $x1] [um $y1]"
+                incr faults
+            }
+        }
+    }
+    return $faults
+}
+
+# contacts of a device as one unit: nets alternating from first
+proc run {device first second} {
+    global devices
+    lassign [dict get $devices $device] type nets w l ng
+    return [alternate $first $second $ng]
+}
+
+# A matched pair in units of one finger, ABBA, sharing every contact;
+# the gates of A and of B face the given sides. With A's down and B's
+# up, each side's gates join on one bar.
+proc abba_pair {a b {side_a down} {side_b up}} {
+    global devices
+    lassign [dict get $devices $a] type nets w l ng
+    set drain_a [lindex $nets 0]
+    set source [lindex $nets 2]
+    set drain_b [lindex [dict get $devices $b] 1 0]
+    set units {}
+    for {set k 0} {$k < 2 * $ng} {incr k} {
+        set name [expr {$k % 4 == 0 || $k % 4 == 3 ? $a : $b}]
+        set drain [expr {$name eq $a ? $drain_a : $drain_b}]
+        set side [expr {$name eq $a ? $side_a : $side_b}]
+        set contacts [expr {$k % 2 ? [list $source $drain] : [list $drain $source]}]
+        lappend units [list ${name}_$k $name $contacts $side]
+    }
+    return $units
+}
+
+# A resistor of the netlist as a chain of count equal rppd segments,
+# placed from x towards direction (1 right, -1 left) with their bottoms
+# at y, gap apart, joined by Metal1 at alternate ends. The first net's
+# end is the top of the first segment. Returns the chain's far edge and
+# the two ends, each {x y}.
+proc resistor_chain {name first last x y count direction gap} {
+    global devices head_length
+    lassign [dict get $devices $name] type nets w l ng
+    set length [um [expr {$l / $count}]]
+    set height [expr {$length + 2 * $head_length}]
+    set ends {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set left [expr {$direction > 0 ? $x : $x - $w}]
+        box values [um $left] [um $y] [um $left] [um $y]
+        magic::gencell sg13g2::rppd ${name}_$k w $w l $length bar 0 guard 0
+        set centre [expr {$left + $w / 2.0}]
+        set top [expr {$y + $height - 0.19}]
+        set bottom [expr {$y + 0.19}]
+        lappend ends [list $centre $top] [list $centre $bottom]
+        set x [expr {$x + $direction * ($w + $gap)}]
+    }
+    # joints: bottoms of segments 1 and 2, tops of 2 and 3, and so on;
+    # Metal2 over every end, to Metal2's area
+    for {set k 1} {$k < $count} {incr k} {
+        lassign [lindex $ends [expr {2 * ($k - 1) + ($k % 2)}]] x1 y1
+        lassign [lindex $ends [expr {2 * $k + ($k % 2)}]] x2
+        wire ${name}_joint$k m1 [expr {min($x1, $x2) - $w / 2.0 + 0.02}] [expr {$y1 - 0.145}] \
+            [expr {max($x1, $x2) + $w / 2.0 - 0.02}] [expr {$y1 + 0.145}]
+        foreach ex [list $x1 $x2] {
+            wire ${name}_joint$k m2 [expr {$ex - 0.25}] [expr {$y1 - 0.2}] [expr {$ex + 0.25}] [expr {$y1 + 0.2}]
+        }
+    }
+    set first_end [lindex $ends 0]
+    set last_end [lindex $ends [expr {2 * ($count - 1) + ($count % 2 ? 1 : 0)}]]
+    foreach end [list $first_end $last_end] net [list $first $last] {
+        lassign $end ex ey
+        wire $net m2 [expr {$ex - 0.25}] [expr {$ey - 0.2}] [expr {$ex + 0.25}] [expr {$ey + 0.2}]
+    }
+    return [list [expr {$x - $direction * $gap}] $first_end $last_end]
+}
+
+# Units packed outward from x, each with its gates over or under its
+# partner's in the other row where the packing allows (partner "-" for
+# none); returns {unit x} pairs.
+proc follow {units partners x} {
+    global diffusion_gap
+    set placed {}
+    set right [expr {$x - $diffusion_gap}]
+    foreach unit $units partner $partners {
+        set at [expr {$right + $diffusion_gap}]
+        if {$partner ne "-"} {
+            set at [expr {max($at, [gate_middle $partner] - [unit_width $unit] / 2.0)}]
+        }
+        lappend placed [list $unit $at]
+        set right [expr {$at + [unit_width $unit]}]
+    }
+    return $placed
+}
+
+# the other side's {unit x} pairs, mirrored about x = 0
+proc mirror_placed {placed} {
+    set result {}
+    foreach item [lreverse $placed] {
+        lassign $item unit x
+        lappend result [list [lindex [mirror_units [list $unit]] 0] [expr {-$x - [unit_width $unit]}]]
+    }
+    return $result
+}
+
+# draw {unit x} pairs, diffusions aligned at edge for the row's gate side
+proc draw_placed {placed edge side} {
+    foreach item $placed {
+        lassign $item unit x
+        lassign $unit instance device contacts own_side
+        if {$own_side eq ""} {set own_side $side}
+        set y [expr {$side eq "up" ? $edge - [finger_width $device] : $edge}]
+        fet $instance $device $x $y $own_side $contacts
+    }
+}
+
+# A strap near a row's channel side lies 0.3 um into the diffusion, or
+# in the middle of the narrowest, so that each via keeps its endcap.
+proc inner_lane {instances} {
+    global fets
+    set narrowest 1e9
+    foreach instance $instances {
+        set narrowest [expr {min($narrowest, [dict get $fets $instance width])}]
+    }
+    return [expr {min(0.3, $narrowest / 2.0)}]
+}
+
+# lowest and highest diffusion edges of instances
+proc row_span {instances} {
+    global fets
+    set low 1e9
+    set high -1e9
+    foreach instance $instances {
+        set low [expr {min($low, [dict get $fets $instance y])}]
+        set high [expr {max($high, [dict get $fets $instance y] + [dict get $fets $instance width])}]
+    }
+    return [list $low $high]
+}
+
+# A coupling from a net's wire at x_from to the Metal1 join of the gates
+# it drives at x_join: a Metal2 strap at height y onto a via that lands
+# off the join by land, towards x_from.
+proc cross {net x_from x_join y {land 0.3}} {
+    set x_via [land $net $x_join $y [expr {$x_from > $x_join ? $land : -$land}]]
+    wire $net m2 [expr {min($x_from, $x_via) - 0.15}] [expr {$y - 0.15}] [expr {max($x_from, $x_via) + 0.15}] [expr {$y + 0.15}]
+}
+
+# a stage's output: straps over its NMOS and PMOS contacts, joined by
+# Metal2 across the channel at x
+proc output {net x y_n y_p n_instances p_instances} {
+    strap $net $y_n $n_instances $x
+    strap $net $y_p $p_instances $x
+    wire $net m2 [expr {$x - 0.15}] [expr {min($y_n, $y_p)}] [expr {$x + 0.15}] [expr {max($y_n, $y_p)}]
+}
+
+# via1 and via2 on a rail at x, under a supply column
+proc rail_to_column {x y} {
+    cut via1 $x $y
+    cut via2 $x $y
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# every device of the cell drawn with its netlist's finger count
+proc check_fingers {cell} {
+    global devices fingers
+    set faults 0
+    dict for {name device} $devices {
+        lassign $device type nets w l ng
+        if {$type eq "rppd"} continue
+        set drawn [expr {[dict exists $fingers $name] ? [dict get $fingers $name] : 0}]
+        if {$drawn != $ng} {
+            puts stderr "layout: $cell: $name drawn with $drawn fingers, netlist $ng"
+            incr faults
+        }
+    }
+    return $faults
+}
+
+# start a comparator cell: its devices and empty records
+proc start_comparator {cell} {
+    global devices fets fingers shapes
+    set devices [cell_devices $cell]
+    set fets {}
+    set fingers {}
+    set shapes {}
+    start_cell $cell
+}
+
+# finish it: the checks, then the bounding box; returns width, height
+# and the origin's offset
+proc finish_comparator {cell} {
+    set faults [check_shapes $cell]
+    incr faults [check_fingers $cell]
+    if {$faults > 0} {
+        puts stderr "layout: $cell: $faults faults"
+        exit 1
+    }
+}
+
+source layout/tadc_preamp.tcl
+source layout/tadc_latch.tcl
+source layout/tadc_clkgate.tcl
 
 #----------------------------------------------------------------
 # tadc_core
 #----------------------------------------------------------------
 
-# The comparator stands to the right of the ladder: VDAC leaves the
-# ladder's OUT lane on Metal3 into the preamplifier's INN column, and
-# each cell meets the next by Metal4 between facing columns. A strip of
-# Metal4 bars above everything brings the header's supplies and PDA.
+# The comparator stands to the right of the ladder: the preamplifier with
+# its INN pad level with VDAC, so that VDAC leaves the ladder's OUT lane
+# straight on Metal3; the latch above it, its input pads over the
+# preamplifier's outputs; the clock gate at the latch's right, level with
+# its LCLK spine. A strip of Metal4 bars above everything brings the
+# header's supplies and PDA down Metal3 risers.
 set comparator_gap 2.0
 set core_bars {VSSA 2.0 VDDA 2.0 VDDX 1.0 PDA 0.6}
 
@@ -1348,51 +1726,100 @@ proc column_to_bar {net x1 x2 top} {
     return [list $x1 $x2]
 }
 
+# place a comparator cell with its own origin at x y
+proc place_origin {cell x y} {
+    global cell_bbox
+    lassign $cell_bbox($cell) left bottom
+    place_cell $cell x$cell [expr {$x + $left}] [expr {$y + $bottom}]
+}
+
+# a comparator cell's port in the core: x y of a point, or x1 y1 x2 y2
+proc port_at {cell name} {
+    global comparator_extent origin
+    lassign $origin($cell) ox oy
+    set result {}
+    foreach {x y} [dict get $comparator_extent($cell) $name] {
+        lappend result [expr {$ox + $x}] [expr {$oy + $y}]
+    }
+    return $result
+}
+
+# via1 and via2 stacked at x y with their pads, from Metal1 to Metal3
+proc stack_to_m3 {x y} {
+    cut via1 $x $y
+    cut via2 $x $y
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
 proc draw_core {} {
-    global dac_size dac_base dac_pins header_extent lane_y lane_width comparator_cells comparator_gap
-    global cell_size cell_extent core_bars core_bar core_ports
+    global dac_size dac_base dac_pins header_extent lane_y lane_width comparator_gap
+    global comparator_extent cell_bbox origin core_bars core_bar core_ports
     place_cell tadc_dac xdac 0 0
-    lassign $dac_size x top
+    lassign $dac_size dac_width top
 
-    # comparator cells side by side, the preamplifier's INN over VDAC's height
+    # preamplifier, its INN pad level with VDAC
     set vdac [expr {$lane_y(OUT) + $lane_width(OUT) / 2.0}]
-    set y [expr {max(0.0, $vdac - [lindex $cell_size(tadc_preamp) 1] / 2.0)}]
-    foreach {cell left right ports build} $comparator_cells {
-        set x [expr {$x + $comparator_gap}]
-        place_cell $cell x$cell $x $y
-        set origin($cell) [list $x $y]
-        set x [expr {$x + [lindex $cell_size($cell) 0]}]
-        set top [expr {max($top, $y + [lindex $cell_size($cell) 1])}]
-    }
-    set width $x
+    lassign [dict get $comparator_extent(tadc_preamp) box] pl pb pr pt
+    lassign [dict get $comparator_extent(tadc_preamp) INN] inn_x inn_y
+    set px [expr {$dac_width + $comparator_gap - $pl}]
+    set py [expr {$vdac - $inn_y}]
+    set origin(tadc_preamp) [list $px $py]
+    place_origin tadc_preamp $px $py
 
-    # VDAC: the OUT lane on to the INN column
-    lassign $origin(tadc_preamp) px py
-    lassign [dict get $cell_extent(tadc_preamp) INN] c1 b c2 t
+    # latch above it, its INN pad over the preamplifier's OUTN
+    lassign [dict get $comparator_extent(tadc_latch) box] ll lb lr lt
+    lassign [dict get $comparator_extent(tadc_latch) INN] a1 b1 a2 b2
+    lassign [port_at tadc_preamp OUTN] outn_x outn_y
+    set lx [expr {$outn_x - ($a1 + $a2) / 2.0}]
+    set ly [expr {$py + $pt + 1.0 - $lb}]
+    set origin(tadc_latch) [list $lx $ly]
+    place_origin tadc_latch $lx $ly
+
+    # clock gate at the latch's right, its LCLK riser across the spine
+    lassign [port_at tadc_latch LCLK] l1 l2 l3 l4
+    set y_lclk [expr {($l2 + $l4) / 2.0}]
+    lassign [dict get $comparator_extent(tadc_clkgate) box] cl cb cr ct
+    lassign [dict get $comparator_extent(tadc_clkgate) LCLK] c1 d1 c2 d2
+    set cx [expr {$l3 + 1.0 - $cl}]
+    set cy [expr {$y_lclk - $d1 - 0.35}]
+    set origin(tadc_clkgate) [list $cx $cy]
+    place_origin tadc_clkgate $cx $cy
+    set top [expr {max($top, $ly + $lt, $cy + $ct)}]
+    set width [expr {max($px + $pr, $cx + $cr) + 4.0}]
+
+    # LCLK: the latch's spine on to the clock gate's riser
+    rect m3 [expr {$l3 - 0.3}] [expr {$y_lclk - 0.15}] [expr {$cx + ($c1 + $c2) / 2.0 + 0.15}] [expr {$y_lclk + 0.15}]
+    # OUTN straight up on Metal3 to the latch's INN pad
+    lassign [port_at tadc_latch INN] a1 b1 a2 b2
+    cut via2 $outn_x $outn_y
+    rect m3 [expr {$outn_x - 0.15}] [expr {$outn_y - 0.15}] [expr {$outn_x + 0.15}] $b2
+    # OUTP up, over to the latch's INP pad and up to it on Metal2
+    lassign [port_at tadc_preamp OUTP] outp_x outp_y
+    lassign [port_at tadc_latch INP] a1 b1 a2 b2
+    set inp_x [expr {($a1 + $a2) / 2.0}]
+    set y_turn [expr {$py + $pt + 0.5}]
+    rect m2 [expr {$outp_x - 0.15}] $outp_y [expr {$outp_x + 0.15}] [expr {$y_turn + 0.15}]
+    rect m2 [expr {min($inp_x, $outp_x) - 0.15}] [expr {$y_turn - 0.15}] [expr {max($inp_x, $outp_x) + 0.15}] [expr {$y_turn + 0.15}]
+    rect m2 [expr {$inp_x - 0.15}] [expr {$y_turn - 0.15}] [expr {$inp_x + 0.15}] $b2
+    # VDAC: the OUT lane straight on to the INN pad
+    lassign [port_at tadc_preamp INN] x y
+    cut via2 $x $y
     set half [expr {$lane_width(OUT) / 2.0}]
-    rect m3 [expr {[lindex $dac_size 0] - 1.0}] [expr {$vdac - $half}] [expr {$px + $c2}] [expr {$vdac + $half}]
-    set vdac_pin [list VDAC m3 [expr {$px + $c1}] [expr {$vdac - $half}] [expr {$px + $c2}] [expr {$vdac + $half}]]
-
-    # links between facing columns
-    set links {
-        tadc_preamp OUTP tadc_latch INP
-        tadc_preamp OUTN tadc_latch INN
-        tadc_latch LCLK tadc_clkgate LCLK
+    rect m3 [expr {$dac_width - 1.0}] [expr {$vdac - $half}] [expr {$x + 0.2}] [expr {$vdac + $half}]
+    set vdac_pin [list VDAC m3 [expr {$x - 0.2}] [expr {$vdac - $half}] [expr {$x + 0.2}] [expr {$vdac + $half}]]
+    # VIN and VBP on Metal3 over their pads
+    set comparator_pins {}
+    foreach {cell name port} {tadc_preamp INP VIN tadc_preamp VBP VBP} {
+        lassign [port_at $cell $name] x y
+        cut via2 $x $y
+        lappend comparator_pins [list $port m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]]
     }
-    set step 0
-    foreach {a net_a b net_b} $links {
-        lassign $origin($a) ax ay
-        lassign $origin($b) bx by
-        lassign [dict get $cell_extent($a) $net_a] a1 ab a2 at
-        lassign [dict get $cell_extent($b) $net_b] b1 bb b2 bt
-        set y1 [expr {max($ay + $ab, $by + $bb) + 1.0 + $step}]
-        rect m4 [expr {$ax + $a1}] $y1 [expr {$bx + $b2}] [expr {$y1 + 0.6}]
-        via_fill via3 [expr {$ax + $a1}] $y1 [expr {$ax + $a2}] [expr {$y1 + 0.6}]
-        via_fill via3 [expr {$bx + $b1}] $y1 [expr {$bx + $b2}] [expr {$y1 + 0.6}]
-        set step [expr {$step + 1.5}]
+    foreach {cell name} {tadc_latch CMP tadc_clkgate CLK} {
+        lappend comparator_pins [list $name m3 {*}[port_at $cell $name]]
     }
 
-    # bars above everything, with the columns up to them
+    # bars above everything
     set y [expr {$top + 1.0}]
     foreach {net size} $core_bars {
         set core_bar($net) [list $y [expr {$y + $size}]]
@@ -1404,18 +1831,41 @@ proc draw_core {} {
         lassign [dict get $header_extent $net] c1 b c2 t
         lappend joins $net {*}[column_to_bar $net $c1 $c2 [expr {$dac_base + $t}]]
     }
-    set feeds {
-        tadc_preamp {PD PDA VDDA VDDA VSSA VSSA}
-        tadc_latch {VDDA VDDA VSSA VSSA}
-        tadc_clkgate {PD PDA VDDX VDDX VSSA VSSA}
+    # the latch's supply columns
+    foreach net {VDDA VSSA} {
+        lassign [port_at tadc_latch $net] x1 y1 x2 y2
+        lappend joins $net {*}[column_to_bar $net $x1 $x2 $y2]
     }
-    foreach {cell nets} $feeds {
-        lassign $origin($cell) ox oy
-        foreach {column net} $nets {
-            lassign [dict get $cell_extent($cell) $column] c1 b c2 t
-            lappend joins $net {*}[column_to_bar $net [expr {$ox + $c1}] [expr {$ox + $c2}] [expr {$oy + $t}]]
+    # risers at the preamplifier's right: PD from its pad under the tail
+    # row, then its VDDA and VSSA rails
+    set riser [expr {$px + $pr + 1.0}]
+    lassign [port_at tadc_preamp PD] x y
+    cut via2 $x $y
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$riser + 0.2}] [expr {$y + 0.15}]
+    lappend joins PDA {*}[column_to_bar PDA [expr {$riser - 0.2}] [expr {$riser + 0.2}] [expr {$y - 0.15}]]
+    foreach net {VDDA VSSA} {
+        set riser [expr {$riser + 1.0}]
+        lassign [port_at tadc_preamp $net] x y
+        rect m1 $x [expr {$y - 0.4}] [expr {$riser + 0.3}] [expr {$y + 0.4}]
+        stack_to_m3 $riser $y
+        lappend joins $net {*}[column_to_bar $net [expr {$riser - 0.2}] [expr {$riser + 0.2}] [expr {$y - 0.2}]]
+    }
+    # the clock gate: VDDX from its rail's left end, VSSA past its right
+    # end, PD from its pad
+    foreach {net bar} {VDDX VDDX VSSA VSSA} {
+        lassign [port_at tadc_clkgate $net] x1 y1 x2 y2
+        set y [expr {($y1 + $y2) / 2.0}]
+        if {$net eq "VSSA"} {
+            set x [expr {$cx + $cr + 0.6}]
+            rect m1 $x1 $y1 [expr {$x + 0.3}] $y2
+        } else {
+            set x [expr {($x1 + $x2) / 2.0}]
         }
+        stack_to_m3 $x $y
+        lappend joins $bar {*}[column_to_bar $bar [expr {$x - 0.2}] [expr {$x + 0.2}] [expr {$y - 0.2}]]
     }
+    lassign [port_at tadc_clkgate PD] x1 y1 x2 y2
+    lappend joins PDA {*}[column_to_bar PDA $x1 $x2 $y2]
     foreach {net x1 x2} $joins {lappend span($net) $x1 $x2}
     foreach {net size} $core_bars {
         lassign $core_bar($net) y1 y2
@@ -1423,15 +1873,10 @@ proc draw_core {} {
     }
 
     # ports: the DAC's again in this cell, the comparator's, the supplies on their bars
-    set pins_here [list $vdac_pin]
+    set pins_here [list $vdac_pin {*}$comparator_pins]
     foreach entry $dac_pins {
         lassign $entry name layer x1 y1 x2 y2
         if {$name ne "VDAC" && [lsearch $core_ports $name] >= 0} {lappend pins_here $entry}
-    }
-    foreach {cell column name} {tadc_preamp INP VIN tadc_preamp VBP VBP tadc_latch CMP CMP tadc_clkgate CLK CLK} {
-        lassign $origin($cell) ox oy
-        lassign [dict get $cell_extent($cell) $column] c1 b c2 t
-        lappend pins_here [list $name m3 [expr {$ox + $c1}] [expr {$oy + $t - 0.3}] [expr {$ox + $c2}] [expr {$oy + $t}]]
     }
     foreach net {VDDA VSSA} {
         lassign $core_bar($net) y1 y2
@@ -1492,14 +1937,15 @@ lassign [draw_header] width height header_extent
 set header_size [list $width $height]
 puts "layout: tadc_header is [um $width] x [um $height] um"
 
-foreach {cell left right ports build} $comparator_cells {
+foreach cell {tadc_preamp tadc_latch tadc_clkgate} {
     puts "layout: $cell"
-    set devices [cell_devices $cell]
-    start_cell $cell
-    lassign [draw_stack [$build] $left $right $ports {}] width height extent
-    set cell_extent($cell) $extent
-    set cell_size($cell) [list $width $height]
-    puts "layout: $cell is [um $width] x [um $height] um"
+    start_comparator $cell
+    set comparator_extent($cell) [draw_[string range $cell 5 end]]
+    select top cell
+    set cell_bbox($cell) [box values]
+    select clear
+    lassign $cell_bbox($cell) left bottom right top
+    puts "layout: $cell is [um [expr {$right - $left}]] x [um [expr {$top - $bottom}]] um"
 }
 
 set pins {}
