@@ -1235,7 +1235,9 @@ proc name_net {net layer x y} {
 # gate bar and records the contacts; returns the diffusion's right end.
 proc fet {instance device x y side contacts} {
     global devices fets fingers contact_edge gate_reach head_reach poly_reach well_reach bar_inner bar_outer
+    global coverage
     lassign [dict get $devices $device] type nets w l ng
+    set cover [expr {[dict exists $coverage $device] ? [dict get $coverage $device] : 100}]
     set gate [lindex $nets 1]
     set width [finger_width $device]
     set pitch [finger_pitch $device]
@@ -1253,7 +1255,7 @@ proc fet {instance device x y side contacts} {
     box values [um [expr {$x - $dx}]] [um [expr {$y - $dy}]] [um [expr {$x - $dx}]] [um [expr {$y - $dy}]]
     magic::gencell sg13g2::sg13_lv_$type $instance w $width l $l nf $nf \
         topc [expr {$side eq "up"}] botc [expr {$side eq "down"}] \
-        viasrc 0 viadrn 0 viagate 0 guard 0 conn_gates 0
+        viasrc 0 viadrn 0 viagate 0 guard 0 conn_gates 0 diffcov $cover
     select cell $instance
     lassign [box values] left bottom
     select clear
@@ -1261,18 +1263,21 @@ proc fet {instance device x y side contacts} {
         puts stderr "layout: $instance lies at $left $bottom, not [um [expr {$x - $dx}]] [um [expr {$y - $dy}]]"
         exit 1
     }
+    # the contacts' Metal1 strips, centred on the fingers
+    set half [expr {($width - 0.14) * $cover / 200.0}]
+    set strip [list [expr {$y + $width / 2.0 - $half}] [expr {$y + $width / 2.0 + $half}]]
     set xs {}
     foreach net $contacts {
         set cx [expr {$x + $contact_edge + [llength $xs] * $pitch}]
         lappend xs $cx
-        wire $net m1 [expr {$cx - 0.13}] [expr {$y + 0.07}] [expr {$cx + 0.13}] [expr {$y + $width - 0.07}]
+        wire $net m1 [expr {$cx - 0.13}] [lindex $strip 0] [expr {$cx + 0.13}] [lindex $strip 1]
     }
     set first [expr {$x + $contact_edge + $pitch / 2.0}]
     set last [expr {$first + ($nf - 1) * $pitch}]
     wire $gate m1 [expr {$first - 0.13}] [lindex $bar 0] [expr {$last + 0.13}] [lindex $bar 1]
     dict set fets $instance [dict create type $type device $device x $x y $y width $width side $side \
         right [expr {$x + 2 * $contact_edge + $nf * $pitch}] contacts $contacts xs $xs gate $gate \
-        gates [list $first $last] yc $yc bar $bar]
+        gates [list $first $last] yc $yc bar $bar strip $strip]
     dict incr fingers $device $nf
     return [dict get $fets $instance right]
 }
@@ -1385,9 +1390,7 @@ proc strap {net y instances {extra {}}} {
 proc to_rail {net y instances} {
     global fets
     foreach instance $instances {
-        set fet [dict get $fets $instance]
-        set bottom [expr {[dict get $fet y] + 0.07}]
-        set top [expr {[dict get $fet y] + [dict get $fet width] - 0.07}]
+        lassign [dict get $fets $instance strip] bottom top
         foreach x [contacts_of $net [list $instance]] {
             if {$y > $top} {
                 wire $net m1 [expr {$x - 0.13}] $top [expr {$x + 0.13}] $y
@@ -1628,6 +1631,24 @@ proc inner_lane {instances} {
     return [expr {min(0.3, $narrowest / 2.0)}]
 }
 
+# Heights where a strap's via1 lands on the contact strips of all the
+# given instances, keeping its endcap; y is moved into that range.
+proc lane_near {instances y} {
+    global fets
+    set low -1e9
+    set high 1e9
+    foreach instance $instances {
+        lassign [dict get $fets $instance strip] s1 s2
+        set low [expr {max($low, $s1 + 0.145)}]
+        set high [expr {min($high, $s2 - 0.145)}]
+    }
+    if {$low > $high + 1e-6} {
+        puts stderr "layout: no strap height fits $instances"
+        exit 1
+    }
+    return [expr {min(max($y, $low), $high)}]
+}
+
 # lowest and highest diffusion edges of instances
 proc row_span {instances} {
     global fets
@@ -1640,12 +1661,17 @@ proc row_span {instances} {
     return [list $low $high]
 }
 
-# A coupling from a net's wire at x_from to the Metal1 join of the gates
-# it drives at x_join: a Metal2 strap at height y onto a via that lands
-# off the join by land, towards x_from.
-proc cross {net x_from x_join y {land 0.3}} {
-    set x_via [land $net $x_join $y [expr {$x_from > $x_join ? $land : -$land}]]
-    wire $net m2 [expr {min($x_from, $x_via) - 0.15}] [expr {$y - 0.15}] [expr {max($x_from, $x_via) + 0.15}] [expr {$y + 0.15}]
+# A coupling from a net's wire at x_from (Metal2 there) to the Metal1 join
+# of the gates it drives at x_join: a strap at height y on Metal2, or on
+# Metal3 where it crosses its partner's, onto a via that lands off the
+# join by land (negative to the left).
+proc cross {net x_from x_join y {land 0} {layer m2}} {
+    set x_via [land $net $x_join $y $land]
+    wire $net $layer [expr {min($x_from, $x_via) - 0.15}] [expr {$y - 0.15}] [expr {max($x_from, $x_via) + 0.15}] [expr {$y + 0.15}]
+    if {$layer eq "m3"} {
+        cut via2 $x_via $y
+        cut via2 $x_from $y
+    }
 }
 
 # a stage's output: straps over its NMOS and PMOS contacts, joined by
@@ -1661,6 +1687,30 @@ proc rail_to_column {x y} {
     cut via1 $x $y
     cut via2 $x $y
     rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# x of a net's contact nearest the middle of an instance
+proc middle_contact {net instance} {
+    global fets
+    set middle [expr {([dict get $fets $instance x] + [dict get $fets $instance right]) / 2.0}]
+    set best ""
+    foreach x [contacts_of $net [list $instance]] {
+        if {$best eq "" || abs($x - $middle) < abs($best - $middle)} {set best $x}
+    }
+    return $best
+}
+
+# An instance's gate nearest the axis x = 0 (inner) or farthest from it
+# (outer), with the direction from the instance's middle towards it
+proc gate_toward {instance side} {
+    global fets
+    lassign [dict get $fets $instance gates] first last
+    set middle [expr {([dict get $fets $instance x] + [dict get $fets $instance right]) / 2.0}]
+    set inner [expr {abs($first) < abs($last) ? $first : $last}]
+    set outer [expr {abs($first) < abs($last) ? $last : $first}]
+    set x [expr {$side eq "inner" ? $inner : $outer}]
+    set dir [expr {$x < $middle ? -1 : 1}]
+    return [list $x $dir]
 }
 
 # every device of the cell drawn with its netlist's finger count
@@ -1681,7 +1731,8 @@ proc check_fingers {cell} {
 
 # start a comparator cell: its devices and empty records
 proc start_comparator {cell} {
-    global devices fets fingers shapes
+    global devices fets fingers shapes coverage
+    set coverage {}
     set devices [cell_devices $cell]
     set fets {}
     set fingers {}

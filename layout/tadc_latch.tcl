@@ -21,14 +21,17 @@ set latch_sides {
     DN DP OUTA OUTB RST SET RSTB SETB CMPB CMP NQB NQ INP INN
 }
 set latch_ports {INP INN LCLK CMP CMPB VDDA VSSA}
+# Contact coverage of the widest fingers: the generator centres shorter
+# contact columns on them, which couple less to their neighbours.
+set latch_coverage {MIN1 50 MIN2 50 MT1 50 MCLKP 50 MNA 50 MNB 50 MPA 60 MPB 60 MHA 40 MHB 40}
 
 # distances between facing rows' diffusions, and from rows to rails
 set first_channel 2.0
-set second_channel 2.6
+set second_channel 2.1
 set rail_clearance 0.5
-# levels of the cross-couplings above a channel's lower row
-set cross_low 0.95
-set cross_high 1.55
+# level of the cross-couplings above a channel's lower row; each pair
+# crosses there, one strap on Metal2 and the other on Metal3
+set cross_level 0.95
 # In the SR stage's channel the two NAND halves stand apart by this much,
 # so that each cross-coupling's via clears the partner's wire.
 set nand_gap 0.3
@@ -43,9 +46,28 @@ set nand_gap 0.3
 
 
 
+# The other strap of a cross-coupling, on Metal3 at height y from the
+# net's Metal2 wire at x_from, rising to land on the gate bar of instance
+# beside its gate at gate_x, off it by land: the other strap's Metal2
+# runs at y, so the Metal2 pad of this one's vias sits on the bar.
+proc cross_over {net x_from instance gate_x land y} {
+    global fets
+    lassign [dict get $fets $instance bar] b1 b2
+    set x_via [expr {$gate_x + $land}]
+    set y_via [expr {($b1 + $b2) / 2.0}]
+    wire $net m1 [expr {min($gate_x, $x_via) - 0.15}] $b1 [expr {max($gate_x, $x_via) + 0.15}] $b2
+    cut via1 $x_via $y_via
+    cut via2 $x_via $y_via
+    wire $net m2 [expr {$x_via - 0.2}] [expr {$y_via - 0.2}] [expr {$x_via + 0.2}] [expr {$y_via + 0.2}]
+    cut via2 $x_from $y
+    wire $net m3 [expr {min($x_from, $x_via) - 0.15}] [expr {$y - 0.15}] [expr {max($x_from, $x_via) + 0.15}] [expr {$y + 0.15}]
+    wire $net m3 [expr {$x_via - 0.15}] [expr {min($y, $y_via) - 0.15}] [expr {$x_via + 0.15}] [expr {max($y, $y_via) + 0.15}]
+}
+
 proc draw_latch {} {
     global devices fets partner latch_sides latch_ports first_channel second_channel rail_clearance
-    global diffusion_gap contact_edge cross_low cross_high nand_gap
+    global diffusion_gap contact_edge cross_level coverage latch_coverage
+    set coverage $latch_coverage
     set partner {}
     foreach {a b} $latch_sides {
         dict set partner $a $b
@@ -96,11 +118,10 @@ proc draw_latch {} {
     # straps over the pair: DN low, TAIL1 in the middle, DP high, so that
     # each drain has TAIL1 on one side; DN and DP leave upwards at the
     # pair's ends, TAIL1 downwards past the DN strap's end to MT1
-    set step [expr {([finger_width MIN1] - 0.6) / 2.0}]
-    set y_dn [expr {$pair_bottom + 0.3}]
-    set y_tail [expr {$y_dn + $step}]
-    set y_dp [expr {$y_tail + $step}]
-    set y_n1 [expr {$bottom + [inner_lane {MR1 MR2 MCLKN}]}]
+    set y_dn [lane_near $pair_units -1e9]
+    set y_dp [lane_near $pair_units 1e9]
+    set y_tail [expr {($y_dn + $y_dp) / 2.0}]
+    set y_n1 [lane_near {MR1 MR2 MCLKN} [expr {$bottom + 0.3}]]
     output DN $dn_x $y_dn $y_n1 $pair_units MR1
     output DP $dp_x $y_dp $y_n1 $pair_units MR2
     name_net DN m2 $dn_x $y_dn
@@ -109,7 +130,7 @@ proc draw_latch {} {
     set tail_x [lindex [contacts_of TAIL1 $pair_units] end]
     set y_under [expr {$pair_bottom - 0.75}]
     set mt1_tail [contacts_of TAIL1 MT1]
-    set y_mt1 [expr {$top - 0.3}]
+    set y_mt1 [lane_near MT1 $top]
     strap TAIL1 $y_mt1 MT1
     wire TAIL1 m2 [expr {$tail_x - 0.15}] [expr {$y_under - 0.15}] [expr {$tail_x + 0.15}] $y_tail
     wire TAIL1 m2 [expr {[lindex $mt1_tail 0] - 0.15}] [expr {$y_under - 0.15}] [expr {$tail_x + 0.15}] [expr {$y_under + 0.15}]
@@ -124,15 +145,16 @@ proc draw_latch {} {
     foreach x [contacts_of LCLK MK2] {
         wire LCLK m1 [expr {$x - 0.13}] [expr {$mk1_top - 0.07}] [expr {$x + 0.13}] [expr {$mk2_y + 0.07}]
     }
-    set y_mk [expr {$top - [finger_width MK2] / 2.0}]
+    set y_mk [lane_near MK2 $top]
     strap LCLK $y_mk MK2 $lclk_rise
 
     # LCLKB: the clock driver's output down the channel at its middle
     # contact, and a Metal1 line along the channel from MT1's gates to the
     # reset devices' gates and to that contact
     set clkb_x [lindex [contacts_of LCLKB MCLKP] 0]
-    output LCLKB $clkb_x [expr {$top - 0.3}] $y_n1 MCLKP MCLKN
-    name_net LCLKB m2 $clkb_x [expr {$top - 0.3}]
+    set y_clkp [lane_near MCLKP $top]
+    output LCLKB $clkb_x $y_clkp $y_n1 MCLKP MCLKN
+    name_net LCLKB m2 $clkb_x $y_clkp
     set y_clkb [expr {($p1_high + $bottom) / 2.0}]
     set mt1_gate [gate_middle MT1]
     wire LCLKB m1 [expr {$mt1_gate - 0.13}] [expr {$y_clkb - 0.13}] [expr {$clkb_x + 0.15}] [expr {$y_clkb + 0.13}]
@@ -169,12 +191,13 @@ proc draw_latch {} {
     set p2_bottom [expr {$n2_top + $second_channel}]
 
     # PMOS row, gates down: MPB, MHB, MI1P outward from the axis; the
-    # NMOS row under it: MT2 on the axis, MNB under MPB, MI1N under MI1P.
-    # Where an NMOS cannot reach its partner, the PMOS row moves out.
-    set mt2 [list MT2 MT2 [run MT2 TAIL2 VSSA]]
+    # NMOS row under it: MT2 on the axis, MNB under MPB, MI1N under MI1P,
+    # each with its output between its fingers. Where an NMOS cannot
+    # reach its partner, the PMOS row moves out.
+    set mt2 [list MT2 MT2 [run MT2 VSSA TAIL2]]
     set mnb [list MNB MNB [run MNB TAIL2 OUTB]]
     set mi1n [list MI1N MI1N [run MI1N VSSA SET]]
-    set p2_right [list [list MPB MPB [run MPB VDDA OUTB]] [list MHB MHB [run MHB OUTB VDDA]] \
+    set p2_right [list [list MPB MPB [run MPB VDDA OUTB]] [list MHB MHB [run MHB VDDA OUTB]] \
         [list MI1P MI1P [run MI1P VDDA SET]]]
     set start [expr {$diffusion_gap / 2.0}]
     set mpb_half [expr {[unit_width [lindex $p2_right 0]] / 2.0}]
@@ -188,33 +211,41 @@ proc draw_latch {} {
     lassign [row_span {MT2 MNA MNB MI1N MI2N}] n2_low n2_high
     lassign [row_span {MPA MPB MHA MHB MI1P MI2P}] p2_low p2_high
 
-    set y_tail2 [expr {$n2_top - [finger_width MT2] + 0.3}]
-    set y_n2 [expr {$n2_top - [inner_lane {MNB MI1N}]}]
-    set y_p2 [expr {$p2_bottom + [inner_lane {MPB MHB MI1P}]}]
+    # outputs near the channel; TAIL2 deeper, under them
+    set y_n2 [lane_near MNB $n2_top]
+    set y_tail2 [lane_near {MNA MT2 MNB} [expr {$y_n2 - 0.61}]]
+    set y_p2 [lane_near {MPB MHB} $p2_bottom]
+    set y_in_n [lane_near MI1N $n2_top]
+    set y_in_p [lane_near MI1P $p2_bottom]
     strap TAIL2 $y_tail2 {MNA MT2 MNB}
-    name_net TAIL2 m2 0 $y_tail2
-    foreach {out in mn mp mh mi_n mi_p end} {
-        OUTA RST MNA MPA MHA MI2N MI2P 0
-        OUTB SET MNB MPB MHB MI1N MI1P end
+    name_net TAIL2 m2 [lindex [contacts_of TAIL2 MT2] 0] $y_tail2
+    foreach {out in mn mp mh mi_n mi_p} {
+        OUTA RST MNA MPA MHA MI2N MI2P
+        OUTB SET MNB MPB MHB MI1N MI1P
     } {
-        # each output crosses the channel at its NMOS's outer contact, each
-        # inverter's output at the inverter's outer contact
-        set out_x [lindex [contacts_of $out $mn] $end]
+        # each output crosses the channel between its NMOS's fingers, each
+        # inverter's output between the inverter's
+        set out_x [middle_contact $out $mn]
         output $out $out_x $y_n2 $y_p2 $mn [list $mp $mh]
         name_net $out m2 $out_x $y_n2
-        set in_x [lindex [contacts_of $in $mi_n] $end]
-        output $in $in_x $y_n2 $y_p2 $mi_n $mi_p
-        name_net $in m2 $in_x $y_n2
-        join_gates $mn $mp [gate_middle $mn]
-        join_gates $mi_n $mi_p [gate_middle $mi_n]
+        set in_x [middle_contact $in $mi_n]
+        output $in $in_x $y_in_n $y_in_p $mi_n $mi_p
+        name_net $in m2 $in_x $y_in_n
         set out_of($out) $out_x
         set in_of($in) $in_x
+        # gates join where their input lands
+        join_gates $mn $mp [lindex [gate_toward $mn inner] 0]
+        join_gates $mi_n $mi_p [lindex [gate_toward $mi_n inner] 0]
         # each output on to its inverter's gates
-        cross $out $out_x [gate_middle $mi_n] [expr {$n2_top + $cross_low}]
+        lassign [gate_toward $mi_n inner] x dir
+        cross $out $out_x $x [expr {$n2_top + $cross_level}] [expr {$dir * 0.3}]
     }
-    # the cross-coupling: OUTA low in the channel, OUTB high
-    cross OUTA $out_of(OUTA) [gate_middle MNB] [expr {$n2_top + $cross_low}]
-    cross OUTB $out_of(OUTB) [gate_middle MNA] [expr {$n2_top + $cross_high}]
+    # the cross-coupling: OUTA on Metal2 to MNB's gates, OUTB on Metal3
+    # over it to MPA's
+    lassign [gate_toward MNB inner] x dir
+    cross OUTA $out_of(OUTA) $x [expr {$n2_top + $cross_level}] [expr {$dir * 0.3}]
+    lassign [gate_toward MPA inner] x dir
+    cross_over OUTB $out_of(OUTB) MPA $x [expr {$dir * 0.32}] [expr {$n2_top + $cross_level}]
 
     #------------------------------------------------------------
     # SR stage
@@ -223,42 +254,49 @@ proc draw_latch {} {
     set p3_width [tcl::mathfunc::max [finger_width MQ1] [finger_width MQ2] [finger_width MI3P]]
     set p3_top [expr {$rail2 + 0.8 + $rail_clearance + $p3_width}]
     set n3_bottom [expr {$p3_top + $second_channel}]
-    # NMOS row, gates down: MQ4 and MQ3 in series, then MI3N, outward;
-    # the PMOS row, gates up, each under its NMOS partner
+    # NMOS row, gates down: MQ4 on the axis side, sharing VSSA with MQB4,
+    # then MQ3 with CMP between its fingers, then MI3N; the PMOS row,
+    # gates up, each under its NMOS partner
     set n3_right [list [list MQ4 MQ4 [run MQ4 VSSA NQ]] [list MQ3 MQ3 [run MQ3 NQ CMP]] \
-        [list MI3N MI3N [run MI3N SETB VSSA]]]
-    set n3_half [packed_width $n3_right]
-    pack [mirror_units $n3_right] [expr {-$nand_gap / 2.0 - $n3_half}] $n3_bottom down
-    pack $n3_right [expr {$nand_gap / 2.0}] $n3_bottom down
-    set p3_right [list [list MQ2 MQ2 [run MQ2 VDDA CMP]] [list MQ1 MQ1 [run MQ1 CMP VDDA]] \
-        [list MI3P MI3P [run MI3P SETB VDDA]]]
-    set placed [follow $p3_right {MQ4 MQ3 MI3N} [expr {$nand_gap / 2.0}]]
+        [list MI3N MI3N [run MI3N VSSA SETB]]]
+    set n3 [concat [mirror_units $n3_right] $n3_right]
+    pack $n3 [expr {-[packed_width $n3] / 2.0}] $n3_bottom down
+    set p3_right [list [list MQ2 MQ2 [run MQ2 VDDA CMP]] [list MQ1 MQ1 [run MQ1 VDDA CMP]] \
+        [list MI3P MI3P [run MI3P VDDA SETB]]]
+    set placed [follow $p3_right {MQ4 MQ3 MI3N} [expr {$diffusion_gap / 2.0}]]
     draw_placed [concat [mirror_placed $placed] $placed] $p3_top up
     lassign [row_span {MQ1 MQ2 MQB1 MQB2 MI3P MI4P}] p3_low p3_high
     lassign [row_span {MQ3 MQ4 MQB3 MQB4 MI3N MI4N}] n3_low n3_high
 
     set y_p3 [expr {$p3_top - [inner_lane {MQ1 MQ2 MI3P}]}]
     set y_n3 [expr {$n3_bottom + [inner_lane {MQ3 MQ4 MI3N}]}]
+    set y_node [expr {$y_n3 + 0.65}]
     foreach {q b node m1 m2 m3 m4 mi_n mi_p} {
         CMPB RSTB NQB MQB1 MQB2 MQB3 MQB4 MI4N MI4P
         CMP SETB NQ MQ1 MQ2 MQ3 MQ4 MI3N MI3P
     } {
-        # the output crosses the channel at the series node, where its
-        # NMOS strap runs in to meet its PMOS strap
-        set q_x [lindex [contacts_of $node $m4] 0]
+        # the output crosses the channel between the upper NMOS's fingers
+        set q_x [middle_contact $q $m3]
         output $q $q_x $y_n3 $y_p3 $m3 [list $m1 $m2]
         if {$q ne "CMPB"} {name_net $q m2 $q_x $y_p3}
-        set b_x [lindex [contacts_of $b $mi_n] 0]
+        # the series node
+        strap $node $y_node [list $m4 $m3]
+        name_net $node m2 [middle_contact $node $m4] $y_node
+        set b_x [middle_contact $b $mi_n]
         output $b $b_x $y_n3 $y_p3 $mi_n $mi_p
         name_net $b m2 $b_x $y_p3
-        foreach {n p} [list $m4 $m2 $m3 $m1 $mi_n $mi_p] {join_gates $n $p [gate_middle $n]}
-        name_net $node m1 $q_x [expr {$n3_bottom + [finger_width $m4] / 2.0}]
         set q_of($q) $q_x
+        set b_of($b) $b_x
+        # gates join at their outer ends, where the inputs land
+        foreach {n p} [list $m4 $m2 $m3 $m1 $mi_n $mi_p] {join_gates $n $p [lindex [gate_toward $n outer] 0]}
         # the inverter's output on to the NAND's gates
-        cross $b $b_x [gate_middle $m3] [expr {$p3_top + $cross_low}]
+        lassign [gate_toward $m3 outer] x dir
+        cross $b $b_x $x [expr {$p3_top + $cross_level}] [expr {$dir * 0.3}]
     }
-    cross CMPB $q_of(CMPB) [gate_middle MQ4] [expr {$p3_top + $cross_low}] 0.27
-    cross CMP $q_of(CMP) [gate_middle MQB4] [expr {$p3_top + $cross_high}] 0.27
+    lassign [gate_toward MQ4 outer] x dir
+    cross CMPB $q_of(CMPB) $x [expr {$p3_top + $cross_level}] [expr {$dir * 0.3}]
+    lassign [gate_toward MQB4 outer] x dir
+    cross_over CMP $q_of(CMP) MQB4 $x [expr {$dir * 0.3}] [expr {$p3_top + $cross_level}]
 
     #------------------------------------------------------------
     # rails, columns and wells
@@ -302,15 +340,16 @@ proc draw_latch {} {
     #------------------------------------------------------------
     # DN and DP up to MHA's and MHB's gates
     foreach {net x mh} [list DN $dn_x MHA DP $dp_x MHB] {
-        set gate_x [gate_middle $mh]
+        set gate_x [lindex [gate_toward $mh outer] 0]
         set gate_y [gate_via $mh $gate_x]
-        hop $net [list [list $x $y_n1] [list $x $gate_y] [list $gate_x $gate_y]]
+        hop $net [list [list $x $y_n1] [list $gate_x $y_n1] [list $gate_x $gate_y]]
     }
     # RST and SET up to MI4's and MI3's gates, landing outside them
-    set y_land [expr {$p3_top + $cross_high}]
-    foreach {net mi side} {RST MI4N -1 SET MI3N 1} {
-        set x [land $net [gate_middle $mi] $y_land [expr {$side * 0.3}] 0.5]
-        hop $net [list [list $in_of($net) $y_p2] [list $in_of($net) $y_land] [list $x $y_land]]
+    set y_land [expr {$p3_top + $cross_level}]
+    foreach {net mi} {RST MI4N SET MI3N} {
+        lassign [gate_toward $mi outer] x dir
+        set x [land $net $x $y_land [expr {$dir * 0.3}] 0.5]
+        hop $net [list [list $in_of($net) $y_in_p] [list $in_of($net) $y_land] [list $x $y_land]]
     }
     # LCLK: a Metal3 spine along the first channel, from the right edge
     # to the axis and up to MT2's gates, with drops to MK2's strap and to
