@@ -24,9 +24,11 @@ xswitch3 D3 PDA VREFP VREFN LEG3 VDDX VDDA VSSA tadc_dac_switch wn=3.04u ngn=8 w
 xswitch2 D2 PDA VREFP VREFN LEG2 VDDX VDDA VSSA tadc_dac_switch wn=1.52u ngn=4 wp=4.24u ngp=4 wx=1.2u wdp=0.6u wdn=0.8u
 xswitch1 D1 PDA VREFP VREFN LEG1 VDDX VDDA VSSA tadc_dac_switch wn=0.76u ngn=2 wp=2.12u ngp=2 wx=1.2u wdp=0.6u wdn=0.8u
 xswitch0 D0 PDA VREFP VREFN LEG0 VDDX VDDA VSSA tadc_dac_switch wn=0.38u ngn=1 wp=1.06u ngp=1 wx=1.2u wdp=0.6u wdn=0.8u
-* T's drivers are twice bit 0's, because T toggles in every cycle of a
-* steady triangle and sits on the loop's critical path.
-xswitch_term T PDA VREFP VREFN TERM VDDX VDDA VSSA tadc_dac_switch wn=0.38u ngn=1 wp=1.06u ngp=1 wx=1.2u wdp=1.2u wdn=0.8u
+* T toggles in every cycle of a steady triangle and sits on the loop's
+* critical path, so its input stage and VREFP gate driver are the strongest
+* of the small switches: the drawn GATEP carries about 20 fF, and the VREFP
+* side conducts only once GATEP is near the supply.
+xswitch_term T PDA VREFP VREFN TERM VDDX VDDA VSSA tadc_dac_switch wn=0.38u ngn=1 wp=1.06u ngp=1 wx=1.8u wdp=2.4u wdn=0.8u
 
 * ladder
 xladder LEG7 LEG6 LEG5 LEG4 LEG3 LEG2 LEG1 LEG0 TERM VDAC VSSA tadc_r2r

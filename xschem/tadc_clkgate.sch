@@ -32,6 +32,23 @@ C {lab_pin.sym} 1640 100 0 0 {name=l14 lab=PD}
 C {lab_pin.sym} 1680 130 0 0 {name=l15 lab=VSSA}
 C {lab_pin.sym} 1680 100 0 0 {name=l16 lab=VSSA}
 T {holds LCLK low in power-down, also with VDDX clamped} 1720 140 0 0 0.2 0.2 {}
+T {wire estimates: LCLK at its share of the drawn core's 10 fF budget, the other nets as drawn} 0 600 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 100 720 0 0 {name=CWLCLK model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 100 690 0 0 {name=lw1 lab=LCLK}
+C {lab_pin.sym} 100 750 0 0 {name=lw2 lab=VSSA}
+T {clock gate share of LCLK} 80 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 720 0 0 {name=CWSTACK model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 500 690 0 0 {name=lw3 lab=STACK}
+C {lab_pin.sym} 500 750 0 0 {name=lw4 lab=VSSA}
+T {as drawn} 480 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 720 0 0 {name=CWCLK model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 900 690 0 0 {name=lw5 lab=CLK}
+C {lab_pin.sym} 900 750 0 0 {name=lw6 lab=VSSA}
+T {CLK from its port, as drawn} 880 645 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 720 0 0 {name=CWPD model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1300 690 0 0 {name=lw7 lab=PD}
+C {lab_pin.sym} 1300 750 0 0 {name=lw8 lab=VSSA}
+T {share of PDA} 1280 645 0 0 0.2 0.2 {}
 C {iopin.sym} 100 400 0 0 {name=p1 lab=CLK}
 C {iopin.sym} 260 400 0 0 {name=p2 lab=PD}
 C {iopin.sym} 420 400 0 0 {name=p3 lab=LCLK}

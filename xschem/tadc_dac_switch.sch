@@ -127,6 +127,55 @@ C {lab_pin.sym} 1460 1060 0 0 {name=l78 lab=GATENB}
 C {lab_pin.sym} 1500 1090 0 1 {name=l79 lab=LEG}
 C {lab_pin.sym} 1500 1060 0 1 {name=l80 lab=VDDA}
 T {minimum: off at these levels, kept for charge balance} 1460 985 0 0 0.2 0.2 {}
+T {wire estimates: as drawn, the gate and leg nets growing with the switch's fingers} 0 1290 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1410 0 0 {name=CWD model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 100 1380 0 0 {name=lw1 lab=D}
+C {lab_pin.sym} 100 1440 0 0 {name=lw2 lab=VSSA}
+T {D from its port} 80 1335 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 1410 0 0 {name=CWPD model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 500 1380 0 0 {name=lw3 lab=PD}
+C {lab_pin.sym} 500 1440 0 0 {name=lw4 lab=VSSA}
+T {share of PDA} 480 1335 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 1410 0 0 {name=CWDINV model=cparasitic C='24e-15+0.11e-15*ngp' spiceprefix=X}
+C {lab_pin.sym} 900 1380 0 0 {name=lw5 lab=DINV}
+C {lab_pin.sym} 900 1440 0 0 {name=lw6 lab=VSSA}
+T {as drawn} 880 1335 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 1410 0 0 {name=CWGATEP model=cparasitic C='19e-15+0.45e-15*ngp' spiceprefix=X}
+C {lab_pin.sym} 1300 1380 0 0 {name=lw7 lab=GATEP}
+C {lab_pin.sym} 1300 1440 0 0 {name=lw8 lab=VSSA}
+T {poly of every VREFP finger} 1280 1335 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1630 0 0 {name=CWGATEN model=cparasitic C='25e-15+0.4e-15*ngn' spiceprefix=X}
+C {lab_pin.sym} 100 1600 0 0 {name=lw9 lab=GATEN}
+C {lab_pin.sym} 100 1660 0 0 {name=lw10 lab=VSSA}
+T {poly of every VREFN finger} 80 1555 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 1630 0 0 {name=CWGATEPB model=cparasitic C=13f spiceprefix=X}
+C {lab_pin.sym} 500 1600 0 0 {name=lw11 lab=GATEPB}
+C {lab_pin.sym} 500 1660 0 0 {name=lw12 lab=VSSA}
+T {as drawn} 480 1555 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 1630 0 0 {name=CWGATENB model=cparasitic C=14f spiceprefix=X}
+C {lab_pin.sym} 900 1600 0 0 {name=lw13 lab=GATENB}
+C {lab_pin.sym} 900 1660 0 0 {name=lw14 lab=VSSA}
+T {as drawn} 880 1555 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 1630 0 0 {name=CWLEG model=cparasitic C='31e-15+0.67e-15*ngp' spiceprefix=X}
+C {lab_pin.sym} 1300 1600 0 0 {name=lw15 lab=LEG}
+C {lab_pin.sym} 1300 1660 0 0 {name=lw16 lab=VSSA}
+T {leg wire to the ladder, less its 5 fF there} 1280 1555 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1850 0 0 {name=CWGATENSTACK model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 100 1820 0 0 {name=lw17 lab=GATENSTACK}
+C {lab_pin.sym} 100 1880 0 0 {name=lw18 lab=VSSA}
+T {stack node} 80 1775 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 1850 0 0 {name=CWDINVSTACK model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 500 1820 0 0 {name=lw19 lab=DINVSTACK}
+C {lab_pin.sym} 500 1880 0 0 {name=lw20 lab=VSSA}
+T {stack node} 480 1775 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 1850 0 0 {name=CWGATEPBSTACK model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 900 1820 0 0 {name=lw21 lab=GATEPBSTACK}
+C {lab_pin.sym} 900 1880 0 0 {name=lw22 lab=VSSA}
+T {stack node} 880 1775 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 1850 0 0 {name=CWGATENBSTACK model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1300 1820 0 0 {name=lw23 lab=GATENBSTACK}
+C {lab_pin.sym} 1300 1880 0 0 {name=lw24 lab=VSSA}
+T {stack node} 1280 1775 0 0 0.2 0.2 {}
 C {iopin.sym} -300 100 0 0 {name=p1 lab=D}
 C {iopin.sym} -300 140 0 0 {name=p2 lab=PD}
 C {iopin.sym} -300 180 0 0 {name=p3 lab=VREFP}

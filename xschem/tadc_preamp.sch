@@ -77,6 +77,43 @@ C {sg13g2_pr/rppd.sym} 620 1070 0 0 {name=R6 w=0.5e-6 l=100e-6 model=rppd body=V
 C {lab_pin.sym} 620 1040 0 0 {name=l39 lab=TAIL}
 C {lab_pin.sym} 620 1100 0 0 {name=l40 lab=OUTP}
 T {matches R5} 680 1110 0 0 0.2 0.2 {}
+T {wire estimates: OUTP, OUTN, O1N and O1P at the drawn core's budget of 8 fF, the other nets as drawn} 0 1630 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1750 0 0 {name=CWOUTP model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 100 1720 0 0 {name=lw1 lab=OUTP}
+C {lab_pin.sym} 100 1780 0 0 {name=lw2 lab=VSSA}
+T {output to the latch} 80 1675 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 1750 0 0 {name=CWOUTN model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 500 1720 0 0 {name=lw3 lab=OUTN}
+C {lab_pin.sym} 500 1780 0 0 {name=lw4 lab=VSSA}
+T {output to the latch} 480 1675 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 1750 0 0 {name=CWO1N model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 900 1720 0 0 {name=lw5 lab=O1N}
+C {lab_pin.sym} 900 1780 0 0 {name=lw6 lab=VSSA}
+T {first stage to second} 880 1675 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 1750 0 0 {name=CWO1P model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 1300 1720 0 0 {name=lw7 lab=O1P}
+C {lab_pin.sym} 1300 1780 0 0 {name=lw8 lab=VSSA}
+T {first stage to second} 1280 1675 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1970 0 0 {name=CWINP model=cparasitic C=21f spiceprefix=X}
+C {lab_pin.sym} 100 1940 0 0 {name=lw9 lab=INP}
+C {lab_pin.sym} 100 2000 0 0 {name=lw10 lab=VSSA}
+T {VIN from its port, as drawn} 80 1895 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 500 1970 0 0 {name=CWTAIL model=cparasitic C=63f spiceprefix=X}
+C {lab_pin.sym} 500 1940 0 0 {name=lw11 lab=TAIL}
+C {lab_pin.sym} 500 2000 0 0 {name=lw12 lab=VSSA}
+T {as drawn} 480 1895 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 1970 0 0 {name=CWCS1 model=cparasitic C=58f spiceprefix=X}
+C {lab_pin.sym} 900 1940 0 0 {name=lw13 lab=CS1}
+C {lab_pin.sym} 900 2000 0 0 {name=lw14 lab=VSSA}
+T {as drawn} 880 1895 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1300 1970 0 0 {name=CWCS2 model=cparasitic C=21f spiceprefix=X}
+C {lab_pin.sym} 1300 1940 0 0 {name=lw15 lab=CS2}
+C {lab_pin.sym} 1300 2000 0 0 {name=lw16 lab=VSSA}
+T {as drawn} 1280 1895 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 100 2190 0 0 {name=CWPD model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 100 2160 0 0 {name=lw17 lab=PD}
+C {lab_pin.sym} 100 2220 0 0 {name=lw18 lab=VSSA}
+T {share of PDA} 80 2115 0 0 0.2 0.2 {}
 C {iopin.sym} 100 1430 0 0 {name=p1 lab=INP}
 C {iopin.sym} 260 1430 0 0 {name=p2 lab=INN}
 C {iopin.sym} 420 1430 0 0 {name=p3 lab=OUTP}

@@ -25,6 +25,8 @@ An up/down counter drives an R-2R DAC as a triangular stair-step around the inpu
                                    D[7:0], T back to the drivers; CODE[9:0], VALID out
 ```
 
+The specification names a StrongARM latch with an SR output stage. tadc departs from it and uses a double-tail latch with a NAND SR stage, because at 1.08 V and -40 C the PMOS-input StrongARM's four-high stack left its cross-coupled pair below threshold: it took 0.93 ns to decide 1 mV at the latch input at ss_cold, against 0.75 ns for the double-tail latch, whose second stage regenerates from the full supply (schematic, design bench latch, recorded in Design failures, section Comparator at the slow corners, when the StrongARM was replaced; that circuit is no longer in the project, so no committed command makes these two figures now).
+
 The DAC has 257 levels: the termination leg is switched like the other legs and has the weight of bit 0, so VDAC = VREFN + (n + t) LSB with LSB = (VREFP - VREFN) / 256 = 1.172 mV. The count is kept in this redundant form, so a steady input toggles only the termination leg.
 
 ## Results

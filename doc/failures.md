@@ -116,6 +116,12 @@ Figures from the benches timing and dc.
 
 **The resized latch and the 4 um latch edge leave four dc inputs and code 128.0 at tt.** With the latch's hold devices at 4 um and its SR inverters at 1.5/1 um, the period left is 0.38 and 0.42 ns at ss_cold and ss_hot (bench timing). The dc runs then hold one LSB at 27 of the 32 inputs of tt, ss_cold and ss_hot; codes 16.3 and 48.3 at ss_cold, 208.3 at ss_hot and 112.3 at tt run 2 LSB, and code 128.0 runs 4 LSB at tt while it holds one LSB at both slow corners. The remaining cause is the comparator's memory: VIN follows a VDAC step through the input pair's gate and n-well capacitance by about 23 %, and a decision of 0.1 mV after 0.8 mV of the other sign goes wrong at every corner (bench latch).
 
+## Comparator with the drawn core's wire loads
+
+Figures from the design bench timing (`signoff sim benches/design.toml timing --corner CORNER`), schematic.
+
+**The comparator's sizes did not survive the drawn core's wiring.** The preamplifier, latch, clock gate and switch schematics carried no wire estimate, so the period left at the slow corners (0.38 ns at ss_cold) was measured with 0 fF on every regenerating, SR and preamplifier output net, where the drawn latch carries several times its devices' capacitance. Each of these cells now carries cap_cpara on every net: the comparator at the drawn core's budget (5 fF on each latch net, 8 fF on OUTP, OUTN, O1N and O1P, 10 fF on LCLKB and on LCLK, split between the latch and the clock gate), the switches at the values of the drawn switches (13 to 25 fF on the gate nets plus 0.4 to 0.45 fF for each switch finger, 31 fF plus 0.67 fF a finger on the leg). Attempt 1: the latch's second stage, SR stage and internal clock driver twice as wide. The period left was 0.197 ns at ss_cold, and at ss_hot the termination leg took 0.60 ns from T and VDAC was still 0.25 LSB off when the latch fired. GATEP, now 20 fF, rose through the 3 um driver, and the VREFP-side switch conducts only once GATEP is near the supply. Attempt 2: the termination switch's input stage at 1.8 um (was 1.2 um) and its VREFP gate driver at 2.4 um (was 1.2 um). T to the leg took 0.44 and 0.54 ns, and the period left is 0.207 and 0.232 ns at ss_cold and ss_hot, within the 0.2 ns kept for the slow corners.
+
 ## Core layout
 
 Figures from `signoff run signoff/tadc_core.toml` and from Magic's extraction of the drawn core.
