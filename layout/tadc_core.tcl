@@ -1159,6 +1159,8 @@ proc cell_devices {cell} {
         if {![regexp {^X(\S+) (.*)$} $line match name rest]} continue
         set words [split [regsub -all { +} [string trim $rest] " "] " "]
         set model [lsearch -inline -regexp $words {^(sg13_lv_[np]mos|rppd)$}]
+        # wire estimates (cparasitic) are not drawn
+        if {$model eq ""} continue
         set nets [lrange $words 0 [lsearch $words $model]-1]
         set values {ng 1}
         foreach word $words {
