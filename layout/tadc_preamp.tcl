@@ -6,13 +6,17 @@
 #     MTAIL1 and MTAIL2 sharing TAIL between them; VDDA rail over it
 #   first stage: M1 and M2 interdigitated in the CS1 well, R1 and R2 at
 #     its sides; VSSA rail over it
-#   output stage: M3 and M4 in common centroid in the CS2 well near the
-#     top edge, R3 and R4 at its sides and the chains of R5 and R6 beyond
-# OUTP and OUTN meet their resistors' top ends along the top edge, where
+#   output stage: M3 and M4 in common centroid in the CS2 well at the foot
+#     of a band of resistors hanging from the top edge: R3 and R4 at its
+#     sides and the chains of R5 and R6 beyond
+# OUTP and OUTN rise to their resistors' top ends along the top edge, where
 # the latch above takes them.
 # Sourced by layout/tadc_core.tcl, whose helpers it uses.
 
 set preamp_ports {INP INN OUTP OUTN VBP PD VDDA VSSA}
+# Contact coverage of the input pair's fingers: shorter contact columns
+# couple less, and still leave room for a via above and below CS1's strap.
+set preamp_coverage {M1 72 M2 72}
 # gaps between rppd segments, and between resistors and wells
 set segment_gap 0.8
 set resistor_clearance 1.0
@@ -29,7 +33,8 @@ proc well_taps {net x1 x2 y} {
 
 proc draw_preamp {} {
     global devices fets partner preamp_ports diffusion_gap contact_edge rail_clearance
-    global segment_gap resistor_clearance head_length resistor_max
+    global segment_gap resistor_clearance head_length resistor_max coverage preamp_coverage
+    set coverage $preamp_coverage
     set partner {}
 
     #------------------------------------------------------------
@@ -93,17 +98,30 @@ proc draw_preamp {} {
     set pair_right [pack $pair $pair_left $in_bottom down]
     set in_width [finger_width M1]
     set in_top [expr {$in_bottom + $in_width}]
-    set y_cs1 [expr {$in_bottom + 0.3}]
-    set y_o1n [expr {$in_bottom + $in_width / 2.0}]
-    set y_o1p [expr {$in_top - 0.3}]
-    strap CS1 $y_cs1 $pair_instances [list [expr {$pair_left - 0.9}] [expr {$pair_right + 0.9}]]
+    # CS1's strap along the middle of the pair; O1N leaves each drain
+    # upwards to a strap over the INN bar, O1P downwards to one under the
+    # INP bar, so that neither drain's strap runs beside another's
+    set y_cs1 [expr {$in_bottom + $in_width / 2.0}]
+    set y_o1n [lane_near $pair_instances [expr {$y_cs1 + 0.51}]]
+    set y_o1p [lane_near $pair_instances [expr {$y_cs1 - 0.51}]]
+    set tap_left [expr {$pair_left - 0.9}]
+    strap CS1 $y_cs1 $pair_instances [list $tap_left [expr {$pair_right + 0.9}]]
     well_taps CS1 $pair_left $pair_right $y_cs1
-    strap O1N $y_o1n $pair_instances
-    strap O1P $y_o1p $pair_instances
     name_net CS1 m2 0 $y_cs1
-    # CS1 down to MTAIL1
-    set cs1_x [lindex [contacts_of CS1 MTAIL1] end]
-    wire CS1 m2 [expr {$cs1_x - 0.15}] [expr {$y_cs - 0.15}] [expr {$cs1_x + 0.15}] [expr {$y_cs1 + 0.15}]
+    set y_o1n_strap [expr {$in_top + 1.3}]
+    set y_o1p_strap [expr {$in_bottom - 1.3}]
+    foreach {net y_via y_strap} [list O1N $y_o1n $y_o1n_strap O1P $y_o1p $y_o1p_strap] {
+        set xs [contacts_of $net $pair_instances]
+        foreach x $xs {
+            cut via1 $x $y_via
+            wire $net m2 [expr {$x - 0.15}] [expr {min($y_via, $y_strap) - 0.15}] [expr {$x + 0.15}] [expr {max($y_via, $y_strap) + 0.15}]
+        }
+        wire $net m2 [expr {[lindex $xs 0] - 0.15}] [expr {$y_strap - 0.15}] [expr {[lindex $xs end] + 0.15}] [expr {$y_strap + 0.15}]
+        name_net $net m2 [lindex $xs 0] $y_strap
+    }
+    # CS1 down to MTAIL1 at the left tap, clear of O1P's strap
+    strap CS1 $y_cs MTAIL1 $tap_left
+    wire CS1 m2 [expr {$tap_left - 0.15}] [expr {$y_cs - 0.15}] [expr {$tap_left + 0.15}] [expr {$y_cs1 + 0.15}]
     # gate bars
     foreach {net side_unit} {INP M1_0 INN M2_1} {
         lassign [dict get $fets $side_unit bar] b1 b2
@@ -133,17 +151,19 @@ proc draw_preamp {} {
 
     # O1N leaves at the pair's left end, O1P at its right end
     set o1n_x [lindex [contacts_of O1N $pair_instances] 0]
-    set o1p_x [lindex [contacts_of O1P $pair_instances] end]
+    # O1P rises past the pair's right end, outside its tap
     # They rise past the INN pad to a level above it, where they turn in
     # towards the output stage.
     set y_heads [lindex $r1_o1n 1]
-    set y_turn [expr {$y_heads + 0.7}]
-    wire O1N m2 [expr {$o1n_x - 0.15}] $y_o1n [expr {$o1n_x + 0.15}] [expr {$y_turn + 0.15}]
-    wire O1N m2 [lindex $r1_o1n 0] [expr {$y_heads - 0.15}] [expr {$o1n_x + 0.15}] [expr {$y_heads + 0.15}]
-    wire O1P m2 [expr {$o1p_x - 0.15}] $y_o1p [expr {$o1p_x + 0.15}] [expr {$y_turn + 0.15}]
+    set o1p_x [expr {$pair_right + 1.5}]
+    set y_turn [expr {$y_o1n_strap + 1.2}]
+    # R1's O1N end up to O1N's strap, which reaches over it
+    lassign $r1_o1n r1_x r1_y
+    wire O1N m2 [expr {$r1_x - 0.15}] [expr {$r1_y - 0.15}] [expr {$r1_x + 0.15}] [expr {$y_o1n_strap + 0.15}]
+    wire O1N m2 [expr {$r1_x - 0.15}] [expr {$y_o1n_strap - 0.15}] [expr {$o1n_x + 0.15}] [expr {$y_o1n_strap + 0.15}]
+    wire O1P m2 [lindex [contacts_of O1P $pair_instances] end] [expr {$y_o1p_strap - 0.15}] [expr {$o1p_x + 0.15}] [expr {$y_o1p_strap + 0.15}]
+    wire O1P m2 [expr {$o1p_x - 0.15}] [expr {$y_o1p_strap - 0.15}] [expr {$o1p_x + 0.15}] [expr {$y_turn + 0.15}]
     wire O1P m2 [expr {$o1p_x - 0.15}] [expr {$y_heads - 0.15}] [lindex $r2_o1p 0] [expr {$y_heads + 0.15}]
-    name_net O1N m2 $o1n_x $y_o1n
-    name_net O1P m2 $o1p_x $y_o1p
 
     #------------------------------------------------------------
     # output stage: M4 at the ends, M3 in the middle, gates down
@@ -163,7 +183,10 @@ proc draw_preamp {} {
         set tallest [expr {max($tallest, [um [expr {$length / $count}]] + 2 * $head_length)}]
     }
     set top_edge [expr {$rail_vssa + 0.8 + $resistor_clearance + $tallest}]
-    set out_bottom [expr {$top_edge - 0.9 - $out_width}]
+    # The output pair stands at the band's foot, near the first stage, so
+    # that O1N and O1P stay short; OUTP and OUTN rise to the resistors'
+    # heads along the top edge, where the latch takes them.
+    set out_bottom [expr {$rail_vssa + 0.8 + $rail_clearance + 1.4}]
     set out_left [expr {-[packed_width $out] / 2.0}]
     set out_right [pack $out $out_left $out_bottom down]
     set out_top [expr {$out_bottom + $out_width}]
@@ -200,9 +223,8 @@ proc draw_preamp {} {
     land O1P $o1p_last $y_o1p_land 0 0.5
     # O1N and O1P come up from the first stage
     set o1n_rise [expr {[tcl::mathfunc::min {*}$o1n_xs] - 0.8}]
-    wire O1N m2 [expr {$o1n_rise - 0.15}] [expr {$y_turn - 0.15}] [expr {$o1n_rise + 0.15}] [expr {$y_gate + 0.15}]
+    wire O1N m2 [expr {$o1n_rise - 0.15}] [expr {$y_o1n_strap - 0.15}] [expr {$o1n_rise + 0.15}] [expr {$y_gate + 0.15}]
     wire O1N m2 [expr {$o1n_rise - 0.15}] [expr {$y_gate - 0.15}] [tcl::mathfunc::min {*}$o1n_xs] [expr {$y_gate + 0.15}]
-    wire O1N m2 [expr {$o1n_x - 0.15}] [expr {$y_turn - 0.15}] [expr {$o1n_rise + 0.15}] [expr {$y_turn + 0.15}]
     set o1p_rise [expr {[tcl::mathfunc::max {*}$o1n_xs] + 0.8}]
     wire O1P m2 [expr {$o1p_rise - 0.15}] [expr {$y_turn - 0.15}] [expr {$o1p_rise + 0.15}] [expr {$y_o1p_land + 0.15}]
     wire O1P m2 $o1p_last [expr {$y_o1p_land - 0.15}] [expr {$o1p_rise + 0.15}] [expr {$y_o1p_land + 0.15}]
