@@ -106,5 +106,7 @@ echo "p_active_uw = $&p_active_uw"
 echo "i_start_na = $&i_start_na"
 echo "i_start_peak_ua = $&i_start_peak_ua"
 echo "v_r_mv = $&v_r_mv"
+* run time, for scripts/run_times.py
+rusage
 .endc
 .end

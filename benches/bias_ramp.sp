@@ -87,5 +87,7 @@ else
     echo "t_start_ns = $&t_start_ns"
   end
 end
+* run time, for scripts/run_times.py
+rusage
 .endc
 .end

@@ -16,4 +16,6 @@ let refn = dc2.v(vrefn)
 set wr_singlescale
 set wr_vecnames
 wrdata levels.txt up down refp refn
+* run time, for scripts/run_times.py
+rusage
 .endc

@@ -12,4 +12,6 @@ let code = v(level) * ((v(code9) gt half) * 512 + (v(code8) gt half) * 256 + (v(
 set wr_singlescale
 set wr_vecnames
 wrdata stream.txt clk pd count code valid ideal level
+* run time, for scripts/run_times.py
+rusage
 .endc
