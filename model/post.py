@@ -47,7 +47,10 @@ def cycle_stream(folder):
     edges = edges[edges > release]
     if len(edges) < 8:
         raise MeasureError(f"only {len(edges)} clock edges after the release")
-    period = float(np.median(np.diff(edges)))
+    # The mean over the whole record: a single edge can sit a few
+    # picoseconds off where the simulator takes longer steps, and the slew
+    # figure needs the period to 0.01 %.
+    period = float((edges[-1] - edges[0]) / (len(edges) - 1))
 
     samples = measure.sample_cycles(record, period, edges[0] + 0.5 * period)
     level = 2.0 * half

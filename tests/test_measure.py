@@ -74,6 +74,18 @@ def test_triangle_height():
     assert measure.triangle_height(numbers("counts_swapped.txt").astype(int)) == 2
 
 
+def test_four_lsb_triangle_fills_the_dc_tail():
+    # The dc run's 100 ns tail is 40 cycles; VALID rises at the second reversal.
+    approach = list(range(128, 147))
+    triangle = [145, 144, 143, 142, 143, 144, 145, 146] * 5
+    counts = (approach + triangle)[:len(approach) + 40]
+    reversals = measure.reversal_codes(counts)
+    codes = [code for index, code in reversals[1:]]
+    assert len(codes) >= 8 and set(codes) == {288}
+    assert measure.mean_code_error(codes, 144.3) == pytest.approx(0.3)
+    assert measure.triangle_height(counts[len(approach):]) == 4
+
+
 # Conversion time and mean code
 
 def test_conversion_time_is_the_last_entry_into_the_band():
@@ -95,8 +107,9 @@ def test_mean_code_error_has_a_sign_free_size():
 
 
 def test_mean_code_error_needs_enough_reversals():
-    with pytest.raises(MeasureError):
-        measure.mean_code_error([201] * 15, 100.5)
+    with pytest.raises(MeasureError, match="only 7 reversal codes"):
+        measure.mean_code_error([201] * 7, 100.5)
+    assert measure.mean_code_error([201] * 8, 100.5) == pytest.approx(0.0)
 
 
 # Ladder
@@ -169,6 +182,24 @@ def test_garbled_record_fails():
 def test_record_without_a_column_fails():
     with pytest.raises(MeasureError, match="no column"):
         measure.load_record(case("record_whole.txt"), ["count", "vdac"])
+
+
+def test_period_ignores_jitter_on_single_edges(tmp_path):
+    # A 2.5 ns clock whose edges drift 0.5 ps later each cycle and fall
+    # back every eighth, so most single periods read 0.02 % long.
+    period, level = 2.5e-9, 1.2
+    time = np.arange(0, 200e-9, 50e-12)
+    shift = -0.5e-12 * (np.floor(time / period) % 8)
+    phase = (time + shift) % period
+    edge = 100e-12
+    clk = level * np.where(phase < period / 2, np.minimum(1, phase / edge),
+                           np.maximum(0, 1 - (phase - period / 2) / edge))
+    pd = level * (time < 10e-9)
+    rows = ["time clk pd count code valid ideal level"]
+    rows += [f"{t:.6e} {c:.3f} {p:.3f} {level * 100:.3f} {level * 200:.3f} {level:.3f} 100 {level:.3f}"
+             for t, c, p in zip(time, clk, pd)]
+    (tmp_path / "stream.txt").write_text("\n".join(rows) + "\n")
+    assert post.cycle_stream(str(tmp_path))["period"] == pytest.approx(period, rel=5e-5, abs=0)
 
 
 def test_missing_record_fails(tmp_path):
