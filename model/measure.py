@@ -138,8 +138,12 @@ def conversion_time(times, codes, valid, ideal, tolerance=1.0):
     return times[first]
 
 
-def mean_code_error(codes, ideal, minimum=16):
-    """|mean of CODE/2 - ideal| over the given reversal codes."""
+def mean_code_error(codes, ideal, minimum=8):
+    """|mean of CODE/2 - ideal| over the given reversal codes.
+
+    A steady triangle of any height gives equal codes at every reversal, so
+    eight codes, four whole periods, make a sound mean.
+    """
     if len(codes) < minimum:
         raise MeasureError(f"only {len(codes)} reversal codes after convergence, {minimum} needed")
     return abs(np.mean(np.asarray(codes) / 2.0) - ideal)
