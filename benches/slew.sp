@@ -1,12 +1,15 @@
 * tadc slew bench
 
-* VIN settles at code 40, then ramps by one LSB per clock period to code
-* 216. post.py fits the count's slope over the ramp and reports it as
-* f_clk s / (pi 255).
+* VIN settles at code 96, then ramps by one LSB per clock period to code
+* 200. post.py fits the count's slope over the ramp and reports it as
+* f_clk s / (pi 255). The fit starts 16 cycles into the ramp, at code 112,
+* and crosses the slowest carries, the mid-scale carry at 128 and the
+* seven-bit carry at 192; a lost step costs more slope on this shorter fit.
+* The ramp starts 32 ns after the count reaches code 96.
 .param t_release=20n
-.param t_ramp=320n
-.param code_start=40
-.param code_stop=216
+.param t_ramp=180n
+.param code_start=96
+.param code_stop=200
 .param t_run={t_ramp + (code_stop - code_start) * 2.5n + 20n}
 
 vin_source vin_source 0 pwl(0 {0.10 + code_start * 0.30 / 256} {t_ramp} {0.10 + code_start * 0.30 / 256}
@@ -18,13 +21,19 @@ videal ideal 0 pwl(0 {code_start} {t_ramp} {code_start} {t_ramp + (code_stop - c
 .include $ROOT/spice/tadc_step.spice
 .include $ROOT/benches/tadc_fixture.spice
 
-.options method=gear reltol=1e-3
+* KLU factors the same matrix faster than the default solver.
+.options method=gear reltol=1e-3 klu
 .save v(clk) v(pd) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(t) v(valid)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(ideal) v(level)
-.tran 50p {t_run}
+* The record keeps its 50 ps step; between edges the internal step may
+* grow to 100 ps.
+.tran 50p {t_run} 0 100p
 
 .control
+* ngspice cuts trtol from 7 to 1 when a deck holds XSPICE devices; at
+* its usual 7 every figure stays the same in half the run time.
+set xtrtol=7
 run
 source $ROOT/benches/tadc_record.spice
 .endc

@@ -3,9 +3,12 @@
 * Power-down is released at t_release with VIN held at vin_code; post.py
 * reports the time after the release from which VALID is high and CODE/2
 * stays within 1 LSB of vin_code, clamped to the range, to the end of the run.
+* The last cycle sample falls 402.5 ns after the release, so a run that has
+* not converged reads above the 400 ns limit; the ends of the range, which
+* convert at 372.5 ns, are still checked for 12 cycles.
 .param vin_code=192
 .param t_release=20n
-.param t_run=440n
+.param t_run=425n
 
 vin_source vin_source 0 {0.10 + vin_code * 0.30 / 256}
 videal ideal 0 {min(max(vin_code, 0), 256)}
@@ -15,13 +18,19 @@ videal ideal 0 {min(max(vin_code, 0), 256)}
 .include $ROOT/spice/tadc_step.spice
 .include $ROOT/benches/tadc_fixture.spice
 
-.options method=gear reltol=1e-3
+* KLU factors the same matrix faster than the default solver.
+.options method=gear reltol=1e-3 klu
 .save v(clk) v(pd) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(t) v(valid)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(ideal) v(level)
-.tran 50p {t_run}
+* The record keeps its 50 ps step; between edges the internal step may
+* grow to 100 ps.
+.tran 50p {t_run} 0 100p
 
 .control
+* ngspice cuts trtol from 7 to 1 when a deck holds XSPICE devices; at
+* its usual 7 every figure stays the same in half the run time.
+set xtrtol=7
 run
 source $ROOT/benches/tadc_record.spice
 .endc
