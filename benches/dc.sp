@@ -26,14 +26,14 @@ videal ideal 0 {vin_code}
 .save v(clk) v(pd) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(t) v(valid)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(ideal) v(level)
-* The record keeps its 50 ps step; between edges the internal step may
-* grow to 100 ps.
-.tran 50p {t_run} 0 100p
+* The step also caps the internal step; 100 ps changed the loop's decisions
+* at inputs within a tenth of an LSB of a level.
+.tran 50p {t_run}
 
 .control
-* ngspice cuts trtol from 7 to 1 when a deck holds XSPICE devices; at
-* its usual 7 every figure stays the same in half the run time.
-set xtrtol=7
+* ngspice cuts trtol from 7 to 1 when a deck holds XSPICE devices. Keep
+* it: at 7 the loop decides differently at inputs within a tenth of an
+* LSB of a level (code 112.3 and level 128.0 at tt).
 run
 source $ROOT/benches/tadc_record.spice
 .endc
