@@ -62,3 +62,58 @@ The leaf cells were sized on design benches, which CI does not run: `signoff sim
 | ladder | mid-scale carry residue at the corner's latch instant | 0.14 LSB | 0.31 LSB | 0.31 LSB | 0.20 LSB |
 
 The latch, comparator_offset and comparator_mismatch benches instantiate the clock gate with the core's 4 um pull-up, so their latch edge is the loop's. The latch and comparator_offset rows come from `signoff sim benches/design.toml BENCH --corner CORNER -j 1 --samples 0` (schematic) at VIN 0.25 V. The latch bench steps VDAC 1.0 ns after the rising CLK edge at every corner, as the termination leg does at the slow corners; at ff_hot the latch fires before that step has passed the preamplifier, so the decision after a larger opposite input goes wrong there, while in the loop the termination leg moves 0.27 ns after the edge at ff_hot (Loop timing). A wrong decision is one that a cycle of the pattern decided like the cycle before it. A decision of 0.1 mV after a larger opposite input is wrong at every corner; Design failures, section Comparator with the core's clock gate, gives the causes. The preamp rows and the ladder's carry residue were not run again after the latch changes.
+
+## Run time
+
+CI runs `signoff run` on every configuration in signoff/, and the loop benches (dc, wake, slew, power and pd, each the whole converter with its step path in transistors) take nearly all of it. The rows of signoff/tadc.toml run 44 dc runs, 30 wake runs, 5 pd runs, 2 slew runs and one power run. Once tadc_core has its layout key, each of them simulates the extraction, which costs about 1.3 times the schematic at tt and up to twice at ss_cold.
+
+### Run lengths
+
+| Bench | Run | What its figure needs |
+|---|---|---|
+| dc | release at 20 ns, 70 ns of synchroniser and hold, 2.5 ns for each LSB from mid-scale, then a 100 ns tail (was 190 ns) | The mean of CODE/2 over at least 8 reversal codes after VALID (was 16) and the triangle over the same cycles. A steady triangle of h LSB turns every h cycles and gives the same code at every reversal, so 8 codes, four periods, make a sound mean; the 100 ns tail leaves 10 of them for a 4-LSB triangle. |
+| wake | 425 ns (was 440 ns) | The last cycle sample falls 402.5 ns after the release, so a run that never converges reads above the 400 ns limit (the fault on the latch inputs relies on it), and the ends of the range, which convert at 372.5 ns, are still held for 12 cycles. |
+| slew | 460 ns: code 96 until 180 ns, then a ramp of one LSB a cycle to code 200 (was 40 to 216, 780 ns) | A fit over a ramp that crosses the slowest carries, the mid-scale carry at 128 and the seven-bit carry at 192, with the count already tracking. The fit starts 16 cycles into the ramp, at code 112. |
+| power | 250 ns steady run, averaged from 150 ns (was 400 ns, from 150 ns), and the 700 ns ramp run (was 720 ns) | The steady input repeats a two-cycle pattern, so twenty periods give its mean; the ramp's average window, 200 to 700 ns, is the specification's quarter-range ramp and is unchanged. |
+| pd | 200 ns, averaged over the last 100 ns (was 400 ns, averaged over the last 200 ns) | Leakage with PD held high from the operating point on; nothing in the circuit moves after the first cycles. |
+| bias, bias_ramp, ladder | unchanged | The bias cell alone (a few seconds a run) and the ladder's static levels; none is a loop. |
+
+### Simulator settings
+
+Every loop bench now uses KLU (`.options klu`), which solves the same equations as ngspice's default solver, faster on this circuit.
+
+Two faster settings were tried and rejected, because they change the loop's decisions at inputs within a tenth of an LSB of a level, where the comparator's memory decides the triangle. ngspice cuts trtol from 7 to 1 whenever a deck holds an XSPICE device (the bridges and d_cosim), and `set xtrtol=7` restores it; letting the internal step grow to 100 ps (`.tran 50p T 0 100p`) is the other. On the extraction's regular 3- and 4-LSB triangles both kept every cycle of the count and cut the dc run at tt from 187 to 74 s, and to 46 s at ss_cold from 403 s. On the schematic, with trtol 7 and the 100 ps step, code 112.3 at tt gave a one-LSB triangle where the benches give two, level 128.0 at tt one LSB where they give four, code 16.3 at ss_cold a mean error of 0.15 LSB where they give 0.30, and the active power read 0.5 % low; the 100 ps step alone still turned 112.3 and 128.0 at tt into one-LSB triangles. The benches keep trtol 1 and the 50 ps step, and say so.
+
+The clock period that post.py samples with is now the mean over the whole record instead of the median of single periods: with longer internal steps a single clock edge can sit a few picoseconds off, which moved the slew figure from 499.31 to 499.21 kHz on one run.
+
+### Measured times
+
+Each run below is one ngspice run of the deck at one case, `signoff sim CONFIG BENCH --corner CORNER [--at vin_code=CODE] --samples 0 -j 1`, with three runs at a time on an 8-core machine that other work shared. CONFIG was a copy of signoff/tadc.toml (schematic) or benches/core.toml (extraction) that listed only the bench, so that one case ran; "before" is the deck of commit 9c102af, "after" the deck of this branch. Wall times are ngspice's own, or the log's time stamps for the decks that did not print them yet.
+
+| Bench, case | View | Before | After | Figures before | Figures after |
+|---|---|---|---|---|---|
+| dc, tt, code 112.3 | schematic | 174 s | 114 s | 0.2302 LSB, 2 LSB | 0.2783 LSB, 2 LSB |
+| dc, tt, level 128.0 | schematic | 145 s | 94 s | 0.4932 LSB, 4 LSB | 0.4865 LSB, 4 LSB |
+| wake, ss_cold, code 192 | schematic | 327 s | 188 s | 220 ns | 220 ns |
+| slew, ss_cold | schematic | 491 s | 193 s | 499.31 kHz | 499.31 kHz |
+| power, tt | schematic | 626 s | 436 s | 0.53385 mW (steady 0.50244) | 0.53385 mW (steady 0.5025) |
+| pd, ff_hot | schematic | 83 s | 41 s | 1.4733 uA | 1.4733 uA |
+| dc, tt, code 144.3, 190 ns tail | extraction | 187 s | 140 s (KLU alone) | 0.8 LSB, 3 LSB | 0.8 LSB, 3 LSB |
+| dc, ss_cold, code 144.3, 190 ns tail | extraction | 403 s | not run | 0.3 LSB, 4 LSB | |
+
+The dc figures at code 112.3 move with the tail, not with the settings. At tt that input runs a steady 2-LSB triangle (CODE/2 = 112.0, an error of 0.30 LSB) broken by short runs of a one-LSB triangle (112.5); the 190 ns tail happened to end just after one of them and read 0.23 LSB, and a 390 ns tail read 0.26 LSB. The 4-LSB triangle at level 128.0 is the count's single overshoot as it reaches the input, just after VALID; from there the loop holds one LSB. Both are what the rows read, whatever the tail.
+
+### CI estimate on the extraction
+
+With KLU, the dc run on the extraction costs about 0.44 s per simulated nanosecond at tt (measured). At ss_cold it cost 1.26 s/ns before; KLU saved 25 to 45 % on the runs above, so about 0.9 s/ns is assumed at ss_cold and ss_hot, and 0.44 s/ns at ff_hot; neither of those two was measured.
+
+| Bench | Runs | Simulated time | CPU time |
+|---|---|---|---|
+| dc | 44 (8 inputs and level 128.0 at four corners, 8 samples at tt) | 13.8 us | about 8700 s |
+| wake | 30 (6 at tt, 9 at ss_cold, 7 at ss_hot, 8 at ff_hot) | 12.8 us | about 8600 s |
+| slew | 2 (ss_cold, ss_hot) | 0.9 us | about 800 s |
+| power | 1 (tt) | 0.95 us | about 420 s |
+| pd | 5 | 1.0 us | about 300 s |
+| bias, bias_ramp | 16 | | about 130 s |
+
+That is about 19,000 s of simulation, 40 minutes on 8 cores for the spec group, before the ladder's 40 samples, the fault's rerun of wake_tt and signoff/tadc_core.toml: at the 45-minute limit, and not at the 30-minute aim. The longest runs, dc at codes 16.3 and 240.3 and wake at ss_cold, would take about 6 to 7 minutes of CPU each on the extraction, over the 4-minute budget. The settings rejected above would bring the spec group near 15 minutes; they need a decision on whether the loop's behaviour within a tenth of an LSB of a level may follow the simulator's step.
