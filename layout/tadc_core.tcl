@@ -1741,8 +1741,7 @@ proc start_comparator {cell} {
     start_cell $cell
 }
 
-# finish it: the checks, then the bounding box; returns width, height
-# and the origin's offset
+# finish it: the spacing and finger checks stop the run on a fault
 proc finish_comparator {cell} {
     set faults [check_shapes $cell]
     incr faults [check_fingers $cell]

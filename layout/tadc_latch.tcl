@@ -32,9 +32,6 @@ set rail_clearance 0.5
 # level of the cross-couplings above a channel's lower row; each pair
 # crosses there, one strap on Metal2 and the other on Metal3
 set cross_level 0.95
-# In the SR stage's channel the two NAND halves stand apart by this much,
-# so that each cross-coupling's via clears the partner's wire.
-set nand_gap 0.3
 
 
 
@@ -322,7 +319,6 @@ proc draw_latch {} {
         lassign $column c1 c2
         wire $net m1 $c1 $y $x_low [expr {$y + 0.8}]
         rail_to_column [expr {($c1 + $c2) / 2.0}] [expr {$y + 0.4}]
-        set rail_of($net,$y) 1
     }
     lassign $vssa_column c1 c2
     wire VSSA m3 $c1 [expr {$rail1 + 0.1}] $c2 $cell_top

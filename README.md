@@ -31,7 +31,7 @@ The DAC has 257 levels: the termination leg is switched like the other legs and 
 
 ## Results
 
-Every figure below comes from the schematic: the xschem leaf cells with estimated wire loads, the upper levels in SPICE, the loop's step path in the kit's standard cells (the direction flip-flop, whose Q drives T, and the eight multiplexers of D7 to D0), and the rest of the logic in co-simulation. The run is `signoff run signoff/tadc.toml`, as CI's script ran it on a clean clone, which holds each row at the corners it names; the typical corner is tt, VDDA = VDDD = 1.2 V, 27 C. The core is drawn whole by `make layout`, and `signoff run signoff/tadc_core.toml` judges its DRC (clean), its LVS (a match) and the ladder's DNL on its extraction view, which `make pex` writes with each multi-finger device as one instance (0.433 LSB, mean plus three sigma of 40 samples, met), with a planted layout fault that the DNL row catches (Core layout). The rows below do not yet simulate that extraction: on it the drawn latch decides a period late, and the dc run at code 144.3 gives a 3-LSB triangle at tt (`signoff sim benches/core.toml dc --corner tt --at vin_code=144.3`; Design failures, section Core layout). Runs of the schematic lists every row, and Loop timing gives the period's budget at each corner.
+Every figure below comes from the schematic: the xschem leaf cells with estimated wire loads, the upper levels in SPICE, the loop's step path in the kit's standard cells (the direction flip-flop, whose Q drives T, and the eight multiplexers of D7 to D0), and the rest of the logic in co-simulation. The run is `signoff run signoff/tadc.toml`, as CI's script ran it on a clean clone, which holds each row at the corners it names; the typical corner is tt, VDDA = VDDD = 1.2 V, 27 C. The core is drawn whole by `make layout`, and `signoff run signoff/tadc_core.toml` judges its DRC (clean), its LVS (a match) and the ladder's DNL on its extraction view, which `make pex` writes with each multi-finger device as one instance (0.433 LSB, mean plus three sigma of 40 samples, met), with a planted layout fault that the DNL row catches (Core layout). The rows below do not yet simulate that extraction. On it the comparator, drawn by placement within its wiring budget, trips 0.375 LSB below the level with no hysteresis, and the dc run at code 144.3 gives a 1-LSB triangle at tt and at ss_cold (`signoff sim benches/core.toml dc --corner tt --at vin_code=144.3 --samples 0 -j 1`; Core layout, section Comparator). Runs of the schematic lists every row, and Loop timing gives the period's budget at each corner.
 
 | Row | Limit | At tt | Worst corner | Met |
 |---|---|---|---|---|

@@ -137,4 +137,16 @@ Figures from `signoff run signoff/tadc_core.toml` and from Magic's extraction of
 
 **The drawn latch decided on its wiring, not its input.** Tracks and columns were laid in the order the nets were listed, so OUTB ran beside SET in every channel and in its column (17.9 fF) while OUTA had no such neighbour, DN beside LCLKB (6.6 fF) and DP beside OUTA. A StrongARM turns a load mismatch of a few per cent into millivolts of offset: on Magic's extraction the comparator in the core held CMP high 20 LSB below its trip point at tt, and the dc run at code 144.3 settled into a 4-LSB triangle near code 184. The comparator's tracks and columns now mirror about the centre (each matched net has its partner's neighbours), an empty track separates each output from its inverter's output, and the two tracks of a matched pair span the same length. DN and DP then differ by 0.7 fF in 33 fF, OUTA and OUTB by 0.06 fF, and the extracted comparator trips 0.625 LSB above the level of code 144 at tt with no hysteresis at quarter-LSB steps (`signoff sim benches/core.toml core_comparator --corner tt`).
 
-**The drawn comparator decides a period late.** Every net of the comparator's cells runs as a track across its stack to a column at the cell's right edge, so in the extraction view OUTA and OUTB carry about 37 fF each, SETB and RSTB about 43 fF and CMP about 39 fF, against a few femtofarads of estimated wire on the schematic. The regeneration and the SR stage then take so long that CMP reaches the direction flip-flop after the next rising edge, and the loop runs a 3-LSB triangle at code 144.3 at tt and a 4-LSB triangle at ss_cold (`signoff sim benches/core.toml dc --corner CORNER --at vin_code=144.3`). An SR stage about three times as wide left both triangles as they were and was reverted. The fix is a compact latch drawn with short internal nets, which is open; signoff/tadc.toml keeps the schematic until then.
+**The drawn comparator decides a period late.** Every net of the comparator's cells runs as a track across its stack to a column at the cell's right edge, so in the extraction view OUTA and OUTB carry about 37 fF each, SETB and RSTB about 43 fF and CMP about 39 fF, against a few femtofarads of estimated wire on the schematic. The regeneration and the SR stage then take so long that CMP reaches the direction flip-flop after the next rising edge, and the loop runs a 3-LSB triangle at code 144.3 at tt and a 4-LSB triangle at ss_cold (`signoff sim benches/core.toml dc --corner CORNER --at vin_code=144.3`). An SR stage about three times as wide left both triangles as they were and was reverted. The fix is the comparator redrawn by placement (below); signoff/tadc.toml still simulates the schematic.
+
+**The comparator redrawn by placement.** The preamplifier, latch and clock gate are now drawn as rows of devices about gate channels, each net joined where its devices meet (Core layout, section Comparator). On the extraction view every latch net carries 1.7 to 5.0 fF of wiring, and the dc run at code 144.3 settles into a 1-LSB triangle at tt and at ss_cold (`signoff sim benches/core.toml dc --corner CORNER --at vin_code=144.3 --samples 0 -j 1`). The notes below are the attempts on the way that failed.
+
+**Resistor segments stood too close for EXTBlock.** The preamplifier's resistor chains first stood 0.6 um apart. SalBlock reaches 0.2 um past each body, so the EXTBlock that scripts/extblock.py adds left gaps of 0.2 to 0.3 um (EXTB.b, 0.31 um). The segments now stand 0.8 um apart.
+
+**Vias on narrow fingers lost their endcap.** A strap 0.3 um into a 0.5 um finger put its via1 within 0.035 um of the contact strip's end (V1.c1). Each strap now lies where its vias land on all the contact strips it joins.
+
+**The latch's contact strips carried most of its wiring.** With the resized latch, two fingers on each device of the second and SR stages, OUTA and OUTB came to 6.9 fF, DN to 5.5 fF and TAIL1 to 6.8 fF, most of it Metal1 over full-width contact columns coupling across each gate. The widest fingers now have centred contact columns of 40 to 60 % of their width. Columns of 35 % on MHA and MPB left no height where one strap reaches both, and were not kept.
+
+**Two levels of cross-coupling made the gate channel tall.** OUTA and OUTB crossing on two Metal2 levels needed a 2.9 um channel, and its joins and output wires kept them at 5.4 fF. They now cross at one level, OUTA on Metal2 and OUTB on Metal3, in a 2.1 um channel. OUTB's vias first landed beside the join at that level, where their Metal2 pad met OUTA's strap; they land on MPA's gate bar. CMP and CMPB cross the same way. OUTA and OUTB then carry 4.99 fF each.
+
+**The first stage's drains ran beside their source.** O1N and O1P had straps over the input pair's 2 um fingers, each beside CS1's along the pair's 12.5 um, and rose 12 um to the output pair at the top of its resistors: 11.2 fF and 9.1 fF against 8 fF. O1N now leaves each drain upwards to a strap over the INN bar and O1P downwards to one under the INP bar, the pair's contact columns cover 72 % of its fingers, and the output pair stands at the foot of its resistors, so that OUTP and OUTN rise instead: O1N 7.95 fF, O1P 7.68 fF, OUTP 4.71 fF.
