@@ -1841,18 +1841,26 @@ proc draw_core {} {
 
     # LCLK: the latch's spine on to the clock gate's riser
     rect m3 [expr {$l3 - 0.3}] [expr {$y_lclk - 0.15}] [expr {$cx + ($c1 + $c2) / 2.0 + 0.15}] [expr {$y_lclk + 0.15}]
-    # OUTN straight up on Metal3 to the latch's INN pad
-    lassign [port_at tadc_latch INN] a1 b1 a2 b2
-    cut via2 $outn_x $outn_y
-    rect m3 [expr {$outn_x - 0.15}] [expr {$outn_y - 0.15}] [expr {$outn_x + 0.15}] $b2
-    # OUTP up, over to the latch's INP pad and up to it on Metal2
-    lassign [port_at tadc_preamp OUTP] outp_x outp_y
-    lassign [port_at tadc_latch INP] a1 b1 a2 b2
-    set inp_x [expr {($a1 + $a2) / 2.0}]
-    set y_turn [expr {$py + $pt + 0.5}]
-    rect m2 [expr {$outp_x - 0.15}] $outp_y [expr {$outp_x + 0.15}] [expr {$y_turn + 0.15}]
-    rect m2 [expr {min($inp_x, $outp_x) - 0.15}] [expr {$y_turn - 0.15}] [expr {max($inp_x, $outp_x) + 0.15}] [expr {$y_turn + 0.15}]
-    rect m2 [expr {$inp_x - 0.15}] [expr {$y_turn - 0.15}] [expr {$inp_x + 0.15}] $b2
+    # links: each preamplifier output up to its latch input, on Metal3 to
+    # INN's pad over the latch's first stage and on Metal2 to INP's under
+    # it, each turning over to its pad above the preamplifier
+    set links {OUTP INP OUTN INN}
+    foreach {out in} $links {
+        lassign [port_at tadc_preamp $out] x1 y1
+        lassign [port_at tadc_latch $in] a1 b1 a2 b2
+        set x2 [expr {($a1 + $a2) / 2.0}]
+        if {$in eq "INN"} {
+            set layer m3
+            set y_turn [expr {$py + $pt + 1.1}]
+            cut via2 $x1 $y1
+        } else {
+            set layer m2
+            set y_turn [expr {$py + $pt + 0.5}]
+        }
+        rect $layer [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x1 + 0.15}] [expr {$y_turn + 0.15}]
+        rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y_turn - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y_turn + 0.15}]
+        rect $layer [expr {$x2 - 0.15}] [expr {$y_turn - 0.15}] [expr {$x2 + 0.15}] $b2
+    }
     # VDAC: the OUT lane straight on to the INN pad
     lassign [port_at tadc_preamp INN] x y
     cut via2 $x $y
