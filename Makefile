@@ -76,9 +76,10 @@ layout: $(LAYOUT_GDS)
 
 # The extracted core that sign-off simulates: Magic extracts the GDS flat,
 # capacitance only, and merge_fingers.py makes each multi-finger MOS one
-# instance again. Magic exits 0 even when the script fails, so its netlist
+# instance again, and wiring.py prints each comparator net's wiring against
+# the drawn core's budget. Magic exits 0 even when the script fails, so its netlist
 # is removed first and must exist afterwards.
-build/pex/tadc_core.spice: build/layout/tadc_core.gds layout/extract.tcl scripts/merge_fingers.py \
+build/pex/tadc_core.spice: build/layout/tadc_core.gds layout/extract.tcl scripts/merge_fingers.py scripts/wiring.py \
 	    build/lvs/tadc_core.spice
 	@mkdir -p build/pex
 	@echo "pex: magic layout/extract.tcl"
@@ -88,6 +89,7 @@ build/pex/tadc_core.spice: build/layout/tadc_core.gds layout/extract.tcl scripts
 	    grep "^pex:" build/pex/magic.log; \
 	    test -s build/pex/tadc_core.magic.spice || { tail -n 20 build/pex/magic.log; exit 1; }
 	@python3 scripts/merge_fingers.py build/pex/tadc_core.magic.spice build/lvs/tadc_core.spice $@
+	@python3 scripts/wiring.py $@
 
 pex: build/pex/tadc_core.spice
 

@@ -18,6 +18,14 @@ cellname rename tadc_core tadc_core_drawn
 load tadc_core_drawn
 flatten tadc_core
 load tadc_core
+
+# GDS text becomes a port when read, so the nets that the core names for
+# the benches' probes lose that status again.
+foreach net {TERM LCLK VDDX} {
+    select clear
+    goto $net
+    port remove
+}
 select top cell
 
 # Capacitance to substrate and coupling, no resistance. "extract no all"

@@ -1000,6 +1000,7 @@ proc draw_dac {} {
         set lane_x [expr {$lane_x + $leg_width($net) + $leg_gap}]
     }
     set ladder_x [expr {$lane_x + 0.4}]
+    set ::ladder_origin $ladder_x
     place_cell tadc_r2r xladder $ladder_x 0
 
     # LEG wires: where the port lies along the switch's LEG column the
@@ -1841,6 +1842,7 @@ proc draw_core {} {
 
     # LCLK: the latch's spine on to the clock gate's riser
     rect m3 [expr {$l3 - 0.3}] [expr {$y_lclk - 0.15}] [expr {$cx + ($c1 + $c2) / 2.0 + 0.15}] [expr {$y_lclk + 0.15}]
+    set lclk_name [list [expr {($l3 + $cx + ($c1 + $c2) / 2.0) / 2.0}] $y_lclk]
     # links: each preamplifier output up to its latch input, on Metal3 to
     # INN's pad over the latch's first stage and on Metal2 to INP's under
     # it, each turning over to its pad above the preamplifier
@@ -1930,6 +1932,13 @@ proc draw_core {} {
         lassign $core_bar($net) y1 y2
         rect m4 [tcl::mathfunc::min {*}$span($net)] $y1 [tcl::mathfunc::max {*}$span($net)] $y2
     }
+
+    # Name the nets that the timing bench probes in this cell, so that the
+    # flat extraction keeps the schematic's names for them.
+    name_net TERM m3 [expr {$::ladder_origin + 0.5}] [expr {$lane_y(TERM) + $lane_width(TERM) / 2.0}]
+    name_net LCLK m3 {*}$lclk_name
+    lassign $core_bar(VDDX) y1 y2
+    name_net VDDX m4 [expr {[tcl::mathfunc::min {*}$span(VDDX)] + 0.5}] [expr {($y1 + $y2) / 2.0}]
 
     # ports: the DAC's again in this cell, the comparator's, the supplies on their bars
     set pins_here [list $vdac_pin {*}$comparator_pins]

@@ -26,7 +26,7 @@ BUDGETS = (
         ("OUTN", [("tadc_preamp", "OUTN"), ("tadc_latch", "INN")], 8.0),
         ("O1N", [("tadc_preamp", "O1N")], 8.0),
         ("O1P", [("tadc_preamp", "O1P")], 8.0),
-        ("LCLK", [("tadc_latch", "LCLK"), ("tadc_clkgate", "LCLK")], 10.0),
+        ("LCLK", [("", "LCLK"), ("tadc_latch", "LCLK"), ("tadc_clkgate", "LCLK")], 10.0),
         ("LCLKB", [("tadc_latch", "LCLKB")], 10.0),
     ]
 )
