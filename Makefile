@@ -57,7 +57,7 @@ cosim: build/cosim/tadc_cosim.so
 # Draw every cell of the core in one Magic run, which writes the top cell's
 # GDS only. Magic exits 0 even when the script fails, so the GDS is removed
 # first and must exist afterwards.
-build/layout/magic.stamp: $(wildcard layout/tadc_*.tcl) spice/tadc_core.spice $(NETLISTS)
+build/layout/magic.stamp: $(wildcard layout/tadc_*.tcl) layout/placement.tcl spice/tadc_core.spice $(NETLISTS)
 	@mkdir -p build/layout
 	@echo "layout: magic layout/tadc_core.tcl"
 	@rm -f build/layout/*.magic.gds $@
