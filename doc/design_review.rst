@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 The plan of tadc was reviewed before any design work, a second review of the
-plan added six cases, and a review of the first schematic runs added nine. Each finding below is the failing case, its
+plan added six cases, a review of the first schematic runs added nine, and a review of the drawn core added six. Each finding below is the failing case, its
 severity, the fix that the design carries, and the test or run that covers
 it. A run marked *later* comes with a part that is not built yet; that part is
 on the pending list.
@@ -180,3 +180,46 @@ Cases of the review of the first schematic runs
      - medium
      - None was needed: the start-up brings the loop up while VDDA ramps.
      - The project's row bias_ramp_start, a 1 us VDDA ramp with PD low, at -40 and 125 C at every corner.
+
+Findings of the review of the drawn core
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 18
+     - The drawn comparator ran every net as a track across its cell to a column at the edge: 33 to 52 fF of wiring on each latch net, and the loop decided a period late on the extraction (3-LSB triangle at code 144.3, tt).
+     - high
+     - The preamplifier's output stage, the latch and the clock gate are drawn by placement, each in its own script: mirrored halves, devices of a stage abutted, nets joined where their devices meet, cross-couplings as crossing straps. Budget on the extraction: 5 fF on each latch net, 8 fF on OUTP, OUTN, O1N and O1P, 10 fF on LCLK and LCLKB.
+     - ``make pex`` prints each comparator net's wiring against its budget (all 20 within); the wake, dc and every other loop row of signoff/tadc.toml run on the extracted core at every corner.
+   * - 19
+     - The schematic carried no wiring on the preamplifier, latch, clock gate and switches, so its 0.38 ns left at ss_cold did not survive realistic loads.
+     - high
+     - cap_cpara on every net of those cells, at the budget of finding 18 for the comparator and at the drawn values for the switches; the latch's second stage, SR stage and clock driver twice as wide, and stronger drivers in the termination switch.
+     - The design bench timing at ss_cold and ss_hot with those loads: 0.207 and 0.232 ns of the period left (Loop timing; Design failures, section Comparator with the drawn core's wire loads). The latch's decision time on the extraction against the schematic's is in Runs.
+   * - 20
+     - The flow's clock tree would move the count 0.3 to 0.45 ns later than the latch edge at the slow corner.
+     - high
+     - The latch edge and the count take their clock at one point, and the loop benches carry the flow's insertion delay and T's real load.
+     - *later*: the flow is not built yet (pending).
+   * - 21
+     - With the rows on the extraction, CI would take 90 to 113 minutes.
+     - high
+     - dc tails sized to the triangle that they read, shorter wake, slew, power and pd runs, and KLU; trtol and the 50 ps step kept, since inputs within a tenth of an LSB of a level depend on them.
+     - scripts/run_times.py gives each row's wall time from a run; Runs, section Run time, holds the table of CI's run.
+   * - 22
+     - A model without the comparator's memory cannot show the 2-LSB and 4-LSB triangles, and its agreement row would not notice.
+     - high
+     - The model carries a memory coefficient from the latch with VDAC stepped at each corner's own T instant.
+     - *later*: the model is not built yet (pending).
+   * - 23
+     - The calibration's split of up and down steps measures nothing, and pilots on DAC levels are the on-level case.
+     - medium
+     - Pilots half-way between levels; maxima and minima accumulated separately.
+     - *later*: the calibration machine is not built yet (pending).
