@@ -105,12 +105,28 @@ wake: all
 pytest:
 	python3 -m pytest -v tests
 
+# Every configuration in signoff/: the first in the foreground, the others
+# beside it in the background, because the first one's last runs and its
+# faults leave most cores idle. Each background log is printed when it ends.
 signoff: all
-	@for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue;; esac; \
-	    echo "signoff: $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs && rm -f build/logs/*.status
+	@configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	    first=$$(echo "$$configs" | head -n 1); \
+	    for config in $$(echo "$$configs" | tail -n +2); do \
+	        name=$$(basename $$config .toml); \
+	        echo "signoff: $$config started in the background, log in build/logs/$$name.log"; \
+	        { signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	    done; \
+	    echo "signoff: $$first"; \
+	    signoff run $$first; status=$$?; \
+	    wait; \
+	    for config in $$(echo "$$configs" | tail -n +2); do \
+	        name=$$(basename $$config .toml); \
+	        echo "signoff: $$config"; \
+	        cat build/logs/$$name.log; \
+	        test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	    done; \
+	    exit $$status
 
 test: pytest signoff
 
