@@ -1,6 +1,6 @@
 # Core layout
 
-tadc_core is drawn as one cell by `make layout`, which runs layout/tadc_core.tcl in Magic with the kit's device generators and writes build/layout/tadc_core.gds (and each subcell's GDS beside it). That script draws the ladder, switches, header and DAC and assembles the core; it sources layout/tadc_preamp.tcl, layout/tadc_latch.tcl and layout/tadc_clkgate.tcl, which draw the comparator's cells. The scripts read every device size from the netlists that `make netlists` writes from xschem, and the switch and clock-gate parameters from spice/tadc_core.spice, so a new size needs no edit of the script. The bias stays a schematic block beside the core.
+tadc_core is drawn as one cell by `make layout`, which runs layout/tadc_core.tcl in Magic with the kit's device generators and writes build/layout/tadc_core.gds (and each subcell's GDS beside it). That script holds the shared helpers and assembles the core; it sources one script for each cell (layout/tadc_r2r.tcl, tadc_dac_switch.tcl, tadc_header.tcl, tadc_dac.tcl, tadc_preamp.tcl, tadc_latch.tcl and tadc_clkgate.tcl) and layout/placement.tcl, the helpers that the comparator's cells share. The scripts read every device size from the netlists that `make netlists` writes from xschem, and the switch and clock-gate parameters from spice/tadc_core.spice, so a new size needs no edit of the script. The bias stays a schematic block beside the core.
 
 ![tadc_core](tadc_core_layout.png)
 
@@ -16,7 +16,7 @@ From left to right: the header with its 60 x 60 um MIM capacitor, four stacks of
 | tadc_dac | 335.3 x 115.0 | header, nine switches and ladder, as before |
 | tadc_preamp | 34.5 x 32.1 | tail row, first stage with R1 and R2, output stage at the foot of the band of R3 to R6 (layout/tadc_preamp.tcl) |
 | tadc_latch | 16.0 x 29.9 | first stage, second stage with the first inverters, SR stage with the second inverters, each an NMOS and a PMOS row about a gate channel (layout/tadc_latch.tcl) |
-| tadc_clkgate | 4.3 x 9.1 | one NMOS row and one PMOS row about a gate channel (layout/tadc_clkgate.tcl) |
+| tadc_clkgate | 4.3 x 8.6 | one NMOS row and one PMOS row about a gate channel (layout/tadc_clkgate.tcl) |
 
 You see these sizes in build/layout/magic.log after `make layout`.
 
@@ -87,7 +87,7 @@ Devices of one net share a contact where their fingers are as wide: the input pa
 
 The widest fingers have contact columns of part of their width (the generator's diffcov), centred on the finger, which couple less to their neighbours: 50 % on MIN1, MIN2, MT1, MCLKP, MNA and MNB, 60 % on MPA and MPB, 40 % on MHA and MHB, 72 % on M1 and M2. Each strap lies where its vias land on all the contact columns it joins. Every internal net of the three cells carries a label with its schematic name, so the extraction names it (xtadc_latch.OUTA).
 
-The wiring of each comparator net in Magic's extraction, its ground and coupling capacitance summed, from `make pex` and `python3 scripts/wiring.py build/pex/tadc_core.magic.spice`:
+The wiring of each comparator net in Magic's extraction, its ground and coupling capacitance summed, as `make pex` prints it (scripts/wiring.py, the extracted layout):
 
 | Net | Wiring (fF) | Budget (fF) |
 |---|---|---|
@@ -100,7 +100,7 @@ The wiring of each comparator net in Magic's extraction, its ground and coupling
 | NQB, NQ | 1.65, 1.67 | 5 |
 | OUTP, OUTN | 4.71, 4.62 | 8 |
 | O1N, O1P | 7.95, 7.68 | 8 |
-| LCLK, LCLKB | 7.37, 5.09 | 10 |
+| LCLK, LCLKB | 7.21, 5.09 | 10 |
 
 OUTA, OUTB and O1N are within 0.05 fF of their budgets. The track-drawn comparator carried 33 to 52 fF on the latch's nets. VDAC carries 22.7 fF, where it carried 33.5 fF.
 
@@ -130,4 +130,4 @@ The switches' LEG tracks now lie nearest the device rows and are at most 0.6 um 
 | LEG0 | 38.4 | 38.2 |
 | TERM | 35.3 | 36.3 |
 
-The lower legs are still dominated by their Metal4 wires across the switch stacks to the lanes. VDAC carries 33.5 fF of wiring.
+The lower legs are still dominated by their Metal4 wires across the switch stacks to the lanes. VDAC carried 33.5 fF of wiring with the comparator drawn by tracks, and carries 22.7 fF with it drawn by placement.
