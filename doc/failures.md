@@ -122,6 +122,12 @@ Figures from the design bench timing (`signoff sim benches/design.toml timing --
 
 **The comparator's sizes did not survive the drawn core's wiring.** The preamplifier, latch, clock gate and switch schematics carried no wire estimate, so the period left at the slow corners (0.38 ns at ss_cold) was measured with 0 fF on every regenerating, SR and preamplifier output net, where the drawn latch carries several times its devices' capacitance. Each of these cells now carries cap_cpara on every net: the comparator at the drawn core's budget (5 fF on each latch net, 8 fF on OUTP, OUTN, O1N and O1P, 10 fF on LCLKB and on LCLK, split between the latch and the clock gate), the switches at the values of the drawn switches (13 to 25 fF on the gate nets plus 0.4 to 0.45 fF for each switch finger, 31 fF plus 0.67 fF a finger on the leg). Attempt 1: the latch's second stage, SR stage and internal clock driver twice as wide. The period left was 0.197 ns at ss_cold, and at ss_hot the termination leg took 0.60 ns from T and VDAC was still 0.25 LSB off when the latch fired. GATEP, now 20 fF, rose through the 3 um driver, and the VREFP-side switch conducts only once GATEP is near the supply. Attempt 2: the termination switch's input stage at 1.8 um (was 1.2 um) and its VREFP gate driver at 2.4 um (was 1.2 um). T to the leg took 0.44 and 0.54 ns, and the period left is 0.207 and 0.232 ns at ss_cold and ss_hot, within the 0.2 ns kept for the slow corners.
 
+## Loop on the extracted core
+
+Figures from `signoff sim signoff/tadc.toml BENCH --corner CORNER` with signoff/tadc.toml simulating the extracted core, and from the design bench timing on the schematic.
+
+**The mid-scale carry loses a step on the slew ramp.** On the extracted core the slew bench at ss_cold and ss_hot loses one step at the carry from 127 to 128: the count returns from 129 to 128 with the input at 132, the slope falls to 0.976 LSB a cycle and the bandwidth to 487.17 kHz against the 499.3 kHz bound (a stretch row; it was 499.31 kHz on the schematic). The drawn leg nets settle more slowly than the schematic's estimates, and the latch fires before the carry's residue has passed the preamplifier. A 3 um clock-gate pull-up (was 4 um) moved the latch edge 0.05 ns later: the slew bench reached 499.31 kHz at ss_cold but still lost the step at ss_hot, eight of the 32 dc inputs ran a 2-LSB triangle in place of five, and the schematic's timing bench kept only 0.13 and 0.16 ns of the period at ss_cold and ss_hot. The pull-up went back to 4 um, and the slew row stays on the pending list.
+
 ## Core layout
 
 Figures from `signoff run signoff/tadc_core.toml` and from Magic's extraction of the drawn core.

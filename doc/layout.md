@@ -16,7 +16,7 @@ From left to right: the header with its 60 x 60 um MIM capacitor, four stacks of
 | tadc_dac | 335.3 x 115.0 | header, nine switches and ladder, as before |
 | tadc_preamp | 34.5 x 32.1 | tail row, first stage with R1 and R2, output stage at the foot of the band of R3 to R6 (layout/tadc_preamp.tcl) |
 | tadc_latch | 16.0 x 29.9 | first stage, second stage with the first inverters, SR stage with the second inverters, each an NMOS and a PMOS row about a gate channel (layout/tadc_latch.tcl) |
-| tadc_clkgate | 4.3 x 8.6 | one NMOS row and one PMOS row about a gate channel (layout/tadc_clkgate.tcl) |
+| tadc_clkgate | 4.3 x 9.1 | one NMOS row and one PMOS row about a gate channel (layout/tadc_clkgate.tcl) |
 
 You see these sizes in build/layout/magic.log after `make layout`.
 
@@ -100,7 +100,7 @@ The wiring of each comparator net in Magic's extraction, its ground and coupling
 | NQB, NQ | 1.65, 1.67 | 5 |
 | OUTP, OUTN | 4.71, 4.62 | 8 |
 | O1N, O1P | 7.95, 7.68 | 8 |
-| LCLK, LCLKB | 7.21, 5.09 | 10 |
+| LCLK, LCLKB | 7.37, 5.09 | 10 |
 
 OUTA, OUTB and O1N are within 0.05 fF of their budgets. The track-drawn comparator carried 33 to 52 fF on the latch's nets. VDAC carries 22.7 fF, where it carried 33.5 fF.
 
