@@ -31,27 +31,30 @@ The DAC has 257 levels: the termination leg is switched like the other legs and 
 
 ## Results
 
-Every figure below comes from the schematic: the xschem leaf cells with estimated wire loads, the upper levels in SPICE, the loop's step path in the kit's standard cells (the direction flip-flop, whose Q drives T, and the eight multiplexers of D7 to D0), and the rest of the logic in co-simulation. The run is `signoff run signoff/tadc.toml`, as CI's script ran it on a clean clone, which holds each row at the corners it names; the typical corner is tt, VDDA = VDDD = 1.2 V, 27 C. The core is drawn whole by `make layout`, and `signoff run signoff/tadc_core.toml` judges its DRC (clean), its LVS (a match) and the ladder's DNL on its extraction view, which `make pex` writes with each multi-finger device as one instance (0.433 LSB, mean plus three sigma of 40 samples, met), with a planted layout fault that the DNL row catches (Core layout). The rows below do not yet simulate that extraction. On it the comparator, drawn by placement within its wiring budget, trips 0.375 LSB below the level with no hysteresis, and the dc run at code 144.3 gives a 1-LSB triangle at tt and at ss_cold (`signoff sim benches/core.toml dc --corner tt --at vin_code=144.3 --samples 0 -j 1`; Core layout, section Comparator). Runs of the schematic lists every row, and Loop timing gives the period's budget at each corner.
+Every figure below comes from the extracted layout of tadc_core (ladder, switches, header, preamplifier, latch and clock gate, extracted by `make pex` with capacitance only), with the bias as a schematic beside it, the loop's step path in the kit's standard cells (the direction flip-flop, whose Q drives T, and the eight multiplexers of D7 to D0), and the rest of the logic in co-simulation. The run is `signoff run signoff/tadc.toml`, which holds each row at the corners it names; the typical corner is tt, VDDA = VDDD = 1.2 V, 27 C. `signoff run signoff/tadc_core.toml` judges the drawn core alone: DRC (clean), LVS (a match) and the ladder's DNL on the extraction, with a planted layout fault that the DNL row catches (Core layout). `make pex` prints the wiring of each comparator net against its budget (all 20 within). Runs lists every row and the run time of each, and Loop timing gives the period's budget at each corner.
 
 | Row | Limit | At tt | Worst corner | Met |
 |---|---|---|---|---|
-| Wake at 3/4 scale (wake_tt, wake) | at most 400 ns | 215 ns | 220 ns, ss_cold and ss_hot | yes |
+| Wake at 3/4 scale (wake_tt, wake) | at most 400 ns | 215 ns | 215 ns, every corner | yes |
 | Wake at 0.10 and 0.40 V (wake_ends) | at most 400 ns | 372.5 ns | 372.5 ns, every corner | yes |
-| Wake a few LSB inside the ends (wake_near_ends) | at most 400 ns | 367.5 ns | 370 ns, ss_hot | yes |
-| Wake with VDDD and VDDA apart (wake_logic_high, wake_logic_low) | at most 400 ns | | 225 ns, ss_cold | yes |
-| Mean code of eight DC inputs (dc_error) | at most 2 LSB | 0.8 LSB | 0.8 LSB, tt and ff_hot | yes |
-| Worst DNL, mean + 3 sigma of 40 samples (dnl_mc) | at most 0.5 LSB | 0.446 LSB | | yes |
-| Power-down current (pd_current) | at most 2 uA | | 1.47 uA, ff_hot | yes |
-| Power-down current, VDDD and VDDA apart (pd_logic_high, pd_logic_low) | at most 2 uA | | 1.53 uA, ff_hot | yes |
-| Active power (active_power) | at most 0.8 mW | 0.534 mW | | yes |
-| Bias start-up at -40 and 125 C (bias_start) | at most 100 ns | 20.2 ns | 31.2 ns, ss_cold | yes |
-| Bias start-up from a VDDA ramp (bias_ramp_start) | at most 100 ns | 0 ns | 0 ns | yes |
-| Slew-limited bandwidth (slew_bw, stretch) | at least 499.3 kHz | | 499.31 kHz, ss_cold and ss_hot | yes |
-| Steady triangle (dc_triangle) | at most 1 LSB | 2 LSB at code 112.3 | 2 LSB at 5 of the 32 inputs | no |
-| Steady triangle on level 128.0 (dc_triangle_on_level) | at most 1 LSB | 4 LSB | one LSB at ss_cold, ss_hot and ff_hot | no |
-| Steady triangle, 8 mismatch samples (dc_triangle_mismatch) | at most 1 LSB | 1 LSB in every sample | | yes |
+| Wake a few LSB inside the ends (wake_near_ends) | at most 400 ns | 367.5 ns | 367.5 ns, tt and ff_hot | yes |
+| Wake above the range, 0.41 V (wake_over_range) | at most 400 ns | 372.5 ns | 372.5 ns, every corner | yes |
+| Wake through the carry at 192 (wake_carry) | at most 400 ns | | 215 ns, ss_cold and ss_hot | yes |
+| Wake with VDDD and VDDA apart (wake_logic_high, wake_logic_low) | at most 400 ns | | 220 ns, ss_cold | yes |
+| Mean code of eight DC inputs (dc_error) | at most 2 LSB | 0.7 LSB | 1.19 LSB, ss_cold, ss_hot and ff_hot | yes |
+| Mean code on level 128.0 (dc_on_level) | at most 2 LSB | 0.5 LSB | 0.5 LSB, every corner | yes |
+| Worst DNL, mean + 3 sigma of 40 samples (dnl_mc) | at most 0.5 LSB | DNL_MC | | yes |
+| Power-down current (pd_current) | at most 2 uA | | 1.62 uA, ff_hot | yes |
+| Power-down current, VDDD and VDDA apart (pd_logic_high, pd_logic_low) | at most 2 uA | | 1.67 uA, ff_hot | yes |
+| Active power (active_power) | at most 0.8 mW | 0.596 mW | | yes |
+| Bias start-up at -40 and 125 C (bias_start, schematic) | at most 100 ns | 20.2 ns | 31.2 ns, ss_cold | yes |
+| Bias start-up from a VDDA ramp (bias_ramp_start, schematic) | at most 100 ns | 0 ns | 0 ns | yes |
+| Slew-limited bandwidth (slew_bw, stretch) | at least 499.3 kHz | | 487.17 kHz, ss_cold and ss_hot | no |
+| Steady triangle (dc_triangle) | at most 1 LSB | 2 LSB at code 240.3 | 2 LSB at 5 of the 32 inputs | no |
+| Steady triangle on level 128.0 (dc_triangle_on_level) | at most 1 LSB | 1 LSB | 1 LSB, every corner | yes |
+| Steady triangle, 8 mismatch samples (dc_triangle_mismatch) | at most 1 LSB | 2 LSB in 2 of the 8 samples | | no |
 
-The model's SNDR and its agreement with the transistors, the logic bench, the reset test and the flow are not built yet. Those rows, the rows above that are not met, and every other part not built yet are on the pending list (signoff/pending), which CI prints.
+The bias rows simulate the bias cell alone, which stays a schematic. The model's SNDR and its agreement with the transistors, the logic bench, the reset test and the flow are not built yet. Those rows, the rows above that are not met, and every other part not built yet are on the pending list (signoff/pending), which CI prints.
 
 ## Ports
 
