@@ -1,21 +1,21 @@
-# Runs of the schematic
+# Runs
 
-tadc was run as schematics: the xschem leaf cells with estimated wire loads, tadc_core and tadc_analog in SPICE, the loop's step path (the direction flip-flop, whose Q drives T, and the eight multiplexers that drive D7 to D0) in the kit's standard cells from their SPICE netlists, and the rest of the counter in co-simulation through d_cosim. The core is drawn (make layout), and signoff/tadc_core.toml judges the ladder's DNL on its extraction (Core layout); every other row here simulates the schematic. The rows come from `signoff run signoff/tadc.toml`, which CI runs; a single bench at one corner runs with `signoff sim signoff/tadc.toml BENCH --corner CORNER`.
+The rows of signoff/tadc.toml simulate the extracted layout of tadc_core: the ladder, switches, header, preamplifier, latch and clock gate as `make pex` extracts them (capacitance only, each multi-finger MOS one instance), with the bias as a schematic beside it, the loop's step path (the direction flip-flop, whose Q drives T, and the eight multiplexers that drive D7 to D0) in the kit's standard cells from their SPICE netlists, and the rest of the counter in co-simulation through d_cosim. The rows come from `signoff run signoff/tadc.toml`, which CI runs; a single bench at one corner runs with `signoff sim signoff/tadc.toml BENCH --corner CORNER`. The schematic, which the design benches still simulate, carries cap_cpara wire estimates on every net of the preamplifier, latch, clock gate and switches: the comparator at the drawn core's wiring budget (5 fF on each latch net, 8 fF on OUTP, OUTN, O1N and O1P, 10 fF on LCLK and LCLKB) and the switches at the values of the drawn switches.
 
 ## Rows of the specification
 
-From `signoff run signoff/tadc.toml` in CI's script on a clean clone (schematic, every corner the row names).
+From `signoff run signoff/tadc.toml` (extracted core, every corner the row names), run as CI's script runs it on a clean clone.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
 | wake_tt | at most 400 ns | 215 ns | tt |
-| wake | at most 400 ns | 215 to 220 ns | ss_cold, ss_hot |
-| dc_error | at most 2 LSB | 0.2 to 0.8 LSB at every corner | tt and ff_hot, codes 16.3 to 112.3 |
-| dnl_mc | at most 0.5 LSB | 0.446 LSB, mean plus three sigma of 40 samples | tt |
-| pd_current | at most 2 uA | 1.47 uA | ff_hot |
-| active_power | at most 0.8 mW | 0.534 mW | tt |
-| bias_start | at most 100 ns | 8.9 to 31.2 ns | ss, -40 C |
-| slew_bw (stretch) | at least 499.3 kHz | 499.31 kHz, one LSB a cycle | ss_cold and ss_hot |
+| wake | at most 400 ns | 215 ns | every corner |
+| dc_error | at most 2 LSB | 0.2 to 1.19 LSB | ss_cold and ss_hot at code 208.3, ff_hot at code 240.3 |
+| dnl_mc | at most 0.5 LSB | DNL_MC LSB, mean plus three sigma of 40 samples | tt |
+| pd_current | at most 2 uA | 1.62 uA | ff_hot |
+| active_power | at most 0.8 mW | 0.596 mW | tt |
+| bias_start (schematic of the bias) | at most 100 ns | 8.9 to 31.2 ns | ss, -40 C |
+| slew_bw (stretch) | at least 499.3 kHz | 487.17 kHz, missed: the ramp loses one step at the mid-scale carry | ss_cold and ss_hot |
 
 The rows of the model, the logic bench, the reset test and the flow have no bench yet and are on the pending list.
 
@@ -24,29 +24,35 @@ The rows of the model, the logic bench, the reset test and the flow have no benc
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
 | wake_ends | at most 400 ns | 372.5 ns at 0.10 and 0.40 V | every corner |
-| wake_near_ends | at most 400 ns | 365 to 370 ns at codes 3.3 and 252.7 | ss_hot, code 3.3 |
+| wake_near_ends | at most 400 ns | 365 to 367.5 ns at codes 3.3 and 252.7 | tt and ff_hot, code 252.7 |
 | wake_over_range | at most 400 ns | 372.5 ns at 0.41 V, CODE/2 saturated at 256 | every corner |
-| wake_carry | at most 400 ns | 217.5 ns at code 193.3 from below | ss_cold and ss_hot |
-| wake_logic_high, wake_logic_low | at most 400 ns | 215 to 225 ns | ss_cold, VDDD 1.08 V with VDDA 1.32 V |
-| pd_logic_high, pd_logic_low | at most 2 uA | 1.26 and 1.53 uA at ff_hot, under 4 nA at ss_cold | ff_hot, VDDD 1.08 V with VDDA 1.32 V |
-| dc_triangle | at most 1 LSB | 1 LSB at 27 of the 32 inputs; 2 LSB at codes 16.3 and 48.3 at ss_cold, 208.3 at ss_hot and 112.3 at tt and ff_hot, missed | ss_cold, ss_hot, tt, ff_hot |
-| dc_triangle_on_level | at most 1 LSB | 1 LSB at ss_cold, ss_hot and ff_hot; 4 LSB at tt, missed | tt |
-| dc_triangle_mismatch | at most 1 LSB | 1 LSB in each of eight samples | tt, code 144.3, 8 samples |
-| dc_on_level | at most 2 LSB | 0.49 to 0.5 LSB at every corner | ss_cold, ss_hot, ff_hot |
-| bias_before_hold | at most 45 ns | 31.2 ns | ss, -40 C |
-| bias_ramp_start | at most 100 ns | 0 ns: the bias is within 5 % before VDDA ends its 1 us ramp, at -40 and 125 C | every corner |
+| wake_carry | at most 400 ns | 215 ns at code 193.3 from below | ss_cold and ss_hot |
+| wake_logic_high, wake_logic_low | at most 400 ns | 215 to 220 ns | ss_cold, VDDD 1.08 V with VDDA 1.32 V |
+| pd_logic_high, pd_logic_low | at most 2 uA | 1.39 and 1.67 uA at ff_hot | ff_hot, VDDD 1.08 V with VDDA 1.32 V |
+| dc_triangle | at most 1 LSB | 1 LSB at 27 of the 32 inputs; 2 LSB at code 176.3 at ss_cold and ss_hot and at code 240.3 at tt, ss_cold and ss_hot, missed | ss_cold, ss_hot, tt |
+| dc_triangle_on_level | at most 1 LSB | 1 LSB | every corner |
+| dc_triangle_mismatch | at most 1 LSB | 1 LSB in 6 of 8 samples, 2 LSB in samples 2 and 7, missed | tt, code 144.3, 8 samples |
+| dc_on_level | at most 2 LSB | 0.5 LSB | every corner |
+| bias_before_hold (schematic of the bias) | at most 45 ns | 31.2 ns | ss, -40 C |
+| bias_ramp_start (schematic of the bias) | at most 100 ns | 0 ns: the bias is within 5 % before VDDA ends its 1 us ramp, at -40 and 125 C | every corner |
 
 ## Loop timing
 
-Loop timing, section Budget at each corner, gives each segment of the period at every corner from the design bench timing.
+Loop timing, section Budget at each corner, gives each segment of the period at every corner from the design bench timing on the schematic with its wire loads. The same bench runs on the extraction with `signoff sim benches/core.toml timing --corner CORNER`, where the core names TERM, LCLK and VDDX for its probes. The latch's decision time, from the latch edge to CMP at the steady triangle's input, is shorter on the extraction than on the schematic, whose wire loads are the drawn core's budget rather than its drawn values:
+
+| Figure (ns) | ss_cold, schematic | ss_cold, extracted | ss_hot, schematic | ss_hot, extracted |
+|---|---|---|---|---|
+| Latch edge to CMP | 0.731 | 0.642 | 0.701 | 0.632 |
+| Difference from the schematic | | -12 % | | -10 % |
+| Period left after the flip-flop's setup | 0.207 | 0.337 | 0.232 | 0.343 |
 
 ## Comparator offset under mismatch
 
-`signoff sim benches/design.toml comparator_mismatch --corner tt -j 2 --samples 8` (schematic, with the clock gate at the core's 4 um pull-up) gives the input-referred offset of the preamplifier, latch and clock gate together for eight fixed-seed mismatch samples: -6.1, 3.4, -3.4, 3.4, -4.6, -7.1, -2.1 and -1.6 mV, a mean of -2.3 mV and a sample sigma of 4.0 mV. No limit binds it. It is several LSB, so it moves each sample's code; the whole loop still holds a one-LSB triangle in each of the eight samples (row dc_triangle_mismatch). The systematic offset without mismatch is -0.05 to +0.03 mV over the four corners (bench comparator_offset).
+`signoff sim benches/design.toml comparator_mismatch --corner tt -j 2 --samples 8` (schematic, with the clock gate at the core's 4 um pull-up) gives, on the schematic before the latch was resized and the wire loads added, the input-referred offset of the preamplifier, latch and clock gate together for eight fixed-seed mismatch samples: -6.1, 3.4, -3.4, 3.4, -4.6, -7.1, -2.1 and -1.6 mV, a mean of -2.3 mV and a sample sigma of 4.0 mV. No limit binds it. It is several LSB, so it moves each sample's code; on the extracted core the whole loop holds a one-LSB triangle in six of the eight samples (row dc_triangle_mismatch). The systematic offset without mismatch is -0.05 to +0.03 mV over the four corners (bench comparator_offset).
 
 ## Block benches
 
-The leaf cells were sized on design benches, which CI does not run: `signoff sim benches/design.toml BENCH --corner CORNER`. The main figures, from the schematic:
+The leaf cells were sized on design benches, which CI does not run: `signoff sim benches/design.toml BENCH --corner CORNER`. The main figures below come from the schematic before the latch's second stage, SR stage and clock driver were doubled and before the cells carried wire loads; only the timing bench was run again after those changes (Loop timing).
 
 | Bench | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
