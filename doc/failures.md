@@ -143,7 +143,7 @@ Figures from `signoff run signoff/tadc_core.toml` and from Magic's extraction of
 
 **The drawn latch decided on its wiring, not its input.** Tracks and columns were laid in the order the nets were listed, so OUTB ran beside SET in every channel and in its column (17.9 fF) while OUTA had no such neighbour, DN beside LCLKB (6.6 fF) and DP beside OUTA. A StrongARM turns a load mismatch of a few per cent into millivolts of offset: on Magic's extraction the comparator in the core held CMP high 20 LSB below its trip point at tt, and the dc run at code 144.3 settled into a 4-LSB triangle near code 184. The comparator's tracks and columns now mirror about the centre (each matched net has its partner's neighbours), an empty track separates each output from its inverter's output, and the two tracks of a matched pair span the same length. DN and DP then differ by 0.7 fF in 33 fF, OUTA and OUTB by 0.06 fF, and the extracted comparator trips 0.625 LSB above the level of code 144 at tt with no hysteresis at quarter-LSB steps (`signoff sim benches/core.toml core_comparator --corner tt`).
 
-**The drawn comparator decides a period late.** Every net of the comparator's cells runs as a track across its stack to a column at the cell's right edge, so in the extraction view OUTA and OUTB carry about 37 fF each, SETB and RSTB about 43 fF and CMP about 39 fF, against a few femtofarads of estimated wire on the schematic. The regeneration and the SR stage then take so long that CMP reaches the direction flip-flop after the next rising edge, and the loop runs a 3-LSB triangle at code 144.3 at tt and a 4-LSB triangle at ss_cold (`signoff sim benches/core.toml dc --corner CORNER --at vin_code=144.3`). An SR stage about three times as wide left both triangles as they were and was reverted. The fix is the comparator redrawn by placement (below); signoff/tadc.toml still simulates the schematic.
+**The drawn comparator decides a period late.** Every net of the comparator's cells runs as a track across its stack to a column at the cell's right edge, so in the extraction view OUTA and OUTB carry about 37 fF each, SETB and RSTB about 43 fF and CMP about 39 fF, where the schematic then carried no wire estimate on those nets. The regeneration and the SR stage then take so long that CMP reaches the direction flip-flop after the next rising edge, and the loop runs a 3-LSB triangle at code 144.3 at tt and a 4-LSB triangle at ss_cold (`signoff sim benches/core.toml dc --corner CORNER --at vin_code=144.3`). An SR stage about three times as wide left both triangles as they were and was reverted. The fix is the comparator redrawn by placement (below), and signoff/tadc.toml now simulates that extraction.
 
 **The comparator redrawn by placement.** The preamplifier, latch and clock gate are now drawn as rows of devices about gate channels, each net joined where its devices meet (Core layout, section Comparator). On the extraction view every latch net carries 1.7 to 5.0 fF of wiring, and the dc run at code 144.3 settles into a 1-LSB triangle at tt and at ss_cold (`signoff sim benches/core.toml dc --corner CORNER --at vin_code=144.3 --samples 0 -j 1`). The notes below are the attempts on the way that failed.
 
