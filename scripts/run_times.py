@@ -102,6 +102,16 @@ def case_folder(where):
     return re.sub(r"[ =]", "_", where.strip())
 
 
+def case_folders(where):
+    """Folders of a case; a statistic over samples ('tt, 3sigma of 40
+    samples') has one folder a sample, tt_sample_1 to tt_sample_40."""
+    match = re.fullmatch(r"(.+), \S+ of (\d+) samples", where.strip())
+    if not match:
+        return [case_folder(where)]
+    base = case_folder(match.group(1))
+    return [f"{base}_sample_{k}" for k in range(1, int(match.group(2)) + 1)]
+
+
 def wall_time(path):
     """The last 'Total elapsed time' of an ngspice log, in seconds."""
     try:
@@ -134,11 +144,14 @@ def tables(folder, name, rows, cores):
         if row not in rows:
             raise RunTimeError(f"row {row} of values.csv is not in the configuration")
         bench = rows[row]
-        key = (bench, case_folder(where))
-        if key not in runs:
-            runs[key] = wall_time(os.path.join(folder, "spec", bench, key[1], "run.log"))
-            progress(f"{bench} {where}: {runs[key]:.1f} s")
-        lines.append(f"| {row} | {bench} | {where} | {runs[key]:.1f} |")
+        seconds = 0.0
+        for case in case_folders(where):
+            key = (bench, case)
+            if key not in runs:
+                runs[key] = wall_time(os.path.join(folder, "spec", bench, case, "run.log"))
+                progress(f"{bench} {case}: {runs[key]:.1f} s")
+            seconds += runs[key]
+        lines.append(f"| {row} | {bench} | {where} | {seconds:.1f} |")
 
     lines += ["", "## Benches", "", "| Bench | Runs | Wall time (s) | Longest run (s) |", "|---|---|---|---|"]
     total = 0.0

@@ -93,3 +93,30 @@ def test_missing_record_fails(tmp_path, capsys, name):
     status, _, progress = run(tmp_path, capsys, lambda folder: os.remove(folder / name))
     assert status == 1
     assert "cannot read" in progress
+
+
+# Statistic rows
+
+def test_statistic_row_sums_its_samples(tmp_path, capsys):
+    def add_samples(run_folder):
+        with open(run_folder / "spec" / "values.csv", "a") as handle:
+            handle.write('pd_current,"ff_hot, 3sigma of 2 samples",1.5,uA,schematic\n')
+        for k, seconds in ((1, 10.0), (2, 30.0)):
+            case = run_folder / "spec" / "pd" / f"ff_hot_sample_{k}"
+            case.mkdir(parents=True)
+            (case / "run.log").write_text(f"Total elapsed time (seconds) = {seconds:.3f} \n")
+    status, table, progress = run(tmp_path, capsys, add_samples)
+    assert status == 0, progress
+    assert "| pd_current | pd | ff_hot, 3sigma of 2 samples | 40.0 |" in table
+
+
+def test_statistic_row_missing_sample_fails(tmp_path, capsys):
+    def add_one_sample(run_folder):
+        with open(run_folder / "spec" / "values.csv", "a") as handle:
+            handle.write('pd_current,"ff_hot, 3sigma of 2 samples",1.5,uA,schematic\n')
+        case = run_folder / "spec" / "pd" / "ff_hot_sample_1"
+        case.mkdir(parents=True)
+        (case / "run.log").write_text("Total elapsed time (seconds) = 10.000 \n")
+    status, table, progress = run(tmp_path, capsys, add_one_sample)
+    assert status != 0
+    assert "ff_hot_sample_2" in progress

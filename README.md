@@ -31,7 +31,7 @@ The DAC has 257 levels: the termination leg is switched like the other legs and 
 
 ## Results
 
-Every figure below comes from the extracted layout of tadc_core (ladder, switches, header, preamplifier, latch and clock gate, extracted by `make pex` with capacitance only), with the bias as a schematic beside it, the loop's step path in the kit's standard cells (the direction flip-flop, whose Q drives T, and the eight multiplexers of D7 to D0), and the rest of the logic in co-simulation. The run is `signoff run signoff/tadc.toml`, which holds each row at the corners it names; the typical corner is tt, VDDA = VDDD = 1.2 V, 27 C. `signoff run signoff/tadc_core.toml` judges the drawn core alone: DRC (clean), LVS (a match) and the ladder's DNL on the extraction, with a planted layout fault that the DNL row catches (Core layout). `make pex` prints the wiring of each comparator net against its budget (all 20 within). Runs lists every row and the run time of each, and Loop timing gives the period's budget at each corner.
+Every figure below comes from the extracted layout of tadc_core (ladder, switches, header, preamplifier, latch and clock gate, extracted by `make pex` with capacitance only), with the bias as a schematic beside it, the loop's step path in the kit's standard cells (the direction flip-flop, whose Q drives T, and the eight multiplexers of D7 to D0), and the rest of the logic in co-simulation. The run is `signoff run signoff/tadc.toml`, which holds each row at the corners it names; the typical corner is tt, VDDA = VDDD = 1.2 V, 27 C. `signoff run signoff/tadc_core.toml` judges the drawn core alone: DRC (clean), LVS (a match) and the ladder's DNL on the extraction, with a planted layout fault that the DNL row catches (Core layout). `make pex` prints the wiring of each comparator net against its budget (all 20 within). signoff's records of these runs (spec/values.csv) name their netlist "schematic", since the bias and the step path's kit cells are simulated from their netlists; each run's cells.spice holds tadc_core as "extracted by the project", and signoff/tadc_core.toml, which simulates the core alone, names the same extraction "layout". Runs lists every row and the run time of each, and Loop timing gives the period's budget at each corner.
 
 | Row | Limit | At tt | Worst corner | Met |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ Every figure below comes from the extracted layout of tadc_core (ladder, switche
 | Wake with VDDD and VDDA apart (wake_logic_high, wake_logic_low) | at most 400 ns | | 220 ns, ss_cold | yes |
 | Mean code of eight DC inputs (dc_error) | at most 2 LSB | 0.7 LSB | 1.19 LSB, ss_cold, ss_hot and ff_hot | yes |
 | Mean code on level 128.0 (dc_on_level) | at most 2 LSB | 0.5 LSB | 0.5 LSB, every corner | yes |
-| Worst DNL, mean + 3 sigma of 40 samples (dnl_mc) | at most 0.5 LSB | DNL_MC | | yes |
+| Worst DNL, mean + 3 sigma of 40 samples (dnl_mc) | at most 0.5 LSB | 0.434 LSB | | yes |
 | Power-down current (pd_current) | at most 2 uA | | 1.62 uA, ff_hot | yes |
 | Power-down current, VDDD and VDDA apart (pd_logic_high, pd_logic_low) | at most 2 uA | | 1.67 uA, ff_hot | yes |
 | Active power (active_power) | at most 0.8 mW | 0.596 mW | | yes |

@@ -1,17 +1,17 @@
 # Runs
 
-The rows of signoff/tadc.toml simulate the extracted layout of tadc_core: the ladder, switches, header, preamplifier, latch and clock gate as `make pex` extracts them (capacitance only, each multi-finger MOS one instance), with the bias as a schematic beside it, the loop's step path (the direction flip-flop, whose Q drives T, and the eight multiplexers that drive D7 to D0) in the kit's standard cells from their SPICE netlists, and the rest of the counter in co-simulation through d_cosim. The rows come from `signoff run signoff/tadc.toml`, which CI runs; a single bench at one corner runs with `signoff sim signoff/tadc.toml BENCH --corner CORNER`. The schematic, which the design benches still simulate, carries cap_cpara wire estimates on every net of the preamplifier, latch, clock gate and switches: the comparator at the drawn core's wiring budget (5 fF on each latch net, 8 fF on OUTP, OUTN, O1N and O1P, 10 fF on LCLK and LCLKB) and the switches at the values of the drawn switches.
+The rows of signoff/tadc.toml simulate the extracted layout of tadc_core: the ladder, switches, header, preamplifier, latch and clock gate as `make pex` extracts them (capacitance only, each multi-finger MOS one instance), with the bias as a schematic beside it, the loop's step path (the direction flip-flop, whose Q drives T, and the eight multiplexers that drive D7 to D0) in the kit's standard cells from their SPICE netlists, and the rest of the counter in co-simulation through d_cosim. The rows come from `signoff run signoff/tadc.toml`, which CI runs; a single bench at one corner runs with `signoff sim signoff/tadc.toml BENCH --corner CORNER`. signoff's records of these runs (spec/values.csv) name their netlist "schematic", since the bias and the step path's kit cells are simulated from their netlists; each run's cells.spice holds tadc_core as "extracted by the project", and signoff/tadc_core.toml, which simulates the core alone, names the same extraction "layout". The schematic, which the design benches still simulate, carries cap_cpara wire estimates on every net of the preamplifier, latch, clock gate and switches: the comparator at the drawn core's wiring budget (5 fF on each latch net, 8 fF on OUTP, OUTN, O1N and O1P, 10 fF on LCLK and LCLKB) and the switches at the values of the drawn switches.
 
 ## Rows of the specification
 
-From `signoff run signoff/tadc.toml` (extracted core, every corner the row names), run as CI's script runs it on a clean clone.
+From `signoff run signoff/tadc.toml` (extracted core, every corner the row names), in CI's script on a clean clone (Run time, section CI's run on the extracted core).
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
 | wake_tt | at most 400 ns | 215 ns | tt |
 | wake | at most 400 ns | 215 ns | every corner |
 | dc_error | at most 2 LSB | 0.2 to 1.19 LSB | ss_cold and ss_hot at code 208.3, ff_hot at code 240.3 |
-| dnl_mc | at most 0.5 LSB | DNL_MC LSB, mean plus three sigma of 40 samples | tt |
+| dnl_mc | at most 0.5 LSB | 0.434 LSB, mean plus three sigma of 40 samples | tt |
 | pd_current | at most 2 uA | 1.62 uA | ff_hot |
 | active_power | at most 0.8 mW | 0.596 mW | tt |
 | bias_start (schematic of the bias) | at most 100 ns | 8.9 to 31.2 ns | ss, -40 C |
@@ -109,17 +109,64 @@ Each run below is one ngspice run of the deck at one case, `signoff sim CONFIG B
 
 The dc figures at code 112.3 move with the tail, not with the settings. At tt that input runs a steady 2-LSB triangle (CODE/2 = 112.0, an error of 0.30 LSB) broken by short runs of a one-LSB triangle (112.5); the 190 ns tail happened to end just after one of them and read 0.23 LSB, and a 390 ns tail read 0.26 LSB. The 4-LSB triangle at level 128.0 is the count's single overshoot as it reaches the input, just after VALID; from there the loop holds one LSB. Both are what the rows read, whatever the tail.
 
-### CI estimate on the extraction
+### CI's run on the extracted core
 
-With KLU, the dc run on the extraction costs about 0.44 s per simulated nanosecond at tt (measured). At ss_cold it cost 1.26 s/ns before; KLU saved 25 to 45 % on the runs above, so about 0.9 s/ns is assumed at ss_cold and ss_hot, and 0.44 s/ns at ff_hot; neither of those two was measured.
+CI's script ran on a clean clone of this project, with an empty HOME and CI=true, on 8 cores: 43 min 58 s from start to end, exit 0. signoff/tadc.toml ended in SIGNOFF OPEN (spec group 39.9 min, faults 3.7 min), and signoff/tadc_core.toml, which ran beside it, in SIGNOFF PASS (spec 394 s, faults 398 s). The tables below come from `python3 scripts/run_times.py signoff/tadc.toml` in that clone, from ngspice's own elapsed time in each run's log. A run that several rows share counts in each of them. The first runs started while signoff/tadc_core.toml's 40 ladder samples shared the cores, which is why the first wake and dc runs (wake at tt and ss_cold, dc at code 16.3 at tt) took over 500 s where their like took about 230 s; no closed-loop run stays within 4 minutes of CPU when they start together, and the dc runs from mid-scale to codes 16.3 and 240.3 took 220 to 310 s in this work's single bench runs, with other runs sharing the machine.
 
-| Bench | Runs | Simulated time | CPU time |
+Each row:
+
+| Row | Bench | Runs | Wall time (s) | Longest (s) |
+|---|---|---|---|---|
+| wake_tt | wake | 1 | 518 | 518 |
+| wake | wake | 5 | 2478 | 519 |
+| dc_error | dc | 32 | 7835 | 567 |
+| dnl_mc | ladder | 40 | 1174 | 41 |
+| pd_current | pd | 1 | 41 | 41 |
+| active_power | power | 1 | 529 | 529 |
+| bias_start | bias | 8 | 32 | 6 |
+| slew_bw | slew | 2 | 435 | 232 |
+| wake_ends | wake | 8 | 1635 | 229 |
+| wake_near_ends | wake | 8 | 1757 | 229 |
+| wake_carry | wake | 2 | 418 | 216 |
+| wake_logic_high | wake | 2 | 422 | 229 |
+| wake_logic_low | wake | 2 | 420 | 219 |
+| pd_logic_high | pd | 2 | 79 | 40 |
+| pd_logic_low | pd | 2 | 82 | 43 |
+| wake_over_range | wake | 4 | 748 | 202 |
+| dc_triangle | dc | 32 | 7835 | 567 |
+| dc_triangle_on_level | dc | 4 | 352 | 96 |
+| dc_triangle_mismatch | dc | 8 | 929 | 122 |
+| dc_on_level | dc | 4 | 352 | 96 |
+| bias_before_hold | bias | 8 | 32 | 6 |
+| bias_ramp_start | bias_ramp | 8 | 27 | 4 |
+
+Each bench:
+
+| Bench | Runs | Wall time (s) | Longest run (s) |
 |---|---|---|---|
-| dc | 44 (8 inputs and level 128.0 at four corners, 8 samples at tt) | 13.8 us | about 8700 s |
-| wake | 30 (6 at tt, 9 at ss_cold, 7 at ss_hot, 8 at ff_hot) | 12.8 us | about 8600 s |
-| slew | 2 (ss_cold, ss_hot) | 0.9 us | about 800 s |
-| power | 1 (tt) | 0.95 us | about 420 s |
-| pd | 5 | 1.0 us | about 300 s |
-| bias, bias_ramp | 16 | | about 130 s |
+| bias | 8 | 33 | 5.5 |
+| bias_ramp | 8 | 27 | 3.6 |
+| dc | 44 | 9117 | 566.6 |
+| ladder | 40 | 1174 | 40.8 |
+| pd | 5 | 202 | 43.1 |
+| power | 1 | 529 | 528.6 |
+| slew | 2 | 435 | 231.6 |
+| wake | 30 | 7358 | 519.0 |
+| all | 138 | 18873 | 566.6 |
 
-That is about 19,000 s of simulation, 40 minutes on 8 cores for the spec group, before the ladder's 40 samples, the fault's rerun of wake_tt and signoff/tadc_core.toml: at the 45-minute limit, and not at the 30-minute aim. The longest runs, dc at codes 16.3 and 240.3 and wake at ss_cold, would take about 6 to 7 minutes of CPU each on the extraction, over the 4-minute budget. The settings rejected above would bring the spec group near 15 minutes; they need a decision on whether the loop's behaviour within a tenth of an LSB of a level may follow the simulator's step.
+Each check group of signoff/tadc.toml:
+
+| Group | Wall time (min) |
+|---|---|
+| lock | 0.0 |
+| logic | 0.0 |
+| liberty | 0.0 |
+| arcs | 0.0 |
+| reference | 0.0 |
+| spec | 39.9 |
+| rebuilt | 0.0 |
+| goals | 0.0 |
+| faults | 3.7 |
+| all | 43.6 |
+
+The settings rejected above would shorten every closed-loop run by about half; they need a decision on whether the loop's behaviour within a tenth of an LSB of a level may follow the simulator's step.
