@@ -174,7 +174,7 @@ C {lab_pin.sym} 1160 2240 0 0 {name=l105 lab=CMP}
 C {lab_pin.sym} 1120 2270 0 0 {name=l106 lab=SETB}
 C {lab_pin.sym} 1160 2300 0 0 {name=l107 lab=NQ}
 C {lab_pin.sym} 1160 2270 0 0 {name=l108 lab=VSSA}
-T {stack for the CMP fall; wider loads SETB more than it gains} 1200 2310 0 0 0.2 0.2 {}
+T {stack for the CMP fall, twice its first size with the rest of the SR stage, so the wired CMP still falls in one gate} 1200 2310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 2270 0 0 {name=MQ4 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 2240 0 0 {name=l109 lab=NQ}
 C {lab_pin.sym} 1640 2270 0 0 {name=l110 lab=CMPB}
