@@ -1,17 +1,6 @@
 """Sign-off run times
 
-Reads what `signoff run CONFIG` left in its folder (default
-build/signoff/NAME) and prints, in Markdown, each row's runs with their wall
-times, each bench's total and the check groups' times:
-
-    python3 scripts/run_times.py signoff/tadc.toml [FOLDER] [--cores 8]
-
-A row's runs are the lines of spec/values.csv; each run's wall time is the
-"Total elapsed time" line that ngspice's rusage command writes at the end of
-the bench's log (spec/BENCH/CASE/run.log). The check groups' times are the
-"seconds" of report.json. Rows that share a bench and a case share one run,
-so a bench's total counts each run once. Progress goes to stderr; any file,
-row or time that is missing stops the script with a message.
+Usage: run_times.py signoff/tadc.toml [FOLDER] [--cores 8]
 """
 import argparse
 import csv

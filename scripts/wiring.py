@@ -1,11 +1,4 @@
-"""Comparator wiring report.
-
-Sums the extracted capacitance of each comparator net, to ground and
-coupling alike, and prints it against the drawn core's wiring budget.
-Each net is found by the label that the layout puts on it; a flat
-extraction keeps one of its labels, so every label of the net is looked
-for. A net with no label in the netlist fails, since its wiring cannot
-be read. A net over its budget is printed as such and does not fail.
+"""Comparator wiring report
 
 Usage: wiring.py NETLIST
 """
@@ -16,6 +9,7 @@ import sys
 SCALE = {"": 1e15, "f": 1.0, "p": 1e3, "n": 1e6, "a": 1e-3}
 
 # core net, its labels as (cell, net in the cell), budget in fF
+# A flat extraction keeps only one of a net's labels, so each is tried.
 LATCH_NETS = ["DN", "DP", "OUTA", "OUTB", "TAIL1", "TAIL2", "SET", "RST",
               "SETB", "RSTB", "NQ", "NQB", "CMPB"]
 BUDGETS = (
