@@ -47,6 +47,12 @@ tran 20p 1200n 0 100p
 let ib = i(vcopy)
 let iunit = i(vunit)
 
+* record of the start-up, for the datasheet's plot
+let ib_record = ib
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt ib_record
+
 * final values: last 100 ns, and drift against the 100 ns before
 meas tran ifinal avg ib from=1100n to=1200n
 meas tran iearlier avg ib from=1000n to=1100n

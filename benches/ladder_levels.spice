@@ -13,9 +13,12 @@ let up = dc1.v(vdac)
 let down = dc2.v(vdac)
 let refp = dc2.v(vrefp)
 let refn = dc2.v(vrefn)
+* reference currents, positive out of VREFP and into VREFN
+let irefp = -dc2.i(vrefp_source)
+let irefn = dc2.i(vrefn_source)
 set wr_singlescale
 set wr_vecnames
-wrdata levels.txt up down refp refn
+wrdata levels.txt up down refp refn irefp irefn
 * run time, for scripts/run_times.py
 rusage
 .endc

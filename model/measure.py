@@ -191,6 +191,25 @@ def absolute_error(levels, low, high):
 
 # Spectrum
 
+def reference_load(current_out_of_top, current_into_bottom, low, high):
+    """Largest reference current, and the code error per ohm of reference source resistance.
+
+    A source resistance R drops VREFP by its current times R and lifts VREFN
+    by its current times R; level k moves by the share k/256 of the first and
+    256-k of the second. The worst level's move per ohm is in LSB.
+    """
+    top = np.asarray(current_out_of_top, dtype=float)
+    bottom = np.asarray(current_into_bottom, dtype=float)
+    if len(top) != 257 or len(bottom) != 257:
+        raise MeasureError(f"reference currents at {len(top)} and {len(bottom)} levels, 257 expected")
+    lsb = (high - low) / 256
+    if lsb <= 0:
+        raise MeasureError("the references span no voltage")
+    share = np.arange(257) / 256
+    move = bottom * (1 - share) - top * share
+    return float(max(np.max(np.abs(top)), np.max(np.abs(bottom)))), float(np.max(np.abs(move)) / lsb)
+
+
 def blackman_harris(length):
     n = np.arange(length)
     x = 2.0 * np.pi * n / length

@@ -123,7 +123,7 @@ def slew(folder):
 
 
 def ladder(folder):
-    record = measure.load_record(os.path.join(folder, "levels.txt"), ["up", "down", "refp", "refn"])
+    record = measure.load_record(os.path.join(folder, "levels.txt"), ["up", "down", "refp", "refn", "irefp", "irefn"])
     low, high = float(np.median(record["refn"])), float(np.median(record["refp"]))
     worst_dnl = worst_inl = worst_error = 0.0
     for path in ("up", "down"):
@@ -143,6 +143,11 @@ def ladder(folder):
     print(f"dnl_max_lsb = {worst_dnl:.4f}")
     print(f"inl_max_lsb = {worst_inl:.4f}")
     print(f"abs_error_max_lsb = {worst_error:.4f}")
+
+    # References' current and the code error per ohm of source resistance
+    current, error = measure.reference_load(record["irefp"], record["irefn"], low, high)
+    print(f"ref_current_ua = {current * 1e6:.2f}")
+    print(f"ref_error_lsb_per_ohm = {error:.5f}")
 
 
 BENCHES = {"wake": wake, "dc": dc, "slew": slew, "ladder": ladder}

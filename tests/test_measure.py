@@ -210,3 +210,30 @@ def test_missing_record_fails(tmp_path):
 def test_value_between_codes_fails():
     with pytest.raises(MeasureError):
         measure.to_integers(np.array([10.0, 10.5, 11.0]), "the count")
+
+
+# References' load
+
+def test_reference_load_top_current():
+    top = np.full(257, 100e-6)
+    bottom = np.zeros(257)
+    current, error = measure.reference_load(top, bottom, 0.10, 0.40)
+    assert current == pytest.approx(100e-6)
+    # the top level moves by 100 uV per ohm, 0.0853 LSB
+    assert error == pytest.approx(100e-6 / (0.30 / 256), rel=1e-6)
+
+
+def test_reference_load_bottom_current_and_order():
+    top = np.zeros(257)
+    bottom = np.full(257, 50e-6)
+    bottom[10] = 80e-6
+    current, error = measure.reference_load(top, bottom, 0.10, 0.40)
+    assert current == pytest.approx(80e-6)
+    assert error == pytest.approx(80e-6 * (1 - 10 / 256) / (0.30 / 256), rel=1e-6)
+    swapped_current, _ = measure.reference_load(bottom, top, 0.10, 0.40)
+    assert swapped_current == pytest.approx(80e-6)
+
+
+def test_reference_load_refuses_a_short_record():
+    with pytest.raises(MeasureError):
+        measure.reference_load(np.zeros(100), np.zeros(100), 0.10, 0.40)

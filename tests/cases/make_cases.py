@@ -38,8 +38,8 @@ def ladder(steps):
         widths[code] += error
     lsb = (LADDER_HIGH - LADDER_LOW) / 256
     levels = LADDER_LOW + lsb * np.concatenate(([0.0], np.cumsum(widths)))
-    rows = ["code up down refp refn"]
-    rows += [f"{index:d} {level:.12e} {level:.12e} {LADDER_HIGH:.3f} {LADDER_LOW:.3f}"
+    rows = ["code up down refp refn irefp irefn"]
+    rows += [f"{index:d} {level:.12e} {level:.12e} {LADDER_HIGH:.3f} {LADDER_LOW:.3f} 6.0e-05 6.0e-05"
              for index, level in enumerate(levels)]
     return rows
 
