@@ -31,6 +31,8 @@ class Logic:
         self.code = 2 * MID_COUNT
         self.reversals = 0
         self.valid = False
+        self.max_taken = False
+        self.min_taken = False
 
     # Outputs between edges
 
@@ -102,19 +104,23 @@ class Logic:
         # Extremes and code
         count_max, count_min, code = self.count_max, self.count_min, self.code
         reversals, valid = self.reversals, self.valid
+        max_taken = min_taken = False
         if not self.stepped:
             reversals, valid = 0, False
         elif blocked:
             count_max = count_min = self.previous_count
+            max_taken = min_taken = True
             code = 2 * self.previous_count
             reversals = min(reversals + 1, 2)
             valid = valid or self.reversals == 1
         elif reversal:
             if self.last_direction:
                 count_max = self.previous_count
+                max_taken = True
                 code = self.previous_count + self.count_min
             else:
                 count_min = self.previous_count
+                min_taken = True
                 code = self.count_max + self.previous_count
             reversals = min(reversals + 1, 2)
             valid = valid or self.reversals == 1
@@ -131,3 +137,4 @@ class Logic:
         self.direction = direction
         self.count_max, self.count_min, self.code = count_max, count_min, code
         self.reversals, self.valid = reversals, valid
+        self.max_taken, self.min_taken = max_taken, min_taken

@@ -12,6 +12,8 @@ module tadc_cosim (
     logic [9:0] code;
     logic       valid;
     logic       running;
+    logic [8:0] count_max, count_min;
+    logic       max_taken, min_taken;
 
     tadc_counter counter (
         .clk(inputs[0]),
@@ -21,7 +23,11 @@ module tadc_cosim (
         .down_state(down_state),
         .code(code),
         .valid(valid),
-        .running(running)
+        .running(running),
+        .count_max(count_max),
+        .count_min(count_min),
+        .max_taken(max_taken),
+        .min_taken(min_taken)
     );
 
     assign outputs = {running, valid, code, up_state, down_state};

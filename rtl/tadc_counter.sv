@@ -8,7 +8,11 @@ module tadc_counter (
     output logic [8:0] down_state,
     output logic [9:0] code,
     output logic       valid,
-    output logic       running
+    output logic       running,
+    output logic [8:0] count_max,
+    output logic [8:0] count_min,
+    output logic       max_taken,
+    output logic       min_taken
 );
 
     localparam logic [8:0] MID_STATE = {8'd128, 1'b0};
@@ -24,7 +28,6 @@ module tadc_counter (
     logic       stepped, last_stepped;
     logic       last_direction;
     logic [8:0] previous_count;
-    logic [8:0] count_max, count_min;
     logic [1:0] reversals;
 
     logic [8:0] count;
@@ -114,6 +117,8 @@ module tadc_counter (
     assign reversal = stepped && last_stepped && (direction != last_direction);
 
     // Capture the extremes and the code
+    // max_taken and min_taken mark the cycle after an extreme is loaded, for
+    // the calibration machine; a blocked step sets both.
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             count_max <= 9'd128;
@@ -121,27 +126,37 @@ module tadc_counter (
             code <= 10'd256;
             reversals <= 2'd0;
             valid <= 1'b0;
-        end else if (!stepped) begin
-            reversals <= 2'd0;
-            valid <= 1'b0;
-        end else if (blocked) begin
-            count_max <= previous_count;
-            count_min <= previous_count;
-            code <= {previous_count, 1'b0};
-            if (reversals != 2'd2)
-                reversals <= reversals + 2'd1;
-            valid <= valid || (reversals == 2'd1);
-        end else if (reversal) begin
-            if (last_direction) begin
+            max_taken <= 1'b0;
+            min_taken <= 1'b0;
+        end else begin
+            max_taken <= 1'b0;
+            min_taken <= 1'b0;
+            if (!stepped) begin
+                reversals <= 2'd0;
+                valid <= 1'b0;
+            end else if (blocked) begin
                 count_max <= previous_count;
-                code <= {1'b0, previous_count} + {1'b0, count_min};
-            end else begin
                 count_min <= previous_count;
-                code <= {1'b0, count_max} + {1'b0, previous_count};
+                max_taken <= 1'b1;
+                min_taken <= 1'b1;
+                code <= {previous_count, 1'b0};
+                if (reversals != 2'd2)
+                    reversals <= reversals + 2'd1;
+                valid <= valid || (reversals == 2'd1);
+            end else if (reversal) begin
+                if (last_direction) begin
+                    count_max <= previous_count;
+                    max_taken <= 1'b1;
+                    code <= {1'b0, previous_count} + {1'b0, count_min};
+                end else begin
+                    count_min <= previous_count;
+                    min_taken <= 1'b1;
+                    code <= {1'b0, count_max} + {1'b0, previous_count};
+                end
+                if (reversals != 2'd2)
+                    reversals <= reversals + 2'd1;
+                valid <= valid || (reversals == 2'd1);
             end
-            if (reversals != 2'd2)
-                reversals <= reversals + 2'd1;
-            valid <= valid || (reversals == 2'd1);
         end
     end
 

@@ -7,7 +7,11 @@ module tadc_logic (
     output logic [7:0] d,
     output logic       t,
     output logic [9:0] code,
-    output logic       valid
+    output logic       valid,
+    output logic [8:0] count_max,
+    output logic [8:0] count_min,
+    output logic       max_taken,
+    output logic       min_taken
 );
 
     logic [8:0] up_state, down_state;
@@ -18,7 +22,9 @@ module tadc_logic (
     tadc_counter counter (
         .clk(clk), .pd(pd), .direction(direction),
         .up_state(up_state), .down_state(down_state),
-        .code(code), .valid(valid), .running(running)
+        .code(code), .valid(valid), .running(running),
+        .count_max(count_max), .count_min(count_min),
+        .max_taken(max_taken), .min_taken(min_taken)
     );
 
     // Capture the comparator and select the step
