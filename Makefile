@@ -12,7 +12,7 @@ LAYOUT_TOP := tadc_core
 LAYOUTS := tadc_r2r $(SWITCHES) tadc_header tadc_dac tadc_preamp tadc_latch tadc_clkgate $(LAYOUT_TOP)
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
 
-.PHONY: all netlists cosim layout pex picture wake test pytest signoff clean
+.PHONY: all netlists cosim layout pex picture wake logic test pytest signoff clean
 
 all: netlists cosim layout pex
 
@@ -101,6 +101,11 @@ picture: build/layout/tadc_core.gds scripts/layout_png.py
 wake: all
 	signoff sim signoff/tadc.toml wake --corner tt
 	@cat build/signoff/tadc.sim.wake/spec/wake/tt/post.log
+
+# the logic bench against the model and the reset test, in Icarus
+logic:
+	python3 benches/logic_bench.py
+	python3 benches/reset_bench.py
 
 pytest:
 	python3 -m pytest -v tests

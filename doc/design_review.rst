@@ -43,12 +43,12 @@ Findings of the first review
      - A saturated counter never reverses, so VALID never rises at the range ends, and the ends wake late.
      - high
      - 257 levels reach VREFP; a blocked step counts as a reversal and loads both extremes; the hold is 16 cycles.
-     - The project's rows wake_ends (0.10 and 0.40 V) and wake_over_range (0.41 V); a logic bench stepping into both ends: *later*.
+     - The project's rows wake_ends (0.10 and 0.40 V) and wake_over_range (0.41 V); the logic bench's cases stepping to both ends and beyond (row logic_bench).
    * - 6
      - A late latch decision lets the count flip-flops disagree and land on any code.
      - high
      - The comparator is captured in one flip-flop, which selects between registered up and down states after the clock edge.
-     - The project's row dc_on_level (exactly on level 128.0); the logic bench checking that every step is one count: *later*.
+     - The project's row dc_on_level (exactly on level 128.0); the logic bench, which checks every cycle that the count moves one step at most (row logic_bench).
    * - 7
      - VDDD logic levels drive VDDA gates and leak in power-down when VDDD is below VDDA.
      - high
@@ -222,4 +222,4 @@ Findings of the review of the drawn core
      - The calibration's split of up and down steps measures nothing, and pilots on DAC levels are the on-level case.
      - medium
      - Pilots half-way between levels; maxima and minima accumulated separately.
-     - *later*: the calibration machine is not built yet (pending).
+     - The logic bench against the model at each pilot, with an offset, a triangle skewed about the pilot and noise (row logic_bench). The make target that shows the gain at the worst corner: *later*, with the model (pending).
