@@ -36,10 +36,11 @@ module tadc_calibration (
     logic        dividing, store, missing;
     logic [3:0]  step;
     logic [2:0]  store_target;
-    logic [23:0] remainder_max, remainder_min;
+    logic [23:0] dividend_max, dividend_min;
     logic [10:0] divisor_max, divisor_min;
-    logic [12:0] quotient_max, quotient_min;
-    logic [23:0] trial_max, trial_min;
+    logic [10:0] partial_max, partial_min;
+    logic [12:0] shift_max, shift_min;
+    logic [11:0] trial_max, trial_min;
 
     logic [13:0]        quotient_sum;
     logic signed [13:0] error;
@@ -121,9 +122,13 @@ module tadc_calibration (
 
     // Divide each sum by its number of extremes
     // The quotient is round(16 sum / number), taken as
-    // floor((32 sum + number) / (2 number)), one bit a clock from bit 12.
-    assign trial_max = 24'(divisor_max) << step;
-    assign trial_min = 24'(divisor_min) << step;
+    // floor((32 sum + number) / (2 number)) by restoring division, one bit a
+    // clock. It stays below 2^13, so the dividend's top 11 bits start as the
+    // partial remainder and its low 13 bits shift out as the quotient shifts in.
+    assign dividend_max = {1'b0, sum_max, 5'd0} + 24'(number_max);
+    assign dividend_min = {1'b0, sum_min, 5'd0} + 24'(number_min);
+    assign trial_max = {partial_max, shift_max[12]};
+    assign trial_min = {partial_min, shift_min[12]};
 
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
@@ -132,33 +137,39 @@ module tadc_calibration (
             missing <= 1'b0;
             step <= 4'd0;
             store_target <= 3'd0;
-            remainder_max <= '0;
-            remainder_min <= '0;
             divisor_max <= '0;
             divisor_min <= '0;
-            quotient_max <= '0;
-            quotient_min <= '0;
+            partial_max <= '0;
+            partial_min <= '0;
+            shift_max <= '0;
+            shift_min <= '0;
         end else begin
             store <= 1'b0;
             if (window_end) begin
-                remainder_max <= {1'b0, sum_max, 5'd0} + 24'(number_max);
-                remainder_min <= {1'b0, sum_min, 5'd0} + 24'(number_min);
                 divisor_max <= {number_max, 1'b0};
                 divisor_min <= {number_min, 1'b0};
-                quotient_max <= '0;
-                quotient_min <= '0;
+                partial_max <= dividend_max[23:13];
+                partial_min <= dividend_min[23:13];
+                shift_max <= dividend_max[12:0];
+                shift_min <= dividend_min[12:0];
                 missing <= (number_max == 10'd0) || (number_min == 10'd0);
                 store_target <= target;
                 step <= QUOTIENT_TOP;
                 dividing <= 1'b1;
             end else if (dividing) begin
-                if (remainder_max >= trial_max) begin
-                    remainder_max <= remainder_max - trial_max;
-                    quotient_max[step] <= 1'b1;
+                if (trial_max >= 12'(divisor_max)) begin
+                    partial_max <= 11'(trial_max - 12'(divisor_max));
+                    shift_max <= {shift_max[11:0], 1'b1};
+                end else begin
+                    partial_max <= trial_max[10:0];
+                    shift_max <= {shift_max[11:0], 1'b0};
                 end
-                if (remainder_min >= trial_min) begin
-                    remainder_min <= remainder_min - trial_min;
-                    quotient_min[step] <= 1'b1;
+                if (trial_min >= 12'(divisor_min)) begin
+                    partial_min <= 11'(trial_min - 12'(divisor_min));
+                    shift_min <= {shift_min[11:0], 1'b1};
+                end else begin
+                    partial_min <= trial_min[10:0];
+                    shift_min <= {shift_min[11:0], 1'b0};
                 end
                 if (step == 4'd0) begin
                     dividing <= 1'b0;
@@ -172,7 +183,7 @@ module tadc_calibration (
 
     // Store the pilot's error in sixteenths of an LSB
     // The ideal code of pilot k is 16.5 + 32 k LSB, 264 + 512 k sixteenths.
-    assign quotient_sum = 14'(quotient_max) + 14'(quotient_min) + 14'd1;
+    assign quotient_sum = 14'(shift_max) + 14'(shift_min) + 14'd1;
     assign error = $signed({1'b0, quotient_sum[13:1]}) - $signed({1'b0, store_target, 9'd264});
 
     always_ff @(posedge clk or posedge pd) begin

@@ -178,6 +178,17 @@ hysteresis_down = 0.6
 seed = 5
 
 [[case]]
+name = "calibration_with_large_noise"
+cycles = 8400
+input = "pilot"
+pd = [[0, 1], [4, 0]]
+cal = [[0, 0], [7, 1]]
+offset = -0.3
+noise = 1.2
+hysteresis_up = 0.4
+seed = 8
+
+[[case]]
 name = "calibration_restarted"
 cycles = 11400
 input = "pilot"

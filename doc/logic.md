@@ -38,10 +38,10 @@ Every register is reset by PD, which is the only reset, so raise PD after power-
 | cal_sync | 2 | 00 | synchroniser of CAL |
 | phase, pilot, cycle | 2, 3, 10 | idle, 0, 0 | calibration phase, window and clock within the window |
 | sum_max, sum_min, number_max, number_min | 18, 18, 10, 10 | 0 | sums and numbers of the maxima and minima in the window |
-| divider | 106 | 0 | two remainders, divisors and quotients, the bit step and its flags |
+| divider | 80 | 0 | two partial remainders, divisors and quotient shift registers, the bit step and its flags |
 | corrections | 8 x 13 | 0 | stored error of each pilot |
 
-Yosys's generic synthesis of `tadc_digital` (`yosys -p "read_liberty -lib $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; read_slang rtl/tadc_digital.sv rtl/tadc_logic.sv rtl/tadc_counter.sv rtl/tadc_step.sv rtl/tadc_calibration.sv --top tadc_digital; synth -top tadc_digital -flatten; stat"`) gives 354 flip-flops besides the kit's direction flip-flop: 69 in `tadc_logic` and 285 in `tadc_calibration`, most of them the correction registers and the divider.
+Yosys's generic synthesis of `tadc_digital` (`yosys -p "read_liberty -lib $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; read_slang rtl/tadc_digital.sv rtl/tadc_logic.sv rtl/tadc_counter.sv rtl/tadc_step.sv rtl/tadc_calibration.sv --top tadc_digital; synth -top tadc_digital -flatten; stat"`) gives 330 flip-flops besides the kit's direction flip-flop: 69 in `tadc_logic` and 261 in `tadc_calibration`, most of them the correction registers and the divider.
 
 ## Calibration
 
@@ -70,7 +70,7 @@ The logic bench (`python3 benches/logic_bench.py`, or `make logic`) runs each ca
 | step_to_zero, step_to_top, step_beyond_both_ends, step_beyond_with_offset | steps to 0 and 256, beyond both ends and back, and into the bottom with an offset |
 | wake_below_mid_scale, wake_above_mid_scale, wake_at_zero, wake_at_top | wakes from power-down |
 | power_down_while_tracking, power_down_in_hold, glitches_at_release, glitch_while_tracking | PD while tracking and during the hold, and PD glitches |
-| calibration_with_offset, calibration_asymmetric_triangle, calibration_with_noise | the eight pilots with an offset, with a triangle skewed about the pilot, and with noise |
+| calibration_with_offset, calibration_asymmetric_triangle, calibration_with_noise, calibration_with_large_noise | the eight pilots with an offset, with a triangle skewed about the pilot, and with noise of 0.35 and 1.2 LSB rms |
 | calibration_restarted, calibration_power_down | CAL dropped and raised again, and PD during the calibration |
 
 The reset test (`python3 benches/reset_bench.py`) starts `tadc_digital` with every register unknown and PD and CMP unknown, holds PD, releases it, runs a calibration with random decisions, powers down and releases again. It counts every output that holds an x or z bit in any cycle from the second edge after the first release, and prints `unknown_outputs`.
@@ -79,7 +79,7 @@ These figures come from the RTL with the kit's cell models in Icarus, compared w
 
 | Row | Limit | Result | Command | Wall time |
 |---|---|---|---|---|
-| logic_bench | 0 failures | 0 in 25 cases | `signoff sim signoff/tadc.toml logic --corner tt --samples 0 -j 1` | 4 s |
+| logic_bench | 0 failures | 0 in 26 cases | `signoff sim signoff/tadc.toml logic --corner tt --samples 0 -j 1` | 4.6 s |
 | logic_reset | 0 unknown outputs | 0 in 9389 cycles | `signoff sim signoff/tadc.toml reset --corner tt --samples 0 -j 1` | 1.5 s |
 
 The planted fault tests/faults/blocked_step_max_only.patch makes a blocked step load only the maximum. With the patch applied to a copy of the project, `signoff sim signoff/tadc.toml logic --corner tt --samples 0 -j 1` reports 256 failures, all in step_beyond_both_ends, where the count leaves the top after blocked steps.

@@ -17,10 +17,14 @@ From `signoff run signoff/tadc.toml` (extracted core, every corner the row names
 | bias_start (schematic of the bias) | at most 100 ns | 8.9 to 31.2 ns | ss, -40 C |
 | slew_bw (stretch) | at least 499.3 kHz | 487.17 kHz, missed: the ramp loses one step at the mid-scale carry | ss_cold and ss_hot |
 
-| logic_bench (RTL in Icarus against the model) | 0 failures | 0 in 25 cases | no corner |
-| logic_reset (RTL in Icarus) | 0 unknown outputs | 0 | no corner |
+The logic rows come from the RTL with the kit's cell models in Icarus, with `signoff sim signoff/tadc.toml logic --corner tt --samples 0 -j 1` (4.6 s) and `signoff sim signoff/tadc.toml reset --corner tt --samples 0 -j 1` (1.5 s), outside CI's run above. They have no corner.
 
-The logic rows come from `signoff sim signoff/tadc.toml logic --corner tt --samples 0 -j 1` (4 s) and `signoff sim signoff/tadc.toml reset --corner tt --samples 0 -j 1` (1.5 s), outside CI's run above. The rows of the model and the flow have no bench yet and are on the pending list.
+| Row | Limit | Result |
+|---|---|---|
+| logic_bench (against the model) | 0 failures | 0 in 26 cases |
+| logic_reset | 0 unknown outputs | 0 |
+
+The rows of the model and the flow have no bench yet and are on the pending list.
 
 ## The project's own rows
 
