@@ -12,7 +12,7 @@ LAYOUT_TOP := tadc_core
 LAYOUTS := tadc_r2r $(SWITCHES) tadc_header tadc_dac tadc_preamp tadc_latch tadc_clkgate $(LAYOUT_TOP)
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
 
-.PHONY: all netlists cosim layout pex picture wake test pytest signoff clean
+.PHONY: all netlists cosim layout pex picture wake flow test pytest signoff clean
 
 all: netlists cosim layout pex
 
@@ -101,6 +101,10 @@ picture: build/layout/tadc_core.gds scripts/layout_png.py
 wake: all
 	signoff sim signoff/tadc.toml wake --corner tt
 	@cat build/signoff/tadc.sim.wake/spec/wake/tt/post.log
+
+# the logic through the stock OpenROAD flow, slow and fast corners, in build/flow
+flow:
+	python3 flow/run.py
 
 pytest:
 	python3 -m pytest -v tests

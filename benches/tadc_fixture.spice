@@ -39,10 +39,11 @@ xd0_wire d0 0 cparasitic C=10f
 xt_wire t 0 cparasitic C=10f
 
 * step path in transistors
-* The direction flip-flop's Q is T, so T is also the direction into the counter.
+* The direction flip-flop's Q is T, and the counter takes it through one
+* buffer as the direction.
 xstep clk running cmp up8 up7 up6 up5 up4 up3 up2 up1
 + down8 down7 down6 down5 down4 down3 down2 down1
-+ d7 d6 d5 d4 d3 d2 d1 d0 t level 0 tadc_step
++ d7 d6 d5 d4 d3 d2 d1 d0 t direction level 0 tadc_step
 
 * counter in co-simulation
 * The up and down state registers change a clock-to-output after the edge,
@@ -59,7 +60,7 @@ xstep clk running cmp up8 up7 up6 up5 up4 up3 up2 up1
 .model logic_core d_cosim simulation="$ROOT/build/cosim/tadc_cosim.so" delay={state_delay}
 .model logic_out dac_bridge out_low=0 out_high={vddd} t_rise=50p t_fall=50p
 
-alogic_in [clk pd t] [digital_clk digital_pd digital_direction] logic_in
+alogic_in [clk pd direction] [digital_clk digital_pd digital_direction] logic_in
 alogic [digital_direction digital_pd digital_clk]
 + [e_running e_valid e_code9 e_code8 e_code7 e_code6 e_code5 e_code4 e_code3 e_code2 e_code1 e_code0
 +  e_up8 e_up7 e_up6 e_up5 e_up4 e_up3 e_up2 e_up1 e_up0

@@ -7,7 +7,8 @@ module tadc_logic (
     output logic [7:0] d,
     output logic       t,
     output logic [9:0] code,
-    output logic       valid
+    output logic       valid,
+    output logic       core_clock
 );
 
     logic [8:0] up_state, down_state;
@@ -28,7 +29,8 @@ module tadc_logic (
     tadc_step step (
         .clk(clk), .running(running), .cmp(cmp),
         .up_state(up_state[8:1]), .down_state(down_state[8:1]),
-        .d(d), .t(t), .direction(direction)
+        .d(d), .t(t), .direction(direction),
+        .core_clock(core_clock)
     );
 
 endmodule

@@ -11,7 +11,8 @@ module tadc_step (
     input  logic [8:1] down_state,
     output logic [7:0] d,
     output logic       t,
-    output logic       direction
+    output logic       direction,
+    output logic       core_clock
 );
 
     logic       direction_n;
@@ -21,7 +22,7 @@ module tadc_step (
     // The direction is held at down while the count holds at mid-scale (and
     // in power-down), so it equals the termination bit of the next state.
     sg13g2_dfrbp_2 direction_register (
-        .Q(direction), .Q_N(direction_n), .CLK(clk), .D(cmp), .RESET_B(running)
+        .Q(t), .Q_N(direction_n), .CLK(clk), .D(cmp), .RESET_B(running)
     );
 
     // Select the next state and drive the core
@@ -40,7 +41,15 @@ module tadc_step (
     // An up step always leaves t = 1 and a down step t = 0, and the hold state
     // has t = 0 with the direction held at down, so the flip-flop's Q is the
     // termination bit itself and T skips the multiplexer.
-    assign t = direction;
+    // The counter takes the direction through one buffer, so that T carries
+    // the core's input and this buffer alone (3.5 fF); drive 4 spares the
+    // counter's late select a second stage.
+    sg13g2_buf_4 direction_buffer (.X(direction), .A(t));
+
+    // Forward the clock to the core
+    // The flow joins this output to the direction flip-flop's own leaf of
+    // the clock tree, so the latch edge and the count take one clock point.
+    assign core_clock = clk;
 
     assign d = state[8:1];
 

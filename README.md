@@ -54,7 +54,7 @@ Every figure below comes from the extracted layout of tadc_core (ladder, switche
 | Steady triangle on level 128.0 (dc_triangle_on_level) | at most 1 LSB | 1 LSB | 1 LSB, every corner | yes |
 | Steady triangle, 8 mismatch samples (dc_triangle_mismatch) | at most 1 LSB | 2 LSB in 2 of the 8 samples | | no |
 
-The bias rows simulate the bias cell alone, which stays a schematic. The model's SNDR and its agreement with the transistors, the logic bench, the reset test and the flow are not built yet. Those rows, the rows above that are not met, and every other part not built yet are on the pending list (signoff/pending), which CI prints.
+The bias rows simulate the bias cell alone, which stays a schematic. The model's SNDR and its agreement with the transistors, the logic bench and the reset test are not built yet. The logic goes through the kit's stock OpenROAD flow with `make flow` (Loop timing, section The logic through the stock flow): routed with no violation, 0.042 ns of setup slack at the slow corner and 0.122 ns of hold slack at the fast corner, with a 5 % derate, and 3.12 mW of logic power at the typical corner (stretch row counter_power, reported). Those rows, the rows above that are not met, and every other part not built yet are on the pending list (signoff/pending), which CI prints.
 
 ## Ports
 
@@ -94,6 +94,7 @@ The leaf cells were sized on design benches, which CI does not run. Run one with
 | spice/ | the upper levels tadc_core and tadc_analog, and the step path in the kit's cells |
 | layout/ | the Magic script that draws the core, built by `make layout` into build/layout |
 | rtl/ | the logic: the counter, the step path of kit cells, and the co-simulation top |
+| flow/ | the script, configuration, constraints and hooks that take the logic through the kit's stock OpenROAD flow (`make flow`) |
 | benches/ | ngspice benches, one for each transistor row, and the design benches of the leaf cells (benches/design.toml) |
 | model/ | the measurement code that the benches call |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

@@ -17,7 +17,14 @@ From `signoff run signoff/tadc.toml` (extracted core, every corner the row names
 | bias_start (schematic of the bias) | at most 100 ns | 8.9 to 31.2 ns | ss, -40 C |
 | slew_bw (stretch) | at least 499.3 kHz | 487.17 kHz, missed: the ramp loses one step at the mid-scale carry | ss_cold and ss_hot |
 
-The rows of the model, the logic bench, the reset test and the flow have no bench yet and are on the pending list.
+The rows of the model, the logic bench and the reset test have no bench yet and are on the pending list. The flow's rows come from `signoff sim signoff/tadc.toml flow --corner tt --samples 0 -j 1` (routed logic, its own slow and fast corners):
+
+| Row | Limit | Result |
+|---|---|---|
+| flow_violations | 0 | 0 |
+| flow_setup | at least 0 ns | 0.042 ns, slow corner |
+| flow_hold | at least 0 ns | 0.122 ns, fast corner |
+| counter_power (stretch, reported) | none | 3116 uW at the typical corner |
 
 ## The project's own rows
 
