@@ -44,7 +44,8 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export PRE_CTS_TCL = $(PROJECT)/flow/pre_cts.tcl
 export POST_CTS_TCL = $(PROJECT)/flow/post_cts.tcl
 
-# Routing tracks on the cells' grid, and fewer resources held back
+# Routing tracks on the cells' grid, and 30 % of each layer held back
+# from global routing, which leaves the detailed router less to repair
 export MAKE_TRACKS = $(PROJECT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(PROJECT)/flow/fastroute.tcl
 
