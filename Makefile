@@ -12,7 +12,7 @@ LAYOUT_TOP := tadc_core
 LAYOUTS := tadc_r2r $(SWITCHES) tadc_header tadc_dac tadc_preamp tadc_latch tadc_clkgate $(LAYOUT_TOP)
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
 
-.PHONY: all netlists cosim layout pex picture wake logic test pytest signoff clean
+.PHONY: all netlists cosim layout pex picture wake logic flow test pytest signoff clean
 
 all: netlists cosim layout pex
 
@@ -106,6 +106,10 @@ wake: all
 logic:
 	python3 benches/logic_bench.py
 	python3 benches/reset_bench.py
+
+# the logic through the stock OpenROAD flow, slow and fast corners, in build/flow
+flow:
+	python3 flow/run.py
 
 pytest:
 	python3 -m pytest -v tests

@@ -28,6 +28,7 @@ module tadc_digital_bench;
 
     logic               cmp_line, pd_line, glitch_line, cal_line;
     logic [2:0]         select_line;
+    logic               core_clock;
 
     integer stimulus, trace, status, cycle;
     string  stimulus_name, trace_name;
@@ -36,7 +37,8 @@ module tadc_digital_bench;
     tadc_digital dut (
         .clk(clk), .pd(pd), .cmp(cmp), .cal(cal), .select(select),
         .d(d), .t(t), .code(code), .valid(valid),
-        .pilot(pilot), .corr(corr), .cal_done(cal_done)
+        .pilot(pilot), .corr(corr), .cal_done(cal_done),
+        .core_clock(core_clock)
     );
 
     // Clock, rising at every multiple of the period

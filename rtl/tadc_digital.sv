@@ -12,7 +12,8 @@ module tadc_digital (
     output logic               valid,
     output logic [2:0]         pilot,
     output logic signed [12:0] corr,
-    output logic               cal_done
+    output logic               cal_done,
+    output logic               core_clock
 );
 
     logic [8:0] count_max, count_min;
@@ -23,7 +24,8 @@ module tadc_digital (
         .clk(clk), .pd(pd), .cmp(cmp),
         .d(d), .t(t), .code(code), .valid(valid),
         .count_max(count_max), .count_min(count_min),
-        .max_taken(max_taken), .min_taken(min_taken)
+        .max_taken(max_taken), .min_taken(min_taken),
+        .core_clock(core_clock)
     );
 
     // Measure the pilots

@@ -11,7 +11,8 @@ module tadc_logic (
     output logic [8:0] count_max,
     output logic [8:0] count_min,
     output logic       max_taken,
-    output logic       min_taken
+    output logic       min_taken,
+    output logic       core_clock
 );
 
     logic [8:0] up_state, down_state;
@@ -34,7 +35,8 @@ module tadc_logic (
     tadc_step step (
         .clk(clk), .running(running), .cmp(cmp),
         .up_state(up_state[8:1]), .down_state(down_state[8:1]),
-        .d(d), .t(t), .direction(direction)
+        .d(d), .t(t), .direction(direction),
+        .core_clock(core_clock)
     );
 
 endmodule

@@ -94,6 +94,7 @@ The leaf cells were sized on design benches, which CI does not run. Run one with
 | spice/ | the upper levels tadc_core and tadc_analog, and the step path in the kit's cells |
 | layout/ | the Magic script that draws the core, built by `make layout` into build/layout |
 | rtl/ | the logic: the counter, the step path of kit cells, the calibration machine, the digital top and the co-simulation top |
+| flow/ | the script, configuration, constraints and hooks that take the logic through the kit's stock OpenROAD flow (`make flow`) |
 | benches/ | ngspice benches, one for each transistor row, and the design benches of the leaf cells (benches/design.toml) |
 | model/ | the measurement code that the benches call |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

@@ -26,6 +26,15 @@ The logic rows come from the RTL with the kit's cell models in Icarus, with `sig
 
 The rows of the model and the flow have no bench yet and are on the pending list.
 
+The rows of the model, the logic bench and the reset test have no bench yet and are on the pending list. The flow's rows come from `signoff sim signoff/tadc.toml flow --corner tt --samples 0 -j 1` (routed logic, its own slow and fast corners):
+
+| Row | Limit | Result |
+|---|---|---|
+| flow_violations | 0 | 0 |
+| flow_setup | at least 0 ns | 0.042 ns, slow corner |
+| flow_hold | at least 0 ns | 0.122 ns, fast corner |
+| counter_power (stretch, reported) | none | 3116 uW at the typical corner |
+
 ## The project's own rows
 
 | Row | Limit | Result | Worst at |
