@@ -12,7 +12,7 @@ LAYOUT_TOP := tadc_core
 LAYOUTS := tadc_r2r $(SWITCHES) tadc_header tadc_dac tadc_preamp tadc_latch tadc_clkgate $(LAYOUT_TOP)
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
 
-.PHONY: all netlists cosim layout pex picture wake test pytest signoff clean
+.PHONY: all netlists cosim layout pex picture wake test pytest signoff clean model-linearity model-spectrum model-bandwidth
 
 all: netlists cosim layout pex
 
@@ -101,6 +101,19 @@ picture: build/layout/tadc_core.gds scripts/layout_png.py
 wake: all
 	signoff sim signoff/tadc.toml wake --corner tt
 	@cat build/signoff/tadc.sim.wake/spec/wake/tt/post.log
+
+# Model records longer than CI runs, on the parameters that the model
+# bench measures on the extracted core at MODEL_CORNER
+MODEL_CORNER ?= ss_cold
+MODEL_RUN := build/runs/model_$(MODEL_CORNER)
+MODEL_PARAMETERS := $(MODEL_RUN)/spec/model/$(MODEL_CORNER)/parameters.json
+
+$(MODEL_PARAMETERS): build/pex/tadc_core.spice build/tadc_bias.spice model/parameters.py model/loop.py model/model_bench.py
+	signoff sim signoff/tadc.toml model --corner $(MODEL_CORNER) --samples 0 -j 1 --out $(MODEL_RUN)
+	@test -s $@
+
+model-linearity model-spectrum model-bandwidth: model-%: $(MODEL_PARAMETERS)
+	python3 model/records.py $* $(MODEL_PARAMETERS)
 
 pytest:
 	python3 -m pytest -v tests

@@ -28,11 +28,13 @@ BOLTZMANN = 1.380649e-23
 # Steps of the clocked run's input staircases, in LSB about the static trip
 # point: fine near it, coarse out to the mismatch samples' offsets.
 STAIRCASE = [-2.5, -2.0, -1.5, -1.1, -0.8, -0.6, -0.4, -0.2, 0.0, 0.2, 0.4, 0.6, 0.8, 1.1, 1.5, 2.0, 2.5]
+NEAR_STAIRCASE = [-2.5, -1.2, -0.6, -0.3, 0.0, 0.3, 0.6, 1.2, 2.5]
 SETTLE_CYCLES = 4
 # Input of the memory cycles above the trip point, in LSB: the steady
 # triangle's pattern, +0.3 and -0.7 LSB in turn.
 MEMORY_INPUT = 0.3
 TOGGLE_CYCLES = 8
+NEAR_TOGGLE_CYCLES = 6
 LARGE_STEP = 4
 SETUP_FIRST = 300e-12
 SETUP_STEP = 15e-12
@@ -101,11 +103,12 @@ def figure(log, name):
 
 # Static run
 
-def static_deck(env, code, level_codes=None):
+def static_deck(env, code, level_codes=None, noise=True):
     """Ladder levels, the preamplifier's trip point at code and its .noise.
 
-    level_codes None sweeps the down path over all 257 codes; otherwise a
-    list of codes at which both paths are taken.
+    level_codes None sweeps both paths over all 257 codes; otherwise
+    both paths are swept over the codes of that list, which must be
+    consecutive.
     """
     lines = [
         "tadc model static block run",
@@ -120,23 +123,18 @@ def static_deck(env, code, level_codes=None):
         # sits on its metastable balance.
         f"alter vclk_source dc = {env['vddd']}",
     ]
-    if level_codes is None:
-        # The up path differs from the down path by the termination leg's
-        # weight alone; six codes give it along the range.
-        lines += [
-            "alter vpath dc = 0",
-            "dc vcode 0 256 1",
-            "wrdata levels_down.txt v(vdac)",
-            "alter vpath dc = 1",
-            "dc vcode 1 256 51",
-            "wrdata levels_up.txt v(vdac)",
-        ]
-    else:
-        for path, name in ((0, "down"), (1, "up")):
-            lines.append(f"alter vpath dc = {path}")
-            for index, level in enumerate(level_codes):
-                lines += [f"alter vcode dc = {level}", "op",
-                          f"echo \"level_{name}_{index} = $&v(vdac)\""]
+    # Both paths are swept: the switches' on-resistance differs between
+    # their VREFP and VREFN sides, so a leg's weight depends on the code and
+    # the up path is no shifted copy of the down path.
+    low, high = (0, 256) if level_codes is None else (min(level_codes), max(level_codes))
+    lines += [
+        "alter vpath dc = 0",
+        f"dc vcode {low} {high} 1",
+        "wrdata levels_down.txt v(vdac)",
+        "alter vpath dc = 1",
+        f"dc vcode {low} {high} 1",
+        "wrdata levels_up.txt v(vdac)",
+    ]
 
     # trip point of the preamplifier with VDAC at code
     low = VREFN + (code - 12) * LSB
@@ -144,31 +142,31 @@ def static_deck(env, code, level_codes=None):
     lines += [
         "alter vpath dc = 0",
         f"alter vcode dc = {code}",
-        f"dc vin_source {low:.7f} {high:.7f} {0.05 * LSB:.9f}",
+        f"dc vin_source {low:.7f} {high:.7f} {0.1 * LSB:.9f}",
         "let difference = v(xcore.xtadc_preamp.outp) - v(xcore.xtadc_preamp.outn)",
         "wrdata trip.txt difference v(vdac)",
         "meas dc trip when difference = 0 cross = 1",
         "echo \"trip_v = $&trip\"",
         "alter vin_source dc = $&trip",
-        "op",
-        "echo \"trip_vdac_v = $&v(vdac)\"",
     ]
 
-    # noise of VIN's source, the ladder and the preamplifier at the preamplifier's output
+    # gain, and the noise of VIN's source, the ladder and the preamplifier
+    # at the preamplifier's output
     lines += [
         "alter vin_source acmag = 1",
         "ac lin 1 1meg 1meg",
         "let gain = mag(v(xcore.xtadc_preamp.outp) - v(xcore.xtadc_preamp.outn))",
         "echo \"preamp_gain = $&gain\"",
-        "noise v(xcore.xtadc_preamp.outp, xcore.xtadc_preamp.outn) vin_source dec 10 10k 20g 1",
-        "setplot",
-        "print onoise_total",
-        "echo \"onoise_total_v = $&onoise_total\"",
-        "print all > noise_contributions.txt",
-        "rusage",
-        ".endc",
-        ".end",
     ]
+    if noise:
+        lines += [
+            "noise v(xcore.xtadc_preamp.outp, xcore.xtadc_preamp.outn) vin_source dec 10 10k 20g 1",
+            "setplot",
+            "print onoise_total",
+            "echo \"onoise_total_v = $&onoise_total\"",
+            "print all > noise_contributions.txt",
+        ]
+    lines += ["rusage", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -225,21 +223,24 @@ def latch_noise(netlist, temp_c, gain):
 
 # Clocked run
 
-def schedule(code):
+def schedule(code, near=False):
     """Cycles of the clocked run: the code held on the ladder, T and the input.
 
     Returns a list of (name, ladder code n, T, input in LSB about the trip
     point). T is the direction flip-flop's Q, captured from a pattern at
     the cycle's rising edge, so VDAC steps at the step path's own instant.
     """
-    cycles = [("settle", code, 0, STAIRCASE[0])] * SETTLE_CYCLES
-    cycles += [("up", code, 0, step) for step in STAIRCASE]
-    cycles += [("down", code, 0, step) for step in reversed(STAIRCASE)]
+    staircase = NEAR_STAIRCASE if near else STAIRCASE
+    toggles = NEAR_TOGGLE_CYCLES if near else TOGGLE_CYCLES
+    cycles = [("settle", code, 0, staircase[0])] * SETTLE_CYCLES
+    cycles += [("up", code, 0, step) for step in staircase]
+    cycles += [("down", code, 0, step) for step in reversed(staircase)]
     cycles += [("memory_settle", code, 0, MEMORY_INPUT)] * 2
     cycles += [("memory_held", code, 0, MEMORY_INPUT)]
-    cycles += [("memory", code, (index + 1) % 2, MEMORY_INPUT) for index in range(TOGGLE_CYCLES)]
-    cycles += [("large", code + LARGE_STEP, 0, MEMORY_INPUT)] * 2
-    cycles += [("large", code - LARGE_STEP, 0, MEMORY_INPUT)] * 2
+    cycles += [("memory", code, (index + 1) % 2, MEMORY_INPUT) for index in range(toggles)]
+    if not near:
+        cycles += [("large", code + LARGE_STEP, 0, MEMORY_INPUT)] * 2
+        cycles += [("large", code - LARGE_STEP, 0, MEMORY_INPUT)] * 2
     return cycles
 
 
@@ -525,7 +526,11 @@ def reduce_clocked(results, cycles, levels, trip_offset_lsb):
             shares.append((seen - (inputs[index] - offset)) / step)
         memory = float(np.median(shares))
 
+    # the floor of the law from the largest inputs: 4 LSB, or the staircases' ends
     large = [times[index] for index, name in enumerate(names) if name == "large"]
+    if not large:
+        large = [times[index] for index, name in enumerate(names)
+                 if name in ("up", "down") and abs(effective[index] - offset) > 2.0]
     return {
         "offset_lsb": offset,
         "hysteresis_lsb": hysteresis,
@@ -551,38 +556,34 @@ def measure_parameters(env=None, code=128, near=None):
     started = time.monotonic()
 
     # static run
-    level_codes = None if near is None else [max(0, min(256, c)) for c in range(near - LARGE_STEP - 1,
-                                                                                 near + LARGE_STEP + 3)]
-    log = run_ngspice(folder, "static", static_deck(env, code, level_codes))
-    if level_codes is None:
-        down = read_levels(folder, "levels_down.txt")
-        up_sampled = read_levels(folder, "levels_up.txt")
-        if len(down) != 257 or len(up_sampled) != 6:
-            raise MeasureError(f"the ladder sweeps hold {len(down)} and {len(up_sampled)} levels, 257 and 6 expected")
-        # termination weight at n = 0, 51, ..., 255, interpolated between
-        sampled_n = np.arange(0, 256, 51)
-        weight = up_sampled - down[sampled_n]
-        n = np.arange(256)
-        up = np.concatenate(([down[0]], down[:256] + np.interp(n, sampled_n, weight)))
-        up[256] = down[256]
-        down, up = list(map(float, down)), list(map(float, up))
-    else:
-        ideal = [VREFN + LSB * c for c in range(257)]
-        down, up = list(ideal), list(ideal)
-        for index, c in enumerate(level_codes):
-            down[c] = figure(log, f"level_down_{index}")
-            up[c] = figure(log, f"level_up_{index}")
+    level_codes = None if near is None else [c for c in range(near - 3, near + 5) if 0 <= c <= 255]
+    log = run_ngspice(folder, "static", static_deck(env, code, level_codes, noise=near is None))
+    down_swept = read_levels(folder, "levels_down.txt")
+    up_swept = read_levels(folder, "levels_up.txt")
+    codes = list(range(257)) if level_codes is None else level_codes
+    if len(down_swept) != len(codes) or len(up_swept) != len(codes):
+        raise MeasureError(f"the ladder sweeps hold {len(down_swept)} and {len(up_swept)} levels, "
+                           f"{len(codes)} expected")
+    # outside the codes near a given one, the ideal line
+    down = [VREFN + LSB * c for c in range(257)]
+    up = list(down)
+    for index, c in enumerate(codes):
+        down[c], up[c] = float(down_swept[index]), float(up_swept[index])
 
     trip, trip_vdac = trip_point(folder, code)
     trip_offset_v = trip - trip_vdac
     gain = figure(log, "preamp_gain")
-    output_noise = figure(log, "onoise_total_v")
-    front_noise_v = output_noise / gain
-    latch_noise_v, latch_capacitance = latch_noise(env["netlist"], env["temp"], gain)
+    if near is None:
+        front_noise_v = figure(log, "onoise_total_v") / gain
+        latch_noise_v, latch_capacitance = latch_noise(env["netlist"], env["temp"], gain)
+    else:
+        # the dc comparison runs the model without noise
+        front_noise_v = latch_noise_v = 0.0
+        latch_capacitance = {}
     static_seconds = time.monotonic() - started
 
     # clocked run
-    cycles = schedule(code)
+    cycles = schedule(code, near=near is not None)
 
     def level_lsb(n, t):
         volts = up[n + 1] if t else down[n]
@@ -613,8 +614,8 @@ def measure_parameters(env=None, code=128, near=None):
                            "analysis and its devices are silent in transient",
             "noise_front": ".noise of VIN's 5 kohm source, the ladder and the preamplifier at the "
                            "preamplifier's output, 10 kHz to 20 GHz, divided by its gain at 1 MHz",
-            "levels_up": "the down path's levels plus the termination leg's weight, taken at six codes "
-                         "and interpolated" if near is None else "measured near the code alone",
+            "levels": "every level of both paths" if near is None else "both paths near the code alone, "
+                      "the ideal line elsewhere",
             "preamp_gain": gain,
             "latch_capacitance_f": latch_capacitance,
             "static_trip_lsb": trip_offset_v / LSB,

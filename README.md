@@ -54,7 +54,7 @@ Every figure below comes from the extracted layout of tadc_core (ladder, switche
 | Steady triangle on level 128.0 (dc_triangle_on_level) | at most 1 LSB | 1 LSB | 1 LSB, every corner | yes |
 | Steady triangle, 8 mismatch samples (dc_triangle_mismatch) | at most 1 LSB | 2 LSB in 2 of the 8 samples | | no |
 
-The bias rows simulate the bias cell alone, which stays a schematic. The model's SNDR and its agreement with the transistors, the logic bench, the reset test and the flow are not built yet. Those rows, the rows above that are not met, and every other part not built yet are on the pending list (signoff/pending), which CI prints.
+The bias rows simulate the bias cell alone, which stays a schematic. The model's SNDR (row sndr, with its stretch row and its mismatch row sndr_mismatch) comes from the error model, whose parameters come from block runs of the extracted core at each corner (Error model). The model's agreement with the transistors, the logic bench, the reset test and the flow are not built yet. Those rows, the rows above that are not met, and every other part not built yet are on the pending list (signoff/pending), which CI prints.
 
 ## Ports
 
@@ -95,7 +95,7 @@ The leaf cells were sized on design benches, which CI does not run. Run one with
 | layout/ | the Magic script that draws the core, built by `make layout` into build/layout |
 | rtl/ | the logic: the counter, the step path of kit cells, and the co-simulation top |
 | benches/ | ngspice benches, one for each transistor row, and the design benches of the leaf cells (benches/design.toml) |
-| model/ | the measurement code that the benches call |
+| model/ | the measurement code that the benches call, the logic cycle by cycle, and the error model with its block runs and records |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, its cases and the planted faults |
 | doc/ | the design review table, the runs, the core layout and the design failures |

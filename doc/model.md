@@ -1,0 +1,123 @@
+# Error model
+
+The error model runs the converter by its equations, one clock cycle a step, with parameters that block simulations of the extracted core measure at the corner and mismatch sample that signoff gives. It serves the records that are too long for transistors: SNDR on a sine, full linearity, a long spectrum and SNDR against input frequency.
+
+## The loop by its equations
+
+model/loop.py holds the loop. Inputs and levels are in LSB above VREFN, with LSB = (VREFP - VREFN) / 256 of the bench's reference sources (0.40 and 0.10 V), so the references' 5 ohm drop and the ladder's error stay in the measured levels. In cycle k, with the ladder code n and termination bit t that the last edge left:
+
+| Step | Equation |
+|---|---|
+| DAC level | V_k = levels_up[n + 1] if t, else levels_down[n] |
+| Comparator input | x_k = VIN_k - V_k |
+| At the latch instant | u_k = x_k + m (x_(k-1) - x_k) - offset + noise_k |
+| Decision | CMP = 1 if u_k > 0, made only if t_d(abs(u_k)) <= deadline; otherwise CMP keeps its last value |
+| Decision time | t_d(u) = max(t_floor, t_0 - tau ln(u)), u in LSB |
+| Deadline | period - (rising CLK edge to latch edge) - setup of the direction flip-flop |
+| Count and code | Logic.clock(CMP, PD) of model/logic.py, the registers of tadc_logic |
+
+noise_k is Gaussian, with the rms of the parameter noise_lsb, from NumPy's generator seeded by the caller; `simulate(..., noise=False)` turns it off for runs that are compared with transistors, whose devices are silent in transient. A loop delay of more than one period (parameter loop_delay) holds CMP back by whole periods.
+
+You call it as
+
+    parameters = loop.Parameters.load("parameters.json")
+    result = loop.simulate(parameters, vin_lsb, release_cycle=0, noise=True, seed=1)
+
+with one input value per clock cycle; result holds NumPy arrays count, code and valid after each edge. `Parameters.load` fails on a missing, garbled or incomplete file.
+
+## Parameters and how they are measured
+
+model/parameters.py simulates the extracted core (`$SIGNOFF_NETLIST`, with the bias beside it) under `$SIGNOFF_HEADER`, so a mismatch sample's own draw is in every figure: the header loads the kit's mismatch sections and `.option seed` of the sample, and every deck places the core first so that its devices draw alike in both runs. Two ngspice runs give all the parameters.
+
+The static run holds CLK high, so the latch rests in reset and no operating point sits on its metastable balance.
+
+| Parameter | Measured as |
+|---|---|
+| levels_down, levels_up | dc sweeps of VDAC over all 257 counts of both paths of the count (t = 0 and t = 1), through the switches, with VIN through 5 kohm and the references through 5 ohm (benches/ladder_fixture.spice). Both paths are swept because a leg's weight moves with the code: the switches' on-resistance differs between their VREFP and VREFN sides. |
+| notes.static_trip_lsb | the VIN at which the preamplifier's outputs balance, from a dc sweep of +-12 LSB about the code; the clocked run centres its staircases on it |
+| noise_front_lsb | .noise of the preamplifier's differential output from VIN's source, 10 kHz to 20 GHz, divided by the gain at 1 MHz: VIN's 5 kohm source, the ladder and the preamplifier (every device and rppd of the extracted core contributes) |
+| noise_latch_lsb | an estimate, below |
+
+The clocked run is one short transient of the extracted core with the loop's step path (spice/tadc_step.spice) in the kit's cells at the corner. A pattern in place of CMP feeds the direction flip-flop, so T, and with it VDAC, steps at the step path's own clock-to-T of that corner; CMP drives a flip-flop of the same cell. VIN steps through its 5 kohm source at about the same instant. The cycles are 4 to settle, a staircase of VIN up and one down (from -2.5 to +2.5 LSB about the static trip point, 0.2 LSB apart near it), 3 cycles at +0.3 LSB, 8 cycles in which T toggles (+0.3 and -0.7 LSB in turn, the steady triangle's input), and 4 cycles of a 4-LSB input. A lone flip-flop beside the core gives the setup time.
+
+| Parameter | Measured as |
+|---|---|
+| offset_lsb | mean of the two staircases' trip points, each placed between the last cycles on either side of it by their decision times |
+| hysteresis_lsb | the up staircase's trip point less the down staircase's |
+| decision_ns, decision_tau_ns | a fit of t_d = t_0 - tau ln(abs(u)) on the staircase cycles; t_d runs from the latch edge (LCLK at half VDDX) to the latch's outputs OUTA and OUTB apart by half VDDA, plus the SR stage's delay to CMP, taken where CMP moved |
+| decision_floor_ns | the shortest decision at the 4-LSB input |
+| memory | the share m of the previous cycle's input left at the latch instant: in each toggling cycle, the decision time gives the input the latch saw, and m = (u_seen - (x_k - offset)) / (x_(k-1) - x_k); the median over the cycles |
+| latch_edge_ns, setup_ns, deadline_ns | the latest latch edge after the rising CLK edge, the least margin at which the lone flip-flop still captured D (15 ps steps), and the period less both |
+| clock_to_t_ns | the rising CLK edge to T, for the record |
+
+`measure_near(code)` is the light subset for one input code: the levels of both paths within a few codes of it (the ideal line elsewhere), the static trip point and a shorter clocked run at that code (11-step staircases, 6 toggling cycles, no 4-LSB input). It measures no noise, since the dc comparison runs the model without it.
+
+## The latch's noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the latch's own noise is an estimate, and parameters.json says so in notes.noise_latch. The estimate is kT/C on each of the first stage's integrating nodes DP and DN, with C their extracted wiring capacitance alone, taken as noise at the latch's inputs and divided by the preamplifier's gain. The devices' own capacitance on those nodes is left out, so the estimate is high. The model adds it to the .noise figure as an independent source (noise_lsb is their root sum of squares).
+
+## The model bench
+
+`model` is a command bench of signoff/tadc.toml (`python3 model/model_bench.py`). At each corner and sample it measures the parameters, writes parameters.json in the run's folder, reads it back, and runs the model on a 100 kHz sine at 90 % of full scale about mid-scale: 400 lead cycles, then 8 whole periods (32000 cycles), with CODE/2 read at every clock edge after VALID. SNDR is computed over DC to f_clk/2 with model/measure.py (a four-term Blackman-Harris window). It prints sndr_db (the rows sndr, sndr_stretch and sndr_mismatch), the SNDR without noise, the main parameters, the ladder's worst DNL and INL along the up path, and the wall time of the block runs and of the model.
+
+Run it at one corner with
+
+    signoff sim signoff/tadc.toml model --corner ss_cold --samples 0 -j 1 --out build/runs/model_ss_cold
+
+and over mismatch samples with `--samples 5`.
+
+## Results
+
+Every figure below comes from the model, with parameters from block runs of the extracted core (the bias and the step path's kit cells from their netlists; signoff names such runs "schematic" because of them). Each corner's row is one run of `signoff sim signoff/tadc.toml model --corner CORNER --samples 0 -j 1 --out build/runs/model_CORNER`, without mismatch, on one core of a machine that other work shared.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| sndr_db (rows sndr, at least 40 dB, and sndr_stretch, 44 dB) | 45.45 | 45.61 | 44.78 | 44.90 |
+| SNDR without noise (dB) | 49.61 | 50.60 | 50.73 | 49.49 |
+| offset (LSB) | -0.430 | -0.339 | -0.358 | -0.539 |
+| hysteresis (LSB) | -0.005 | -0.052 | -0.052 | -0.004 |
+| noise from .noise (LSB rms) | 0.437 | 0.405 | 0.511 | 0.494 |
+| latch noise, estimate (LSB rms) | 0.296 | 0.308 | 0.349 | 0.306 |
+| memory m | 0.016 | 0.130 | 0.133 | 0.018 |
+| decision time at 0.1 LSB, latch edge to CMP (ns) | 0.326 | 0.587 | 0.550 | 0.237 |
+| decision tau (ns) | 0.028 | 0.063 | 0.054 | 0.021 |
+| deadline after the latch edge (ns) | 1.034 | 0.925 | 0.919 | 1.104 |
+| clock to T (ns) | 0.262 | 0.414 | 0.404 | 0.185 |
+| ladder's worst DNL, up path (LSB) | 0.395 | 0.327 | 0.264 | 0.416 |
+| ladder's worst INL, up path (LSB) | 1.083 | 0.750 | 0.654 | 1.202 |
+| block runs, wall time (s) | 116 | 134 | 108 | 91 |
+| whole bench, wall time (s) | 120 | 138 | 112 | 95 |
+
+sndr and sndr_stretch are met at all four corners; the worst is ss_hot, 44.78 dB. The model itself takes under half a second; the block runs take the rest, the static run 60 s and the clocked run about 55 s at ss_cold. That is over the 90 s that the block runs were sized for, because both paths of the ladder are swept in full.
+
+The offset is the clocked comparator's: the static trip point of the preamplifier is within 0.001 LSB of the level, and the clocked trip point sits 0.34 to 0.54 LSB below it, with VIN through its 5 kohm source and VDAC held by the ladder. No decision comes near its deadline at these corners: the smallest input that decides in time is below 0.001 LSB.
+
+SAMPLES_TEXT
+
+## Longer records
+
+The make targets take their parameters from the model bench at MODEL_CORNER (default ss_cold), which they run first through signoff, and then run model/records.py on its parameters.json:
+
+| Target | Record |
+|---|---|
+| `make model-linearity` | mean CODE/2 of the loop without noise at dc inputs 0.05 LSB apart from 0.5 to 255.5 LSB, 64 cycles each; the transitions, DNL and INL of the loop |
+| `make model-spectrum` | 64 periods of the 100 kHz sine, 256000 codes: SNDR, ENOB and SFDR |
+| `make model-bandwidth` | SNDR against input frequency, 25 kHz to 625 kHz, across the slew bound of one LSB a cycle at 90 % of full scale (552.6 kHz) |
+
+From `python3 model/records.py RECORD build/runs/model_ss_cold/spec/model/ss_cold/parameters.json` on the parameters of the ss_cold run above, which is the file that the make targets read (model, parameters from the extracted core at ss_cold, without mismatch):
+
+| Record | Result | Wall time |
+|---|---|---|
+| linearity | worst DNL 0.299 LSB (transition 31), worst INL 0.569 LSB (transition 216), offset -0.395 LSB | 4.2 s |
+| spectrum | SNDR 45.62 dB, ENOB 7.44 bits, SFDR 64.3 dB | 1.3 s |
+| bandwidth | SNDR 45.93, 45.79, 45.62, 44.35, 43.43, 37.12, 27.34 and 5.47 dB at 25, 50, 100, 200, 250, 400, 500 and 625 kHz | 1.8 s |
+
+SNDR falls well before the slew bound: from 200 kHz on, the count climbs or falls for many cycles near the sine's zero crossings without a reversal, and CODE, which changes only at reversals, lags the input there. At 400 kHz (a slope of 0.72 LSB a cycle) the model misses the 40 dB of the 100 kHz row, and at 500 kHz it misses by far. The record is kept as it is.
+
+## Tests
+
+tests/test_model.py checks the model: an ideal converter gives the SNDR of an ideal tracking code written from its definition (within 0.5 dB); a doubled comparator noise lowers SNDR by 3.01 dB where the noise dominates, since the count is then a random walk pulled back by 2 phi(0)/sigma a cycle and its variance grows as sigma (8 and 16 LSB, four seeds); a loop delay of d periods gives a steady triangle of 2d - 1 LSB (1, 3 and 5 LSB for 1, 2 and 3 periods, as the extracted core showed when its loop acted a period late: Design review of the tadc plan, finding 18); the offset moves the code the right way; a late decision keeps the last CMP; and a missing, garbled or incomplete parameter file fails.
+
+## Planted fault
+
+tests/faults/half_ladder_unit.patch draws one unit of leg 6 (RLEG6A) at half its width in the schematic and in the layout script, so the leg carries 3R. Its [[fault]] in signoff/tadc.toml rebuilds the extraction (`make pex`) and must fail the row sndr. On a copy of the project with the patch applied, `make pex` and `signoff sim signoff/tadc.toml model --corner tt --samples 0 -j 1` gave sndr_db = 21.64 dB (the ladder's worst DNL 24.1 LSB), against 45.45 dB without the fault, so the row sndr fails. That check ran before the model swept both paths of the ladder in full (the up path was then the down path plus the termination leg's weight, interpolated), and only at tt.
