@@ -26,9 +26,11 @@ PERIOD = 2.5e-9
 BOLTZMANN = 1.380649e-23
 
 # Steps of the clocked run's input staircases, in LSB about the static trip
-# point: fine near it, coarse out to the mismatch samples' offsets.
-STAIRCASE = [-2.5, -2.0, -1.5, -1.1, -0.8, -0.6, -0.4, -0.2, 0.0, 0.2, 0.4, 0.6, 0.8, 1.1, 1.5, 2.0, 2.5]
-NEAR_STAIRCASE = [-2.5, -1.2, -0.6, -0.3, 0.0, 0.3, 0.6, 1.2, 2.5]
+# point: fine near it, coarse out to 8 LSB, because the latch's own offset
+# under mismatch moves the clocked trip point by several LSB from the
+# preamplifier's static one.
+STAIRCASE = [-8.0, -6.0, -4.5, -3.2, -2.2, -1.5, -1.0, -0.6, -0.3, 0.0, 0.3, 0.6, 1.0, 1.5, 2.2, 3.2, 4.5, 6.0, 8.0]
+NEAR_STAIRCASE = [-8.0, -4.5, -2.2, -1.0, -0.3, 0.3, 1.0, 2.2, 4.5, 8.0]
 SETTLE_CYCLES = 4
 # Input of the memory cycles above the trip point, in LSB: the steady
 # triangle's pattern, +0.3 and -0.7 LSB in turn.
@@ -508,7 +510,7 @@ def reduce_clocked(results, cycles, levels, trip_offset_lsb):
 
         # decision time against the input's magnitude, on the staircases
         magnitude = np.abs(effective - offset)
-        use = np.array([name in ("up", "down") for name in names]) & (magnitude > 0.05) & (magnitude < 2.6)
+        use = np.array([name in ("up", "down") for name in names]) & (magnitude > 0.05) & (magnitude < 3.5)
         if use.sum() < 6:
             raise MeasureError(f"only {use.sum()} staircase cycles for the decision-time law")
         fit = np.polyfit(np.log(magnitude[use]), times[use], 1)
@@ -530,7 +532,7 @@ def reduce_clocked(results, cycles, levels, trip_offset_lsb):
     large = [times[index] for index, name in enumerate(names) if name == "large"]
     if not large:
         large = [times[index] for index, name in enumerate(names)
-                 if name in ("up", "down") and abs(effective[index] - offset) > 2.0]
+                 if name in ("up", "down") and abs(effective[index] - offset) > 3.5]
     return {
         "offset_lsb": offset,
         "hysteresis_lsb": hysteresis,

@@ -38,7 +38,7 @@ The static run holds CLK high, so the latch rests in reset and no operating poin
 | noise_front_lsb | .noise of the preamplifier's differential output from VIN's source, 10 kHz to 20 GHz, divided by the gain at 1 MHz: VIN's 5 kohm source, the ladder and the preamplifier (every device and rppd of the extracted core contributes) |
 | noise_latch_lsb | an estimate, below |
 
-The clocked run is one short transient of the extracted core with the loop's step path (spice/tadc_step.spice) in the kit's cells at the corner. A pattern in place of CMP feeds the direction flip-flop, so T, and with it VDAC, steps at the step path's own clock-to-T of that corner; CMP drives a flip-flop of the same cell. VIN steps through its 5 kohm source at about the same instant. The cycles are 4 to settle, a staircase of VIN up and one down (from -2.5 to +2.5 LSB about the static trip point, 0.2 LSB apart near it), 3 cycles at +0.3 LSB, 8 cycles in which T toggles (+0.3 and -0.7 LSB in turn, the steady triangle's input), and 4 cycles of a 4-LSB input. A lone flip-flop beside the core gives the setup time.
+The clocked run is one short transient of the extracted core with the loop's step path (spice/tadc_step.spice) in the kit's cells at the corner. A pattern in place of CMP feeds the direction flip-flop, so T, and with it VDAC, steps at the step path's own clock-to-T of that corner; CMP drives a flip-flop of the same cell. VIN steps through its 5 kohm source at about the same instant. The cycles are 4 to settle, a staircase of VIN up and one down (from -8 to +8 LSB about the static trip point, 0.3 LSB apart near it, because the latch's own offset under mismatch moves the clocked trip point by several LSB), 3 cycles at +0.3 LSB, 8 cycles in which T toggles (+0.3 and -0.7 LSB in turn, the steady triangle's input), and 4 cycles of a 4-LSB input. A lone flip-flop beside the core gives the setup time.
 
 | Parameter | Measured as |
 |---|---|
@@ -50,7 +50,7 @@ The clocked run is one short transient of the extracted core with the loop's ste
 | latch_edge_ns, setup_ns, deadline_ns | the latest latch edge after the rising CLK edge, the least margin at which the lone flip-flop still captured D (15 ps steps), and the period less both |
 | clock_to_t_ns | the rising CLK edge to T, for the record |
 
-`measure_near(code)` is the light subset for one input code: the levels of both paths within a few codes of it (the ideal line elsewhere), the static trip point and a shorter clocked run at that code (11-step staircases, 6 toggling cycles, no 4-LSB input). It measures no noise, since the dc comparison runs the model without it.
+`measure_near(code)` is the light subset for one input code: the levels of both paths within a few codes of it (the ideal line elsewhere), the static trip point and a shorter clocked run at that code (10-step staircases, 6 toggling cycles, no 4-LSB input). It measures no noise, since the dc comparison runs the model without it.
 
 ## The latch's noise
 
@@ -92,7 +92,7 @@ sndr and sndr_stretch are met at all four corners; the worst is ss_hot, 44.78 dB
 
 The offset is the clocked comparator's: the static trip point of the preamplifier is within 0.001 LSB of the level, and the clocked trip point sits 0.34 to 0.54 LSB below it, with VIN through its 5 kohm source and VDAC held by the ladder. No decision comes near its deadline at these corners: the smallest input that decides in time is below 0.001 LSB.
 
-SAMPLES_TEXT
+The table's runs used staircases from -2.5 to +2.5 LSB. With them, the mismatch samples at ss_cold (`--samples 5`) gave 45.53 dB for sample 2, whose clocked offset is -3.22 LSB, but sample 1 failed: its up staircase never changed decision, so its trip point lay beyond 2.5 LSB and the bench exited with that message. The staircases now reach 8 LSB; the mismatch samples have not been run again with them, so sndr_mismatch stays on the pending list. With them, the ss_cold run without mismatch (`--out build/runs/model_ss_cold_wide`) gave 45.65 dB, an offset of -0.340 LSB and a memory of 0.109, in 154 s, of which the clocked run took 90 s; the other corners have not been run again.
 
 ## Longer records
 
