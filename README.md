@@ -54,7 +54,8 @@ Every figure below comes from the extracted layout of tadc_core (ladder, switche
 | Steady triangle on level 128.0 (dc_triangle_on_level) | at most 1 LSB | 1 LSB | 1 LSB, every corner | yes |
 | Steady triangle, 8 mismatch samples (dc_triangle_mismatch) | at most 1 LSB | 2 LSB in 2 of the 8 samples | | no |
 
-The bias rows simulate the bias cell alone, which stays a schematic. The logic bench against the model (logic_bench, 0 failures in 26 cases) and the reset test in Icarus (logic_reset, 0 unknown outputs) come from the RTL with the kit's cell models, and Logic describes them with the calibration machine. The model's SNDR and its agreement with the transistors and the flow are not built yet. Those rows, the rows above that are not met, and every other part not built yet are on the pending list (signoff/pending), which CI prints.
+The bias rows simulate the bias cell alone, which stays a schematic. The logic bench against the model (logic_bench, 0 failures in 26 cases) and the reset test in Icarus (logic_reset, 0 unknown outputs) come from the RTL with the kit's cell models, and Logic describes them with the calibration machine. The model's SNDR (row sndr, with its stretch row and its mismatch row sndr_mismatch) comes from the error model, whose parameters come from block runs of the extracted core at each corner (Error model). Those rows, the rows above that are not met, and every other part not built yet are on the pending list (signoff/pending), which CI prints.
+
 
 ## Ports
 
@@ -96,7 +97,7 @@ The leaf cells were sized on design benches, which CI does not run. Run one with
 | rtl/ | the logic: the counter, the step path of kit cells, the calibration machine, the digital top and the co-simulation top |
 | flow/ | the script, configuration, constraints and hooks that take the logic through the kit's stock OpenROAD flow (`make flow`) |
 | benches/ | ngspice benches, one for each transistor row, and the design benches of the leaf cells (benches/design.toml) |
-| model/ | the measurement code that the benches call |
+| model/ | the measurement code that the benches call, the logic cycle by cycle, and the error model with its block runs and records |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, its cases and the planted faults |
 | doc/ | the design review table, the runs, the core layout and the design failures |
