@@ -71,6 +71,12 @@ def main():
     except (blocks.SimulationError, MeasureError, loop.ParameterError) as error:
         raise SystemExit(f"model: {error}")
 
+    # CODE/2 record of the noisy run, for the datasheet's spectrum
+    with open(os.path.join(env["folder"], "codes.txt"), "w") as handle:
+        handle.write("index code\n")
+        for index, code in enumerate(code_record(parameters, seed=seed)):
+            handle.write(f"{index} {code:.1f}\n")
+
     print(f"model: {PERIODS} periods of {SINE_HZ / 1e3:.0f} kHz at {AMPLITUDE * 100:.0f} % of full scale, "
           f"{len(code_record(parameters, noise=False))} codes")
     print(f"sndr_db = {value:.3f}")

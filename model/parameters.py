@@ -329,7 +329,7 @@ def clocked_deck(env, cycles, trip_offset_v, level_v, output):
     ]
     lines += [f"vbus{bit} bus{bit} 0 {pwl(bit_points[bit])}" for bit in range(8)]
     lines += [
-        f"xstep clk running pattern {up} {up} d7 d6 d5 d4 d3 d2 d1 d0 t level 0 tadc_step",
+        f"xstep clk running pattern {up} {up} d7 d6 d5 d4 d3 d2 d1 d0 t direction level 0 tadc_step",
         "",
         "* routes between the logic and the core, and CMP's flip-flop",
         "xcmp_wire cmp 0 cparasitic C=5f",

@@ -101,10 +101,13 @@ def dc(folder):
 
     codes = [code for _, code in reversals]
     error = measure.mean_code_error(codes, stream["ideal"])
+    triangle = measure.triangle_height(stream["count"][first:])
     print(f"dc: {len(codes)} reversal codes after VALID, mean CODE/2 = {np.mean(codes) / 2:.3f}, "
           f"ideal {stream['ideal']}")
     print(f"error_lsb = {error:.4f}")
-    print(f"triangle_lsb = {measure.triangle_height(stream['count'][first:])}")
+    print(f"triangle_lsb = {triangle}")
+    return {"stream": stream, "mean_code": float(np.mean(codes) / 2), "triangle": triangle,
+            "samples": len(stream["count"])}
 
 
 def slew(folder):
