@@ -28,8 +28,8 @@ videal ideal 0 pwl(0 {code_start} {t_ramp} {code_start} {t_ramp + 500n} {code_st
 .tran 50p {t_run}
 
 .control
-* ngspice cuts trtol from 7 to 1 when a deck holds XSPICE devices; keep
-* it, as in the dc bench.
+* trtol 2, as in the dc bench
+set xtrtol=2
 run
 source $ROOT/benches/tadc_record.spice
 .endc

@@ -31,9 +31,11 @@ videal ideal 0 {vin_code}
 .tran 50p {t_run}
 
 .control
-* ngspice cuts trtol from 7 to 1 when a deck holds XSPICE devices. Keep
-* it: at 7 the loop decides differently at inputs within a tenth of an
-* LSB of a level (code 112.3 and level 128.0 at tt).
+* ngspice cuts trtol from 7 to 1 when a deck holds XSPICE devices. Set it
+* to 2, which kept every cycle of the count in the marginal cases of Runs,
+* section Simulator settings; at 3 the loop decides differently at code
+* 240.3, and at 7 at inputs within a tenth of an LSB of a level.
+set xtrtol=2
 run
 source $ROOT/benches/tadc_record.spice
 .endc

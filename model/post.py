@@ -113,7 +113,9 @@ def dc(folder):
 def slew(folder):
     stream = cycle_stream(folder)
     counts = stream["count"]
-    ramp = np.nonzero(np.diff(stream["ideal_track"]) > 0)[0]
+    # A threshold well below an LSB a cycle: the recorded PWL source carries
+    # solver residue of up to 1e-10 LSB before its ramp.
+    ramp = np.nonzero(np.diff(stream["ideal_track"]) > 1e-3)[0]
     if len(ramp) < 64:
         raise MeasureError(f"the input ramps over only {len(ramp)} cycles of the run")
     # Skip the first cycles of the ramp, where the count catches up.

@@ -237,3 +237,31 @@ def test_reference_load_bottom_current_and_order():
 def test_reference_load_refuses_a_short_record():
     with pytest.raises(MeasureError):
         measure.reference_load(np.zeros(100), np.zeros(100), 0.10, 0.40)
+
+
+# Slew ramp
+
+def write_ramp_stream(folder, residue):
+    """A loop record whose input holds for 60 cycles and then ramps by 0.5 LSB a cycle."""
+    period, step = 2.5e-9, 0.125e-9
+    cycles = 200
+    times = np.arange(0, cycles * period, step)
+    clock = np.where((times % period) < period / 2, 0.0, 1.2)
+    pd = np.where(times < 20e-9, 1.2, 0.0)
+    cycle = np.floor((times - period / 2) / period)
+    ideal = 96.0 + np.where(cycle > 60, 0.5 * (cycle - 60), 0.0)
+    count = np.floor(ideal + 0.25)
+    ideal = ideal + residue * np.sin(times * 1e9)
+    rows = ["time clk pd count code valid ideal level"]
+    for index, time in enumerate(times):
+        rows.append(f"{time:.6e} {clock[index]:.3f} {pd[index]:.3f} {1.2 * count[index]:.4f} "
+                    f"{1.2 * 2 * count[index]:.4f} 1.2 {ideal[index]:.12f} 1.2")
+    (folder / "stream.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_slew_finds_the_ramp_through_solver_residue(tmp_path, capsys):
+    write_ramp_stream(tmp_path, residue=1e-10)
+    post.slew(str(tmp_path))
+    printed = capsys.readouterr().out
+    slope = float(printed.split("slope_lsb_per_cycle = ")[1].split()[0])
+    assert slope == pytest.approx(0.5, abs=0.01)
