@@ -124,6 +124,14 @@ $(MODEL_PARAMETERS): build/pex/tadc_core.spice build/tadc_bias.spice model/param
 model-linearity model-spectrum model-bandwidth: model-%: $(MODEL_PARAMETERS)
 	python3 model/records.py $* $(MODEL_PARAMETERS)
 
+# What calibration gains at MODEL_CORNER, over five fixed-seed mismatch
+# samples of the model bench's block runs
+MODEL_SAMPLES := build/runs/model_$(MODEL_CORNER)_samples
+
+model-calibration: build/pex/tadc_core.spice build/tadc_bias.spice
+	signoff sim signoff/tadc.toml model --corner $(MODEL_CORNER) --samples 5 -j 2 --out $(MODEL_SAMPLES)
+	python3 model/calibration_gain.py $(MODEL_SAMPLES)/spec/model/$(MODEL_CORNER)_sample_*/parameters.json
+
 pytest:
 	python3 -m pytest -v tests
 

@@ -4,8 +4,7 @@ Design review findings
 The plan of tadc was reviewed before any design work, a second review of the
 plan added six cases, a review of the first schematic runs added nine, and a review of the drawn core added six. Each finding below is the failing case, its
 severity, the fix that the design carries, and the test or run that covers
-it. A run marked *later* comes with a part that is not built yet; that part is
-on the pending list.
+it.
 
 Findings of the first review
 ----------------------------
@@ -78,7 +77,7 @@ Findings of the first review
      - The noise allocation was below what the front end gives.
      - medium
      - The allocation is 0.4 LSB rms and the SNDR sum was redone.
-     - The model bench with noise from .noise: *later*.
+     - The model bench takes the noise of VIN's source, the ladder and the preamplifier from .noise on the extracted core, with the latch's own noise as a stated estimate (Error model); rows sndr and sndr_mismatch.
 
 Cases of the second review
 --------------------------
@@ -111,7 +110,7 @@ Cases of the second review
      - A loop that acts two periods late gives the same code and passes every row.
      - high
      - CMP is captured by the kit's sg13g2_dfrbp_2 in transistors, so a decision that misses its real setup acts one period late; the flow will constrain the arrival of cmp.
-     - The project's rows dc_triangle and dc_triangle_on_level hold the steady triangle to one LSB at every corner; the flow constraint: *later*.
+     - The project's rows dc_triangle and dc_triangle_on_level hold the steady triangle to one LSB at every corner; flow/tadc.sdc constrains cmp's arrival from the slow corner's latch timing, rows flow_setup and flow_hold.
    * - 5
      - A blocked step that stores only a maximum leaves CODE at a stale value at the range ends.
      - high
@@ -207,7 +206,7 @@ Findings of the review of the drawn core
      - The flow's clock tree would move the count 0.3 to 0.45 ns later than the latch edge at the slow corner.
      - high
      - The latch edge and the count take their clock at one point, and the loop benches carry the flow's insertion delay and T's real load.
-     - *later*: the flow is not built yet (pending).
+     - The flow puts the core's clock on the direction flip-flop's leaf of the tree and prints both insertion delays at the slow and the fast corner; the step path's direction buffer gives T the core and one buffer input as its load, in the benches too (Loop timing, section The logic through the stock flow; rows flow_setup, flow_hold, and the loop rows).
    * - 21
      - With the rows on the extraction, CI would take 90 to 113 minutes.
      - high
@@ -217,9 +216,9 @@ Findings of the review of the drawn core
      - A model without the comparator's memory cannot show the 2-LSB and 4-LSB triangles, and its agreement row would not notice.
      - high
      - The model carries a memory coefficient from the latch with VDAC stepped at each corner's own T instant.
-     - *later*: the model is not built yet (pending).
+     - The project's row model_dc compares the model's mean code with the extracted core's at the eight dc inputs and on level 128.0 at every corner, and model_dc_triangle counts the inputs whose triangle differs; the agreement row runs the model without noise.
    * - 23
      - The calibration's split of up and down steps measures nothing, and pilots on DAC levels are the on-level case.
      - medium
      - Pilots half-way between levels; maxima and minima accumulated separately.
-     - The logic bench against the model at each pilot, with an offset, a triangle skewed about the pilot and noise (row logic_bench). The make target that shows the gain at the worst corner: *later*, with the model (pending).
+     - The logic bench against the model at each pilot, with an offset, a triangle skewed about the pilot and noise (row logic_bench). ``make model-calibration`` shows the gain at ss_cold over five mismatch samples (Error model, section Calibration).
