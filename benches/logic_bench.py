@@ -95,14 +95,14 @@ def expected_run(case):
 
     logic, machine = Logic(), Calibration()
     lines, expected, events = [], [], []
-    cmp = pd = cal = 0
+    cmp = pd = cal = select = 0
     for cycle in range(cycles):
         # rising edge
         if cycle > 0:
             if pd:
                 machine.power_down()
             else:
-                machine.clock(cal, logic)
+                machine.clock(cal, logic, select)
             logic.clock(cmp, pd)
 
         # inputs within the cycle
@@ -115,7 +115,7 @@ def expected_run(case):
             machine.power_down()
 
         expected.append({"d": logic.d, "t": logic.t, "code": logic.code, "valid": logic.valid,
-                         "pilot": machine.pilot, "corr": machine.corr(select),
+                         "pilot": machine.pilot, "corr": machine.corr,
                          "cal_done": machine.cal_done, "reset": bool(pd or glitch)})
         events.append((logic.max_taken, logic.min_taken, logic.count_max, logic.count_min, select))
 
@@ -183,11 +183,12 @@ def check_calibration(case, expected, events, trace):
     if len(starts) != PILOTS:
         return [(case["name"], done[0], "windows", PILOTS, len(starts))]
 
-    # read each register where SELECT last pointed at it
+    # read each register where SELECT last pointed at it; CORR shows the
+    # register that SELECT named in the cycle before
     registers = {}
-    for cycle in range(done[0], len(expected)):
+    for cycle in range(done[0] + 1, len(expected)):
         value = trace[cycle]["corr"]
-        registers[events[cycle][4]] = None if digital.unknown(value) else signed(value, 13)
+        registers[events[cycle - 1][4]] = None if digital.unknown(value) else signed(value, 13)
 
     misses = []
     for pilot, start in enumerate(starts):

@@ -6,6 +6,12 @@ SETTLE_CYCLES = 256
 FRACTION = 16
 QUOTIENT_TOP = 12
 
+# steps after a window's end: carries, quotient bits, serial bits, store
+FLUSH_STEPS = 3
+QUOTIENT_BITS = 14
+SERIAL_STEPS = 15
+STORE_STEP = FLUSH_STEPS + 2 * QUOTIENT_BITS + SERIAL_STEPS + 1
+
 # a window without a maximum or a minimum stores this code
 MISSING = -4096
 
@@ -83,11 +89,10 @@ class Calibration:
         self.sum_max = self.sum_min = 0
         self.number_max = self.number_min = 0
         self.windows = []
-        self.dividing = 0
-        self.store = False
-        self.store_target = 0
+        self.step = 0
         self.result = 0
         self.corrections = [0] * PILOTS
+        self.corr = 0
 
     # Outputs between edges
 
@@ -95,13 +100,18 @@ class Calibration:
     def cal_done(self):
         return self.phase == DONE
 
-    def corr(self, select):
-        return self.corrections[select]
+    def correction(self, index):
+        """Correction register index."""
+        return self.corrections[index]
 
     # One rising edge
 
-    def clock(self, cal, logic):
-        """logic holds max_taken, min_taken, count_max and count_min before the edge."""
+    def clock(self, cal, logic, select):
+        """logic holds max_taken, min_taken, count_max and count_min before the edge.
+
+        cal and select are the inputs before the edge; corr then shows the
+        register that select named.
+        """
         calibrating = self.cal_sync[1]
         cal_sync = [int(bool(cal)), self.cal_sync[0]]
 
@@ -121,7 +131,7 @@ class Calibration:
                 else:
                     pilot = self.pilot + 1
         elif self.phase == FINISH:
-            if self.store and self.store_target == PILOTS - 1:
+            if self.step == STORE_STEP and self.target == PILOTS - 1:
                 phase = DONE
 
         # Accumulators
@@ -136,27 +146,27 @@ class Calibration:
         else:
             sums = [0, 0, 0, 0]
 
-        # Divider: the error is known at once, and stored when the
-        # machine's bit-serial divider would store it
-        dividing, store = self.dividing, False
-        store_target, result = self.store_target, self.result
+        # Steps after the window: the error is known at once, and stored
+        # at the step where the machine's divider and serial steps store it
+        step, result = self.step, self.result
         if self.window_end:
             result = stored_error(self.sum_max, self.number_max,
                                   self.sum_min, self.number_min, self.target)
-            store_target, dividing = self.target, QUOTIENT_TOP + 1
+            step = 1
             self.windows.append((self.target, self.sum_max, self.number_max,
                                  self.sum_min, self.number_min))
-        elif self.dividing:
-            dividing = self.dividing - 1
-            store = dividing == 0
+        elif self.step == STORE_STEP:
+            step = 0
+        elif self.step:
+            step = self.step + 1
 
-        # Correction registers
-        if self.store:
-            self.corrections[self.store_target] = self.result
+        # Correction registers and their read
+        self.corr = self.corrections[select]
+        if self.step == STORE_STEP:
+            self.corrections[self.target] = self.result
 
         self.cal_sync = cal_sync
         self.phase, self.pilot, self.cycle = phase, pilot, cycle
         self.window_end, self.target = window_end, target
         self.sum_max, self.number_max, self.sum_min, self.number_min = sums
-        self.dividing, self.store = dividing, store
-        self.store_target, self.result = store_target, result
+        self.step, self.result = step, result

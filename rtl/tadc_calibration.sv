@@ -16,7 +16,16 @@ module tadc_calibration (
 
     localparam logic [9:0] LAST_CYCLE = 10'd1023;
     localparam logic [9:0] SETTLE_CYCLES = 10'd256;
-    localparam logic [3:0] QUOTIENT_TOP = 4'd12;
+
+    // Steps after the window's end, one a clock: three to flush the
+    // accumulators' carries, two for each of the fourteen quotient bits,
+    // fifteen for the serial rounding and subtraction, and the store.
+    localparam logic [5:0] FLUSH_LAST = 6'd3;
+    localparam logic [5:0] DIVIDE_FIRST = 6'd4;
+    localparam logic [5:0] DIVIDE_LAST = 6'd31;
+    localparam logic [5:0] SERIAL_FIRST = 6'd32;
+    localparam logic [5:0] SERIAL_LAST = 6'd46;
+    localparam logic [5:0] STORE_STEP = 6'd47;
 
     // A window without a maximum or a minimum stores this code, which no
     // measured error reaches (the lowest is -240.5 LSB, -3848).
@@ -29,21 +38,23 @@ module tadc_calibration (
     logic [9:0]  cycle;
     logic        window_end;
     logic [2:0]  target;
+    logic        accumulating;
 
-    logic [17:0] sum_max, sum_min;
+    logic [8:0]  extreme;
+    logic        add_max, add_min;
+
+    logic [5:0]  step, step_next;
+    logic        clear_mode, accumulate_mode, divide_low_mode, divide_high_mode, shift_mode;
+    logic        store, missing;
+
+    logic [23:0] work_max, work_min;
     logic [9:0]  number_max, number_min;
 
-    logic        dividing, store, missing;
-    logic [3:0]  step;
-    logic [2:0]  store_target;
-    logic [23:0] dividend_max, dividend_min;
-    logic [10:0] divisor_max, divisor_min;
-    logic [10:0] partial_max, partial_min;
-    logic [12:0] shift_max, shift_min;
-    logic [11:0] trial_max, trial_min;
+    logic [3:0]  bit_index;
+    logic [14:0] ideal_bits;
+    logic        bit_max, bit_min, round_max, round_min, total, ideal, error_bit;
+    logic        carry_max, carry_min, carry_total, borrow_error;
 
-    logic [13:0]        quotient_sum;
-    logic signed [13:0] error;
     logic signed [12:0] corrections [8];
 
     // Synchronise CAL from the board
@@ -87,7 +98,7 @@ module tadc_calibration (
                         end
                     end
                     FINISH: begin
-                        if (store && store_target == 3'd7)
+                        if (store && target == 3'd7)
                             phase <= DONE;
                     end
                     default: ;
@@ -96,106 +107,223 @@ module tadc_calibration (
         end
     end
 
-    // Accumulate the extremes after the settling wait
+    assign accumulating = (phase == MEASURE) && (cycle >= SETTLE_CYCLES);
+
+    // Register the extremes
+    // A blocked step loads both extremes with the same count, so one
+    // register holds whichever was taken.
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
-            sum_max <= '0;
-            sum_min <= '0;
-            number_max <= '0;
-            number_min <= '0;
-        end else if (phase == MEASURE && cycle >= SETTLE_CYCLES) begin
-            if (max_taken) begin
-                sum_max <= sum_max + 18'(count_max);
-                number_max <= number_max + 10'd1;
-            end
-            if (min_taken) begin
-                sum_min <= sum_min + 18'(count_min);
-                number_min <= number_min + 10'd1;
-            end
+            extreme <= '0;
+            add_max <= 1'b0;
+            add_min <= 1'b0;
         end else begin
-            sum_max <= '0;
-            sum_min <= '0;
-            number_max <= '0;
-            number_min <= '0;
+            extreme <= max_taken ? count_max : count_min;
+            add_max <= accumulating && max_taken;
+            add_min <= accumulating && min_taken;
         end
     end
 
-    // Divide each sum by its number of extremes
-    // The quotient is round(16 sum / number), taken as
-    // floor((32 sum + number) / (2 number)) by restoring division, one bit a
-    // clock. It stays below 2^13, so the dividend's top 11 bits start as the
-    // partial remainder and its low 13 bits shift out as the quotient shifts in.
-    assign dividend_max = {1'b0, sum_max, 5'd0} + 24'(number_max);
-    assign dividend_min = {1'b0, sum_min, 5'd0} + 24'(number_min);
-    assign trial_max = {partial_max, shift_max[12]};
-    assign trial_min = {partial_min, shift_min[12]};
+    // Sequence the steps after each window
+    // The steps run on while CAL is low, so a window that ended is stored.
+    // Each mode is a flip-flop of its own, set a clock ahead, because it
+    // selects the next value of every work register.
+    always_comb begin
+        if (window_end)
+            step_next = 6'd1;
+        else if (step == STORE_STEP)
+            step_next = 6'd0;
+        else if (step != 6'd0)
+            step_next = step + 6'd1;
+        else
+            step_next = 6'd0;
+    end
 
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
-            dividing <= 1'b0;
+            step <= 6'd0;
+            clear_mode <= 1'b0;
+            accumulate_mode <= 1'b0;
+            divide_low_mode <= 1'b0;
+            divide_high_mode <= 1'b0;
+            shift_mode <= 1'b0;
             store <= 1'b0;
             missing <= 1'b0;
-            step <= 4'd0;
-            store_target <= 3'd0;
-            divisor_max <= '0;
-            divisor_min <= '0;
-            partial_max <= '0;
-            partial_min <= '0;
-            shift_max <= '0;
-            shift_min <= '0;
         end else begin
-            store <= 1'b0;
-            if (window_end) begin
-                divisor_max <= {number_max, 1'b0};
-                divisor_min <= {number_min, 1'b0};
-                partial_max <= dividend_max[23:13];
-                partial_min <= dividend_min[23:13];
-                shift_max <= dividend_max[12:0];
-                shift_min <= dividend_min[12:0];
-                missing <= (number_max == 10'd0) || (number_min == 10'd0);
-                store_target <= target;
-                step <= QUOTIENT_TOP;
-                dividing <= 1'b1;
-            end else if (dividing) begin
-                if (trial_max >= 12'(divisor_max)) begin
-                    partial_max <= 11'(trial_max - 12'(divisor_max));
-                    shift_max <= {shift_max[11:0], 1'b1};
-                end else begin
-                    partial_max <= trial_max[10:0];
-                    shift_max <= {shift_max[11:0], 1'b0};
-                end
-                if (trial_min >= 12'(divisor_min)) begin
-                    partial_min <= 11'(trial_min - 12'(divisor_min));
-                    shift_min <= {shift_min[11:0], 1'b1};
-                end else begin
-                    partial_min <= trial_min[10:0];
-                    shift_min <= {shift_min[11:0], 1'b0};
-                end
-                if (step == 4'd0) begin
-                    dividing <= 1'b0;
-                    store <= 1'b1;
-                end else begin
-                    step <= step - 4'd1;
-                end
-            end
+            step <= step_next;
+            clear_mode <= (step_next == 6'd0) && !accumulating;
+            accumulate_mode <= accumulating || ((step_next != 6'd0) && (step_next <= FLUSH_LAST));
+            divide_low_mode <= (step_next >= DIVIDE_FIRST) && (step_next <= DIVIDE_LAST) && !step_next[0];
+            divide_high_mode <= (step_next >= DIVIDE_FIRST) && (step_next <= DIVIDE_LAST) && step_next[0];
+            shift_mode <= (step_next >= SERIAL_FIRST) && (step_next <= SERIAL_LAST);
+            store <= (step_next == STORE_STEP);
+            missing <= (number_max == 10'd0) || (number_min == 10'd0);
+        end
+    end
+
+    // Accumulate, divide and round each extreme
+    // Each work register holds its sum in bits 22 to 5, in chunks of five,
+    // four and nine bits whose carries are registered. The division then runs in place:
+    // bits 23 to 14 are the partial remainder and bits 13 to 0 shift the
+    // dividend 32 sum out as the quotient floor(32 sum / number) shifts in.
+    // Each quotient bit takes two clocks, the remainder's low six bits and
+    // then its high five. The serial steps shift the quotients out from
+    // bit 0, and the maxima's register takes the error bits in at bit 13.
+    tadc_calibration_channel channel_max (
+        .clk(clk), .pd(pd), .clear_mode(clear_mode), .accumulate_mode(accumulate_mode),
+        .divide_low_mode(divide_low_mode), .divide_high_mode(divide_high_mode),
+        .shift_mode(shift_mode), .add(add_max), .extreme(extreme), .serial_in(error_bit),
+        .work(work_max), .number(number_max)
+    );
+
+    tadc_calibration_channel channel_min (
+        .clk(clk), .pd(pd), .clear_mode(clear_mode), .accumulate_mode(accumulate_mode),
+        .divide_low_mode(divide_low_mode), .divide_high_mode(divide_high_mode),
+        .shift_mode(shift_mode), .add(add_min), .extreme(extreme), .serial_in(1'b0),
+        .work(work_min), .number(number_min)
+    );
+
+    // Round and subtract the pilot, one bit a clock
+    // Serial bit i takes bit i of each quotient a and b and forms, least
+    // significant bit first, ((a + 1) / 2 + (b + 1) / 2 + 1) / 2 - ideal:
+    // each halving is one bit's delay, so the error's bit i - 2 leaves at
+    // bit i. The ideal code of pilot k is 16.5 + 32 k LSB, 264 + 512 k
+    // sixteenths.
+    assign bit_index = step[3:0];
+    assign ideal_bits = {1'b0, target, 9'd264, 2'b00};
+    assign bit_max = work_max[0] && (bit_index != 4'd14);
+    assign bit_min = work_min[0];
+    assign round_max = bit_max ^ carry_max;
+    assign round_min = bit_min ^ carry_min;
+    assign total = round_max ^ round_min ^ carry_total;
+    assign ideal = ideal_bits[bit_index];
+    assign error_bit = total ^ ideal ^ borrow_error;
+
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd) begin
+            carry_max <= 1'b1;
+            carry_min <= 1'b1;
+            carry_total <= 1'b1;
+            borrow_error <= 1'b0;
+        end else if (!shift_mode) begin
+            carry_max <= 1'b1;
+            carry_min <= 1'b1;
+            carry_total <= 1'b1;
+            borrow_error <= 1'b0;
+        end else begin
+            carry_max <= bit_max && carry_max;
+            carry_min <= bit_min && carry_min;
+            if (bit_index >= 4'd1)
+                carry_total <= (round_max && round_min) || (carry_total && (round_max ^ round_min));
+            if (bit_index >= 4'd2)
+                borrow_error <= (!total && (ideal || borrow_error)) || (ideal && borrow_error);
         end
     end
 
     // Store the pilot's error in sixteenths of an LSB
-    // The ideal code of pilot k is 16.5 + 32 k LSB, 264 + 512 k sixteenths.
-    assign quotient_sum = 14'(shift_max) + 14'(shift_min) + 14'd1;
-    assign error = $signed({1'b0, quotient_sum[13:1]}) - $signed({1'b0, store_target, 9'd264});
-
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             for (int i = 0; i < 8; i++)
                 corrections[i] <= '0;
         end else if (store) begin
-            corrections[store_target] <= missing ? MISSING : error[12:0];
+            corrections[target] <= missing ? MISSING : work_max[13:1];
         end
     end
 
-    assign corr = corrections[select];
+    // Read the selected register
+    // CORR is registered, so it shows the register that SELECT named
+    // before the last rising edge.
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd)
+            corr <= '0;
+        else
+            corr <= corrections[select];
+    end
+
     assign cal_done = (phase == DONE);
+
+endmodule
+
+// One extreme's accumulator and divider
+
+module tadc_calibration_channel (
+    input  logic        clk,
+    input  logic        pd,
+    input  logic        clear_mode,
+    input  logic        accumulate_mode,
+    input  logic        divide_low_mode,
+    input  logic        divide_high_mode,
+    input  logic        shift_mode,
+    input  logic        add,
+    input  logic [8:0]  extreme,
+    input  logic        serial_in,
+    output logic [23:0] work,
+    output logic [9:0]  number
+);
+
+    logic       carry_low, carry_mid;
+    logic [4:0] addend_low;
+    logic [3:0] addend_mid;
+    logic [5:0] sum_low;
+    logic [4:0] sum_mid;
+    logic [8:0] sum_high;
+    logic [5:0] difference;
+    logic       borrow;
+    logic [6:0] trial_low;
+    logic [5:0] trial_high;
+    logic       fits;
+
+    // Accumulate in three chunks
+    // The extreme enters the low five bits and the next four, and the top
+    // nine bits only count the carry.
+    assign addend_low = add ? extreme[4:0] : 5'd0;
+    assign addend_mid = add ? extreme[8:5] : 4'd0;
+    assign sum_low = {1'b0, work[9:5]} + {1'b0, addend_low};
+    assign sum_mid = {1'b0, work[13:10]} + {1'b0, addend_mid} + {4'd0, carry_low};
+    assign sum_high = work[22:14] + {8'd0, carry_mid};
+
+    // Trial subtraction of the divisor, low six bits then high five
+    assign trial_low = {1'b0, work[18:13]} - {1'b0, number[5:0]};
+    assign trial_high = {1'b0, work[23:19]} - {2'b00, number[9:6]} - {5'd0, borrow};
+    assign fits = !trial_high[5];
+
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd) begin
+            work <= '0;
+            number <= '0;
+            carry_low <= 1'b0;
+            carry_mid <= 1'b0;
+            difference <= '0;
+            borrow <= 1'b0;
+        end else begin
+            if (clear_mode) begin
+                work <= '0;
+                number <= '0;
+                carry_low <= 1'b0;
+                carry_mid <= 1'b0;
+            end
+            if (accumulate_mode) begin
+                work[9:5] <= sum_low[4:0];
+                work[13:10] <= sum_mid[3:0];
+                work[22:14] <= sum_high;
+                carry_low <= sum_low[5];
+                carry_mid <= sum_mid[4];
+                if (add)
+                    number <= number + 10'd1;
+            end
+            if (divide_low_mode) begin
+                difference <= trial_low[5:0];
+                borrow <= trial_low[6];
+            end
+            if (divide_high_mode) begin
+                if (fits)
+                    work <= {trial_high[3:0], difference, work[12:0], 1'b1};
+                else
+                    work <= {work[22:0], 1'b0};
+            end
+            if (shift_mode)
+                work[13:0] <= {serial_in, work[13:1]};
+        end
+    end
 
 endmodule

@@ -112,7 +112,7 @@ def run_machine(cycles, cal_at, maximum, minimum, drop=None):
         level = 16 + 32 * machine.pilot
         taken = SimpleNamespace(max_taken=cycle % 2 == 0, min_taken=cycle % 2 == 1,
                                 count_max=level + maximum, count_min=level + minimum)
-        machine.clock(cal, taken)
+        machine.clock(cal, taken, 0)
         pilots.append(machine.pilot)
         if machine.cal_done and done is None:
             done = cycle
@@ -125,21 +125,33 @@ def test_machine_steps_pilots_every_window():
     assert pilots.index(2) - start == calibration.WINDOW_CYCLES
     assert pilots.index(7) - start == 6 * calibration.WINDOW_CYCLES
     # two synchroniser edges, eight windows from the third edge, then the
-    # load, thirteen quotient bits and the store
-    assert done == 2 + 8 * calibration.WINDOW_CYCLES + 1 + 13 + 1
+    # start, three carry flushes, two edges a quotient bit, fifteen serial
+    # bits and the store
+    assert calibration.STORE_STEP == 3 + 2 * 14 + 15 + 1
+    assert done == 2 + 8 * calibration.WINDOW_CYCLES + 1 + calibration.STORE_STEP
 
 
 def test_machine_stores_each_pilot():
     machine, _, _ = run_machine(8400, 0, 2, 1)
-    assert [machine.corr(k) for k in range(8)] == [16] * 8
+    assert [machine.correction(k) for k in range(8)] == [16] * 8
 
 
 def test_machine_is_idle_without_cal():
     machine, pilots, done = run_machine(3000, 10 ** 6, 2, 1)
     assert done is None and set(pilots) == {0}
-    assert [machine.corr(k) for k in range(8)] == [0] * 8
+    assert [machine.correction(k) for k in range(8)] == [0] * 8
 
 
 def test_dropping_cal_restarts_the_windows():
     machine, pilots, done = run_machine(11000, 0, 2, 1, drop=(2000, 2010))
     assert pilots[2020] == 0 and done is not None and done > 2010 + 8 * 1024
+
+
+def test_corr_shows_the_register_selected_before_the_edge():
+    machine, _, _ = run_machine(8400, 0, 2, 1)
+    idle = SimpleNamespace(max_taken=False, min_taken=False, count_max=0, count_min=0)
+    machine.corrections[5] = 7
+    machine.clock(0, idle, 5)
+    assert machine.corr == 7
+    machine.clock(0, idle, 2)
+    assert machine.corr == 16

@@ -205,3 +205,25 @@ pd = [[0, 1], [4, 0], [2500, 1], [2510, 0]]
 cal = [[0, 0], [10, 1]]
 offset = 1.1
 seed = 7
+
+# offsets that hold the count at either end of the range for a whole
+# window, so every clock is a blocked step: the largest and the smallest
+# sums, and the largest number of extremes
+
+[[case]]
+name = "calibration_beyond_top"
+cycles = 8400
+input = "pilot"
+pd = [[0, 1], [4, 0]]
+cal = [[0, 0], [12, 1]]
+offset = 20.0
+seed = 9
+
+[[case]]
+name = "calibration_beyond_bottom"
+cycles = 8400
+input = "pilot"
+pd = [[0, 1], [4, 0]]
+cal = [[0, 0], [5, 1]]
+offset = -20.0
+seed = 10

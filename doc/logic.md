@@ -12,13 +12,13 @@ Every register is reset by PD, which is the only reset, so raise PD after power-
 | pd | input | 1 | power-down, high active, asynchronous; resets every register, the correction registers too |
 | cmp | input | 1 | comparator decision, high when VIN is above VDAC; captured at the rising edge |
 | cal | input | 1 | high to run the calibration; synchronised by two flip-flops |
-| select | input | 3 | correction register shown on corr |
+| select | input | 3 | correction register to show on corr at the next rising edge |
 | d | output | 8 | ladder code n, to the core's drivers |
 | t | output | 1 | termination leg, the direction flip-flop's Q |
 | code | output | 10 | sum of the last maximum and minimum of the count, so code/2 = (VIN - VREFN)/LSB |
 | valid | output | 1 | high from the second reversal after the wake hold |
 | pilot | output | 3 | pilot that the board must apply while cal is high: VIN at 16.5 + 32 pilot LSB above VREFN |
-| corr | output | 13 | correction register `select`, signed, in sixteenths of an LSB |
+| corr | output | 13 | correction register that `select` named before the last rising edge, signed, in sixteenths of an LSB |
 | cal_done | output | 1 | high once all eight corrections are stored, until cal falls |
 
 `tadc_logic` also gives `count_max`, `count_min`, `max_taken` and `min_taken` to the calibration machine: the extremes as last captured, and a one-cycle flag after each capture (a blocked step sets both flags).
@@ -37,9 +37,14 @@ Every register is reset by PD, which is the only reset, so raise PD after power-
 | max_taken, min_taken | 1 each | 0 | an extreme was captured at the last edge |
 | cal_sync | 2 | 00 | synchroniser of CAL |
 | phase, pilot, cycle | 2, 3, 10 | idle, 0, 0 | calibration phase, window and clock within the window |
-| sum_max, sum_min, number_max, number_min | 18, 18, 10, 10 | 0 | sums and numbers of the maxima and minima in the window |
-| divider | 80 | 0 | two partial remainders, divisors and quotient shift registers, the bit step and its flags |
+| extreme, add_max, add_min | 9, 1, 1 | 0 | the extreme taken at the last edge, and whether to add it to the maxima or the minima |
+| work_max, work_min | 24 each | 0 | sum of the window's maxima or minima in bits 22 to 5, then the division's remainder and quotient, then the error |
+| number_max, number_min | 10 each | 0 | numbers of the maxima and minima in the window, the divisors |
+| carries, difference, borrow | 2, 6, 1 in each channel | 0 | the accumulator's two carries between its six-bit chunks, and the low half of the divider's trial subtraction |
+| step, modes, store, missing | 6, 5, 1, 1 | 0 | step after the window's end and the registered mode of the work registers |
+| serial carries | 4 | 1, 1, 1, 0 | the two roundings' carries, the sum's carry and the subtraction's borrow |
 | corrections | 8 x 13 | 0 | stored error of each pilot |
+| corr | 13 | 0 | the register read on corr |
 
 Yosys's generic synthesis of `tadc_digital` (`yosys -p "read_liberty -lib $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; read_slang rtl/tadc_digital.sv rtl/tadc_logic.sv rtl/tadc_counter.sv rtl/tadc_step.sv rtl/tadc_calibration.sv --top tadc_digital; synth -top tadc_digital -flatten; stat"`) gives 330 flip-flops besides the kit's direction flip-flop: 69 in `tadc_logic` and 261 in `tadc_calibration`, most of them the correction registers and the divider.
 
@@ -47,11 +52,24 @@ Yosys's generic synthesis of `tadc_digital` (`yosys -p "read_liberty -lib $PDK_R
 
 While CAL is high, the machine runs eight windows of 1024 clocks, one for each pilot, and PILOT tells the board which pilot to apply. The first window starts at the third rising edge after CAL rises (two for the synchroniser, one to start). In each window the machine waits 256 clocks for the loop to settle on the pilot, which is long enough for the 32-LSB move from the previous pilot and for the wake from mid-scale. During the other 768 clocks it adds up the maxima and the minima of the count at the reversals separately, and counts each.
 
-At the end of a window a bit-serial divider takes 13 clocks to form each mean, rounded to a sixteenth of an LSB, and the pilot's error is stored 15 rising edges after the window's last clock:
+At the end of a window the machine forms each mean, rounded to a sixteenth of an LSB, and the pilot's error, in a few narrow steps, one a clock, while the next window settles; the pilot's error is stored 48 rising edges after the window's last clock:
 
     error = round((round(16 sum_max / number_max) + round(16 sum_min / number_min)) / 2) - 16 (16.5 + 32 k)
 
 in sixteenths of an LSB for pilot k, with halves rounded up. A centred triangle of one LSB at a pilot stores zero, and a comparator offset of +2 LSB stores +32. A window that saw no maximum or no minimum stores -4096, which no measured error reaches. CAL_DONE rises when the eighth error is stored and stays high until CAL falls. If CAL falls before that, the machine goes idle, and the next rise of CAL starts again from the first pilot. The corrections keep their values while CAL is low, and PD clears them, so read them before you power the converter down.
+
+Every step of the machine is short enough for 400 MHz at the slow corner, because no register takes a sum wider than six bits, or an increment wider than nine, in one clock:
+
+| Edges after the window's last clock | Step |
+|---|---|
+| 0 | the extreme of the last clock enters the extreme register |
+| 1 | the last extreme is added; the steps start |
+| 2 to 4 | the accumulators' carries flush through their chunks |
+| 5 to 32 | restoring division of 32 sum by the number, in place in the work register, two edges for each of 14 quotient bits: the trial subtraction's low six bits, then its high five and the choice |
+| 33 to 47 | both quotients a and b shift out from bit 0 through one serial adder, which forms ((a + 1) / 2 + (b + 1) / 2 + 1) / 2 less the pilot's ideal code, and shifts the error into the maxima's work register |
+| 48 | the error, or -4096 for a window without a maximum or a minimum, enters the pilot's correction register |
+
+The accumulators add each extreme into the low five bits and the next four of the sum, and the top nine bits only count the carry; each chunk's carry is registered into the next, and the extreme, its flags and each step's mode are registers of their own. floor((floor(32 sum / number) + 1) / 2) equals round(16 sum / number) with halves rounded up, so the division needs no rounding term. A blocked step loads both extremes with the same count, so one register holds the extreme for both sums. The correction registers are read through one more register: corr shows at each rising edge the register that select named before it.
 
 The controller corrects CODE between the pilots by linear interpolation of the stored errors, and holds the end pilot's error below 16.5 and above 240.5 LSB:
 
@@ -61,7 +79,7 @@ where p_k is the pilot below CODE/2 and e_k its error in LSB. `correct(code, cor
 
 ## Verification
 
-The logic bench (`python3 benches/logic_bench.py`, or `make logic`) runs each case of tests/cases/logic_cases.toml through the Python model of the loop (model/logic.py and model/calibration.py) with a comparator against the DAC level of the model's count, and then feeds the comparator's decisions to `tadc_digital` in Icarus with the kit's Verilog cell models. Each cycle, SELECT changes 0.4 ns after the rising edge, CAL at 0.7 ns, PD at 1.1 ns (a glitch is a 0.4 ns pulse there) and CMP at 2.05 ns, and the outputs are compared with the model at 2.35 ns. It also checks in the trace that the count n + t moves by one step at most at every edge outside a reset. The bench prints each mismatch by case, cycle and signal (the first 40 of a case, and the number of the rest), and `failures`. In the calibration cases it also checks each stored error against the mean of the extremes that the model's count gave in that window, within 0.1 LSB.
+The logic bench (`python3 benches/logic_bench.py`, or `make logic`) runs each case of tests/cases/logic_cases.toml through the Python model of the loop (model/logic.py and model/calibration.py) with a comparator against the DAC level of the model's count, and then feeds the comparator's decisions to `tadc_digital` in Icarus with the kit's Verilog cell models. Each cycle, SELECT changes 0.4 ns after the rising edge, CAL at 0.7 ns, PD at 1.1 ns (a glitch is a 0.4 ns pulse there) and CMP at 2.05 ns, and the outputs are compared with the model at 2.35 ns. It also checks in the trace that the count n + t moves by one step at most at every edge outside a reset. The bench prints each mismatch by case, cycle and signal (the first 40 of a case, and the number of the rest), and `failures`. In the calibration cases it also checks each stored error, read on CORR in the cycle after SELECT named it, against the mean of the extremes that the model's count gave in that window, within 0.1 LSB.
 
 | Cases | What they cover |
 |---|---|
@@ -72,6 +90,7 @@ The logic bench (`python3 benches/logic_bench.py`, or `make logic`) runs each ca
 | power_down_while_tracking, power_down_in_hold, glitches_at_release, glitch_while_tracking | PD while tracking and during the hold, and PD glitches |
 | calibration_with_offset, calibration_asymmetric_triangle, calibration_with_noise, calibration_with_large_noise | the eight pilots with an offset, with a triangle skewed about the pilot, and with noise of 0.35 and 1.2 LSB rms |
 | calibration_restarted, calibration_power_down | CAL dropped and raised again, and PD during the calibration |
+| calibration_beyond_top, calibration_beyond_bottom | offsets of +20 and -20 LSB, which hold the count at 256 through the last window or at 0 through the first, a blocked step every clock: the largest sum and the largest numbers of extremes, and a sum of zero |
 
 The reset test (`python3 benches/reset_bench.py`) starts `tadc_digital` with every register unknown and PD and CMP unknown, holds PD, releases it, runs a calibration with random decisions, powers down and releases again. It counts every output that holds an x or z bit in any cycle from the second edge after the first release, and prints `unknown_outputs`.
 
@@ -79,7 +98,7 @@ These figures come from the RTL with the kit's cell models in Icarus, compared w
 
 | Row | Limit | Result | Command | Wall time |
 |---|---|---|---|---|
-| logic_bench | 0 failures | 0 in 26 cases | `signoff sim signoff/tadc.toml logic --corner tt --samples 0 -j 1` | 4.6 s |
+| logic_bench | 0 failures | 0 in 28 cases | `signoff sim signoff/tadc.toml logic --corner tt --samples 0 -j 1` | 4.6 s |
 | logic_reset | 0 unknown outputs | 0 in 9389 cycles | `signoff sim signoff/tadc.toml reset --corner tt --samples 0 -j 1` | 1.5 s |
 
 The planted fault tests/faults/blocked_step_max_only.patch makes a blocked step load only the maximum. With the patch applied to a copy of the project, `signoff sim signoff/tadc.toml logic --corner tt --samples 0 -j 1` reports 256 failures, all in step_beyond_both_ends, where the count leaves the top after blocked steps.

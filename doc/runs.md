@@ -21,7 +21,7 @@ The logic rows come from the RTL with the kit's cell models in Icarus, with `sig
 
 | Row | Limit | Result |
 |---|---|---|
-| logic_bench (against the model) | 0 failures | 0 in 26 cases |
+| logic_bench (against the model) | 0 failures | 0 in 28 cases |
 | logic_reset | 0 unknown outputs | 0 |
 
 The rows of the model and the flow have no bench yet and are on the pending list.
