@@ -46,7 +46,7 @@ Every register is reset by PD, which is the only reset, so raise PD after power-
 | corrections | 8 x 13 | 0 | stored error of each pilot |
 | corr | 13 | 0 | the register read on corr |
 
-Yosys's generic synthesis of `tadc_digital` (`yosys -p "read_liberty -lib $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; read_slang rtl/tadc_digital.sv rtl/tadc_logic.sv rtl/tadc_counter.sv rtl/tadc_step.sv rtl/tadc_calibration.sv --top tadc_digital; synth -top tadc_digital -flatten; stat"`) gives 330 flip-flops besides the kit's direction flip-flop: 69 in `tadc_logic` and 261 in `tadc_calibration`, most of them the correction registers and the divider.
+Yosys's generic synthesis of `tadc_digital` (`yosys -p "read_liberty -lib $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; read_slang rtl/tadc_digital.sv rtl/tadc_logic.sv rtl/tadc_counter.sv rtl/tadc_step.sv rtl/tadc_calibration.sv --top tadc_digital; synth -top tadc_digital -flatten; stat"`) gives 323 flip-flops besides the kit's direction flip-flop: 69 in `tadc_logic` and 254 in `tadc_calibration`, 117 of them the correction registers and their read.
 
 ## Calibration
 
@@ -98,7 +98,7 @@ These figures come from the RTL with the kit's cell models in Icarus, compared w
 
 | Row | Limit | Result | Command | Wall time |
 |---|---|---|---|---|
-| logic_bench | 0 failures | 0 in 28 cases | `signoff sim signoff/tadc.toml logic --corner tt --samples 0 -j 1` | 4.6 s |
+| logic_bench | 0 failures | 0 in 28 cases | `signoff sim signoff/tadc.toml logic --corner tt --samples 0 -j 1` | 6.4 s |
 | logic_reset | 0 unknown outputs | 0 in 9389 cycles | `signoff sim signoff/tadc.toml reset --corner tt --samples 0 -j 1` | 1.5 s |
 
 The planted fault tests/faults/blocked_step_max_only.patch makes a blocked step load only the maximum. With the patch applied to a copy of the project, `signoff sim signoff/tadc.toml logic --corner tt --samples 0 -j 1` reports 256 failures, all in step_beyond_both_ends, where the count leaves the top after blocked steps.

@@ -17,7 +17,7 @@ From `signoff run signoff/tadc.toml` (extracted core, every corner the row names
 | bias_start (schematic of the bias) | at most 100 ns | 8.9 to 31.2 ns | ss, -40 C |
 | slew_bw (stretch) | at least 499.3 kHz | 487.17 kHz, missed: the ramp loses one step at the mid-scale carry | ss_cold and ss_hot |
 
-The logic rows come from the RTL with the kit's cell models in Icarus, with `signoff sim signoff/tadc.toml logic --corner tt --samples 0 -j 1` (4.6 s) and `signoff sim signoff/tadc.toml reset --corner tt --samples 0 -j 1` (1.5 s), outside CI's run above. They have no corner.
+The logic rows come from the RTL with the kit's cell models in Icarus, with `signoff sim signoff/tadc.toml logic --corner tt --samples 0 -j 1` (6.4 s) and `signoff sim signoff/tadc.toml reset --corner tt --samples 0 -j 1` (1.5 s), outside CI's run above. They have no corner.
 
 | Row | Limit | Result |
 |---|---|---|
@@ -31,9 +31,9 @@ The rows of the model, the logic bench and the reset test have no bench yet and 
 | Row | Limit | Result |
 |---|---|---|
 | flow_violations | 0 | 0 |
-| flow_setup | at least 0 ns | 0.042 ns, slow corner |
-| flow_hold | at least 0 ns | 0.122 ns, fast corner |
-| counter_power (stretch, reported) | none | 3116 uW at the typical corner |
+| flow_setup | at least 0 ns | -0.255 ns, slow corner, missed: the tracking logic's code adder and down state |
+| flow_hold | at least 0 ns | 0.006 ns, fast corner |
+| counter_power (stretch, reported) | none | 13283 uW at the typical corner |
 
 ## The project's own rows
 

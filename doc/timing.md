@@ -26,11 +26,11 @@ The counter's up and down state registers leave the co-simulation a clock-to-out
 
 ## The logic through the stock flow
 
-`make flow` (or `python3 flow/run.py`) synthesises the logic (tadc_logic, the top named by FLOW_TOP in flow/config.mk), places and routes it with the kit's stock OpenROAD flow at 400 MHz, and times the routed design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each in its own session, with the extracted parasitics of the route and a 5 % derate, early and late. It works in build/flow (in the run's folder under signoff) and took 90 s on 2 cores, 50 s of it in detailed routing. The flow keeps the step path's cells (the direction flip-flop, its buffer into the counter and the eight selects) and the nets from them to the ports as instantiated.
+`make flow` (or `python3 flow/run.py`) synthesises the logic (tadc_digital, the tracking logic and the calibration machine, the top named by FLOW_TOP in flow/config.mk), places and routes it with the kit's stock OpenROAD flow at 400 MHz, and times the routed design at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each in its own session, with the extracted parasitics of the route and a 5 % derate, early and late. It works in build/flow (in the run's folder under signoff) and took 4 min 23 s on 2 cores, 3 min 17 s of it in routing. The core's ports, CODE and VALID leave the block on its right edge, the clock, PD and the calibration's ports on its left (flow/pins.tcl), so that the counter sits compact between the core's ports and CODE's. The flow keeps the step path's cells (the direction flip-flop, its buffer into the counter and the eight selects) and the nets from them to the ports as instantiated.
 
 ### Clock point
 
-The core's CLK is a leaf of the logic's clock tree. The logic has an output, core_clock, that the flow joins after clock tree synthesis to the net that clocks the direction flip-flop, so the latch edge and the count take their clock at one point. The tree has three buffer levels (a fan-out of at most 8). The step's ports and CMP are timed from the clock's arrival at the direction flip-flop (SDC -reference_pin), so the insertion delay drops out of the loop's own budget and only moves the whole loop against the input clock.
+The core's CLK is a leaf of the logic's clock tree. The logic has an output, core_clock, that the flow joins after clock tree synthesis to the net that clocks the direction flip-flop, so the latch edge and the count take their clock at one point. The tree has five buffers from CLK to each flip-flop (a fan-out of at most 8). The step's ports and CMP are timed from the clock's arrival at the direction flip-flop (SDC -reference_pin), so the insertion delay drops out of the loop's own budget and only moves the whole loop against the input clock.
 
 ### Constraints
 
@@ -46,23 +46,23 @@ Every output carries 10 fF, the benches' estimate of the route to the core, and 
 
 ### Results
 
-From `make flow`, on the routed logic with its extracted parasitics (layout). Each timing figure is taken with the 5 % derate: the latest arrival at the slow corner and the earliest at the fast one.
+From `make flow`, on the routed tadc_digital with its extracted parasitics (layout). Each timing figure is taken with the 5 % derate: the latest arrival at the slow corner and the earliest at the fast one.
 
 | Figure | Slow | Fast |
 |---|---|---|
 | Routing violations | 0 | |
-| Worst setup slack (ns) | 0.042 | 0.269 |
-| Worst hold slack (ns) | 0.288 | 0.122 |
-| Insertion delay to the direction flip-flop (ns) | 0.518 | 0.200 |
-| Insertion delay to the core's clock port (ns) | 0.519 | 0.201 |
-| D7 to D0 and T at the ports, after the clock point (ns) | 0.786 | 0.151 |
-| Direction into the selects, after the clock point (ns) | 0.411 | 0.164 |
-| State register's clock-to-output at its select (ns) | 0.414 | 0.113 |
-| State register at its select, after the clock point (ns) | 0.400 | 0.106 |
+| Worst setup slack (ns) | -0.255 | 0.239 |
+| Worst hold slack (ns) | 0.068 | 0.006 |
+| Insertion delay to the direction flip-flop (ns) | 0.727 | 0.295 |
+| Insertion delay to the core's clock port (ns) | 0.729 | 0.297 |
+| D7 to D0 and T at the ports, after the clock point (ns) | 0.773 | 0.150 |
+| Direction into the selects, after the clock point (ns) | 0.402 | 0.161 |
+| State register's clock-to-output at its select (ns) | 0.348 | 0.113 |
+| State register at its select, after the clock point (ns) | 0.336 | 0.105 |
 | Pin load on T besides the core (fF) | 3.30 | 3.87 |
 
-The worst setup path at the slow corner runs from the counter's last direction through the code's adder (0.04 ns), and the next is the step into D1 (0.07 ns). The step reaches the core's inputs 0.11 ns inside its 0.90 ns budget at the slow corner; no Liberty covers 1.08 V at -40 C, so ss_cold stays with the transistor benches. The state registers reach the selects 0.40 ns after the clock point at the slow corner and 0.11 ns at the fast corner, against the co-simulation's state_delay of 0.26 and 0.17 ns from Liberty at typical process (section The co-simulation bridges). They still arrive ahead of the direction at both corners, so the direction sets the step's timing.
+The setup slack at the slow corner is not met. Every failing path is in the tracking logic: the counter's last direction through the code's adder into CODE (-0.26 ns) and the direction into the down state (-0.15 ns), ten gates deep at about 0.2 ns a gate. Alone, with a tree two buffers shorter, the same logic closed with 0.04 ns to spare. The calibration machine's worst path, SELECT into the CORR register, keeps 0.13 ns. The step reaches the core's inputs 0.13 ns inside its 0.90 ns budget at the slow corner; no Liberty covers 1.08 V at -40 C, so ss_cold stays with the transistor benches. The state registers reach the selects 0.40 ns after the clock point at the slow corner and 0.11 ns at the fast corner, against the co-simulation's state_delay of 0.26 and 0.17 ns from Liberty at typical process (section The co-simulation bridges). They still arrive ahead of the direction at both corners, so the direction sets the step's timing.
 
-T is the direction flip-flop's Q and carries the core's input and one sg13g2_buf_4 (3.3 fF at the slow corner), through which the counter takes the direction, and 3.2 fF of wire within the block. The benches carry the same buffer (spice/tadc_step.spice). The D lines carry only their wire within the block: 2.8, 2.1, 1.8, 2.3, 1.8, 2.8, 3.6 and 2.1 fF for D7 to D0. The benches' 10 fF on each line stands for these and the route to the core.
+T is the direction flip-flop's Q and carries the core's input and one sg13g2_buf_4 (3.3 fF at the slow corner), through which the counter takes the direction, and 3.0 fF of wire within the block. The benches carry the same buffer (spice/tadc_step.spice). The D lines carry only their wire within the block: 2.5, 1.9, 2.5, 2.5, 2.7, 2.8, 2.5 and 1.8 fF for D7 to D0. The benches' 10 fF on each line stands for these and the route to the core.
 
-The logic's power is 3.12 mW at the typical Liberty corner (1.2 V, 25 C) and 400 MHz, from OpenROAD's report_power, with CMP toggling every cycle (a steady one-LSB triangle), PD low and the other inputs at OpenSTA's default of one transition in ten cycles. The 68 flip-flops take half of it and the clock tree nearly a third.
+The logic's power is 13.3 mW at the typical Liberty corner (1.2 V, 25 C) and 400 MHz, from OpenROAD's report_power, with CMP toggling every cycle (a steady one-LSB triangle), PD low and the other inputs, CAL among them, at OpenSTA's default of one transition in ten cycles. Most of it is the clock into the calibration machine's 254 flip-flops, which take the clock while CAL is low too.
