@@ -5,6 +5,7 @@ Usage: logic_bench.py [CASE ...]
 import os
 import random
 import sys
+import time
 import tomllib
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -210,6 +211,7 @@ def check_calibration(case, expected, events, trace):
 
 
 def main(names):
+    started = time.monotonic()
     cases = load_cases()
     if names:
         unknown = set(names) - {case["name"] for case in cases}
@@ -240,6 +242,7 @@ def main(names):
 
     print(f"logic: {len(cases)} cases, {len(missed)} missed{': ' + ', '.join(missed) if missed else ''}")
     print(f"failures = {failures}")
+    print(f"wall_s = {time.monotonic() - started:.1f}")
 
 
 if __name__ == "__main__":

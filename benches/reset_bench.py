@@ -5,6 +5,7 @@ Usage: reset_bench.py
 import os
 import random
 import sys
+import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
@@ -44,6 +45,7 @@ def stimulus(seed=SEED):
 
 
 def main():
+    started = time.monotonic()
     folder = digital.output_folder("reset")
     print(f"reset: compiling tadc_digital with the kit's cell models in {folder}")
     program = digital.compile_bench(folder)
@@ -65,6 +67,7 @@ def main():
                     print(f"reset: cycle {cycle} {signal} = {row[signal]}")
     print(f"reset: {sum(checked)} cycles checked")
     print(f"unknown_outputs = {unknowns}")
+    print(f"wall_s = {time.monotonic() - started:.1f}")
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ runs without noise, since the transistors' devices are silent in transient.
 """
 import os
 import sys
+import time
 
 import numpy as np
 
@@ -23,6 +24,7 @@ RAMP_MIDDLE = 160
 
 
 def main():
+    started = time.monotonic()
     setting = parameters.environment()
     folder = setting["folder"]
 
@@ -63,6 +65,7 @@ def main():
     print(f"agree: {len(difference)} cycles from cycle {first}, largest difference "
           f"{np.max(np.abs(difference)):.1f} LSB")
     print(f"rms_lsb = {float(np.sqrt(np.mean(difference ** 2))):.4f}")
+    print(f"wall_s = {time.monotonic() - started:.1f}")
 
 
 if __name__ == "__main__":

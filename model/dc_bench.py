@@ -10,6 +10,7 @@ are silent in transient.
 """
 import os
 import sys
+import time
 
 import numpy as np
 
@@ -37,6 +38,7 @@ def model_figures(values, stream):
 
 
 def main():
+    started = time.monotonic()
     setting = parameters.environment()
     folder = setting["folder"]
     case = decks.case_parameters()
@@ -52,6 +54,7 @@ def main():
         mismatch = "_mismatch" in handle.read()
     if mismatch:
         print("dc: a mismatch sample; the model comparison runs without mismatch only")
+        print(f"wall_s = {time.monotonic() - started:.1f}")
         return
     code = transistors["stream"]["ideal"]
     print(f"dc: model parameters at code {code}")
@@ -63,6 +66,7 @@ def main():
     print(f"model_error_lsb = {abs(mean_code - transistors['mean_code']):.4f}")
     print(f"model_triangle_lsb = {triangle}")
     print(f"triangle_differs = {int(triangle != transistors['triangle'])}")
+    print(f"wall_s = {time.monotonic() - started:.1f}")
 
 
 if __name__ == "__main__":

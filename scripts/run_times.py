@@ -11,6 +11,7 @@ import sys
 import tomllib
 
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = *([0-9.eE+-]+)")
+COMMAND_WALL = re.compile(r"^wall_s = *([0-9.eE+-]+)")
 
 
 class RunTimeError(Exception):
@@ -101,8 +102,22 @@ def case_folders(where):
     return [f"{base}_sample_{k}" for k in range(1, int(match.group(2)) + 1)]
 
 
-def wall_time(path):
-    """The last 'Total elapsed time' of an ngspice log, in seconds."""
+def wall_time(folder):
+    """A run's wall time in seconds: ngspice's last 'Total elapsed time' for a
+    deck (run.log), the command's own wall_s figure for a command bench."""
+    if not os.path.exists(os.path.join(folder, "run.log")) and os.path.exists(os.path.join(folder, "command.log")):
+        path = os.path.join(folder, "command.log")
+        try:
+            with open(path, errors="replace") as handle:
+                times = [float(match.group(1)) for match in map(COMMAND_WALL.match, handle) if match]
+        except OSError as error:
+            raise RunTimeError(f"{path}: cannot read the command's log ({error.strerror})") from None
+        except ValueError:
+            raise RunTimeError(f"{path}: the wall time is not a number") from None
+        if not times:
+            raise RunTimeError(f"{path}: the log has no 'wall_s = ' line (the command must print it)")
+        return times[-1]
+    path = os.path.join(folder, "run.log")
     try:
         with open(path, errors="replace") as handle:
             times = [float(match.group(1)) for match in map(ELAPSED.match, handle) if match]
@@ -137,7 +152,7 @@ def tables(folder, name, rows, cores):
         for case in case_folders(where):
             key = (bench, case)
             if key not in runs:
-                runs[key] = wall_time(os.path.join(folder, "spec", bench, case, "run.log"))
+                runs[key] = wall_time(os.path.join(folder, "spec", bench, case))
                 progress(f"{bench} {case}: {runs[key]:.1f} s")
             seconds += runs[key]
         lines.append(f"| {row} | {bench} | {where} | {seconds:.1f} |")

@@ -120,3 +120,16 @@ def test_statistic_row_missing_sample_fails(tmp_path, capsys):
     status, table, progress = run(tmp_path, capsys, add_one_sample)
     assert status != 0
     assert "ff_hot_sample_2" in progress
+
+
+# Command benches
+
+def test_command_wall_time_is_read(tmp_path):
+    (tmp_path / "command.log").write_text("model: block runs\nwall_s = 12.5\nsndr_db = 45\nwall_s = 131.0\n")
+    assert run_times.wall_time(str(tmp_path)) == 131.0
+
+
+def test_command_without_wall_time_fails(tmp_path):
+    (tmp_path / "command.log").write_text("model: block runs\nsndr_db = 45\n")
+    with pytest.raises(run_times.RunTimeError, match="wall_s"):
+        run_times.wall_time(str(tmp_path))
