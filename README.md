@@ -72,7 +72,7 @@ After PD falls, the logic synchronises the release with two flip-flops, holds th
 
 ## Using it
 
-You need the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), ngspice 45 with d_cosim, xschem, Verilator, Magic, Python 3 with NumPy, pytest and the klayout module (set PYTHON_EXE to a Python that has it), and `signoff`, the project's sign-off command. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), ngspice 45 with d_cosim, xschem, Verilator, Magic, Icarus Verilog, Yosys with read_slang, OpenROAD and the stock OpenROAD flow scripts under $FLOW_HOME (default /opt/orfs/flow), Python 3 with NumPy, pytest and the klayout module (set PYTHON_EXE to a Python that has it), and `signoff`, the project's sign-off command. The datasheet's plots also need matplotlib. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine, build everything and run the main job, the wake bench at the typical corner, which prints the code as it converges:
 
@@ -83,6 +83,18 @@ Run the tests. This is what CI runs: `bash .ci/run` installs the packages it nee
     make test
 
 `make test` runs pytest on the measurement code and `signoff run` on every configuration in signoff/.
+
+Other targets run one part:
+
+| Target | What it runs |
+|---|---|
+| `make logic` | the logic bench against the model and the reset test, in Icarus |
+| `make flow` | the logic through the stock OpenROAD flow, in build/flow |
+| `make model-linearity`, `model-spectrum`, `model-bandwidth` | the error model's long records at MODEL_CORNER (default ss_cold) |
+| `make model-calibration` | what calibration gains at MODEL_CORNER over five mismatch samples |
+| `make picture` | the core's layout picture for the documents |
+
+`python3 scripts/datasheet_plots.py build/signoff/tadc/spec doc` draws the datasheet's plots from a whole run of `signoff run signoff/tadc.toml`.
 
 The leaf cells were sized on design benches, which CI does not run. Run one with `signoff sim benches/design.toml BENCH --corner CORNER` (for example `timing`, which measures each segment of the loop's timing at one corner).
 
@@ -99,4 +111,4 @@ The leaf cells were sized on design benches, which CI does not run. Run one with
 | model/ | the measurement code that the benches call, the logic cycle by cycle, and the error model with its block runs and records |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest, its cases and the planted faults |
-| doc/ | the design review table, the runs, the core layout and the design failures |
+| doc/ | the datasheet, the design review table, the runs, loop timing, the logic, the error model, the core layout and the design failures |
