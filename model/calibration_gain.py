@@ -66,11 +66,20 @@ def mean_codes(parameters, seed):
     return np.array(means)
 
 
-def errors(means):
+def unclipped(means):
+    """Inputs whose mean code stays a whole LSB inside the range ends.
+
+    A sample's offset can push the lowest or highest inputs past the end of
+    the range, where the code saturates and no correction can recover it.
+    """
+    return (means > 1.0) & (means < 255.0)
+
+
+def errors(means, keep):
     """Worst mean-code error, and INL about the best straight line, in LSB."""
-    error = means - INPUTS
-    fit = np.polyval(np.polyfit(INPUTS, means, 1), INPUTS)
-    return float(np.max(np.abs(error))), float(np.max(np.abs(means - fit)))
+    inputs, means = INPUTS[keep], means[keep]
+    fit = np.polyval(np.polyfit(inputs, means, 1), inputs)
+    return float(np.max(np.abs(means - inputs))), float(np.max(np.abs(means - fit)))
 
 
 def sndr_pair(parameters, corrections, seed):
@@ -91,19 +100,21 @@ def main(paths):
         corrections = pilot_corrections(parameters, seed=1000 * number)
         means = mean_codes(parameters, seed=1000 * number)
         corrected = np.array([calibration.correct(2 * value, corrections) for value in means])
-        before, after = errors(means), errors(corrected)
+        keep = unclipped(means)
+        before, after = errors(means, keep), errors(corrected, keep)
         sndr_before, sndr_after = sndr_pair(parameters, corrections, seed=1000 * number)
-        rows.append((number, parameters.corner, parameters.seed, *before, *after, sndr_before, sndr_after))
+        rows.append((number, parameters.corner, parameters.seed, int(np.sum(keep)),
+                     *before, *after, sndr_before, sndr_after))
         print(f"calibration_gain: corrections {[value / calibration.FRACTION for value in corrections]} LSB")
 
     print()
-    print("| Sample | Corner | Seed | Mean-code error before (LSB) | INL before (LSB) "
-          "| Mean-code error after (LSB) | INL after (LSB) | SNDR before (dB) | SNDR after (dB) |")
-    print("|---|---|---|---|---|---|---|---|---|")
+    print(f"| Sample | Corner | Seed | Inputs of {len(INPUTS)} inside the range | Mean-code error before (LSB) "
+          "| INL before (LSB) | Mean-code error after (LSB) | INL after (LSB) | SNDR before (dB) | SNDR after (dB) |")
+    print("|---|---|---|---|---|---|---|---|---|---|")
     for row in rows:
-        print(f"| {row[0]} | {row[1]} | {row[2]} | {row[3]:.2f} | {row[4]:.2f} | {row[5]:.2f} | {row[6]:.2f} "
-              f"| {row[7]:.1f} | {row[8]:.1f} |")
-    worst = max(row[5] for row in rows)
+        print(f"| {row[0]} | {row[1]} | {row[2]} | {row[3]} | {row[4]:.2f} | {row[5]:.2f} | {row[6]:.2f} "
+              f"| {row[7]:.2f} | {row[8]:.1f} | {row[9]:.1f} |")
+    worst = max(row[6] for row in rows)
     print(f"\ncalibration_gain: worst mean-code error after the correction {worst:.2f} LSB "
           f"({'within' if worst <= 1.0 else 'beyond'} 1 LSB)")
 

@@ -114,6 +114,14 @@ From `python3 model/records.py RECORD build/runs/model_ss_cold/spec/model/ss_col
 
 SNDR falls well before the slew bound: from 200 kHz on, the count climbs or falls for many cycles near the sine's zero crossings without a reversal, and CODE, which changes only at reversals, lags the input there. At 400 kHz (a slope of 0.72 LSB a cycle) the model misses the 40 dB of the 100 kHz row, and at 500 kHz it misses by far. The record is kept as it is.
 
+## Calibration
+
+`make model-calibration` runs the model bench at MODEL_CORNER (default ss_cold) over five fixed-seed mismatch samples (`signoff sim signoff/tadc.toml model --corner ss_cold --samples 5`), and then model/calibration_gain.py on each sample's parameters.json. For each sample, the model runs the eight pilot windows as the calibration machine does (a wake, the 256-clock wait, then the maxima and minima of the count over 768 clocks, with noise), and stores each pilot's error as model/calibration.py does. It then takes the mean CODE/2 at 32 steady inputs (4.3 to 252.3 LSB, 8 LSB apart) with noise, before and after the correction that a controller applies to CODE (linear interpolation between the pilots), and the SNDR of the 100 kHz sine before and after it. INL is the largest deviation from the best straight line. An input whose mean code lies within one LSB of either end of the range is left out of both figures, because the sample's offset has pushed it past the end, where the code saturates and no correction can recover it; the table gives the number of inputs kept.
+
+{{CALIBRATION}}
+
+Most of each sample's error is the comparator's offset under mismatch, which the eight errors carry almost equally; the correction removes it, and the worst sample's mean-code error falls within 1 LSB. SNDR ignores an offset, so it barely moves.
+
 ## Tests
 
 tests/test_model.py checks the model: an ideal converter gives the SNDR of an ideal tracking code written from its definition (within 0.5 dB); a doubled comparator noise lowers SNDR by 3.01 dB where the noise dominates, since the count is then a random walk pulled back by 2 phi(0)/sigma a cycle and its variance grows as sigma (8 and 16 LSB, four seeds); a loop delay of d periods gives a steady triangle of 2d - 1 LSB (1, 3 and 5 LSB for 1, 2 and 3 periods, as the extracted core showed when its loop acted a period late: Design review of the tadc plan, finding 18); the offset moves the code the right way; a late decision keeps the last CMP; and a missing, garbled or incomplete parameter file fails.
