@@ -104,7 +104,25 @@ CI runs `signoff run` on every configuration in signoff/, and the loop benches (
 
 Every loop bench now uses KLU (`.options klu`), which solves the same equations as ngspice's default solver, faster on this circuit.
 
-Two faster settings were tried and rejected, because they change the loop's decisions at inputs within a tenth of an LSB of a level, where the comparator's memory decides the triangle. ngspice cuts trtol from 7 to 1 whenever a deck holds an XSPICE device (the bridges and d_cosim), and `set xtrtol=7` restores it; letting the internal step grow to 100 ps (`.tran 50p T 0 100p`) is the other. On the extraction's regular 3- and 4-LSB triangles both kept every cycle of the count and cut the dc run at tt from 187 to 74 s, and to 46 s at ss_cold from 403 s. On the schematic, with trtol 7 and the 100 ps step, code 112.3 at tt gave a one-LSB triangle where the benches give two, level 128.0 at tt one LSB where they give four, code 16.3 at ss_cold a mean error of 0.15 LSB where they give 0.30, and the active power read 0.5 % low; the 100 ps step alone still turned 112.3 and 128.0 at tt into one-LSB triangles. The benches keep trtol 1 and the 50 ps step, and say so.
+ngspice cuts trtol from 7 to 1 whenever a deck holds an XSPICE device (the bridges and d_cosim). Two faster settings were rejected because they change the loop's decisions at inputs within a tenth of an LSB of a level, where the comparator's memory decides the triangle: `set xtrtol=7`, and an internal step of up to 100 ps. On the schematic, with both, code 112.3 at tt gave a one-LSB triangle where the benches gave two and level 128.0 at tt one LSB where they gave four; the 100 ps step alone still changed both.
+
+The dc, wake, slew and agreement decks now run at `set xtrtol=2`, with the 50 ps step, reltol=1e-3, gear and KLU unchanged; the power and pd decks keep trtol 1. The setting was tested on the extracted core in the cases where the loop decides closest to a level, each run twice, once with the present deck and once with the setting, from a scratch configuration with the same cells as signoff/tadc.toml (`signoff sim CONFIG BENCH --corner CORNER [--at vin_code=CODE] --samples 0 -j 1`), two runs at a time, comparing the count, CODE and VALID cycle by cycle:
+
+| Case | trtol 1 | xtrtol=2 | xtrtol=3 |
+|---|---|---|---|
+| dc, tt, 112.3 | 0.2000 LSB, 1 LSB; 120 s | the same, every cycle; 101 s | the same; 108 s |
+| dc, tt, 128.0 | 0.5000, 1; 96 s | the same; 83 s | the same; 80 s |
+| dc, tt, 240.3 | 0.7000, 2; 271 s | the same; 210 s | 0.7417, 2; 23 of 180 cycles differ |
+| dc, ss_cold, 176.3 | 0.7000, 2; 148 s | the same; 149 s | the same; 107 s |
+| dc, ss_cold, 208.3 | 1.1891, 1; 191 s | the same; 139 s | the same; 142 s |
+| dc, ss_cold, 240.3 | 0.7000, 2; 222 s | the same; 175 s | 1.0429, 2; 12 of 180 cycles differ |
+| dc, ss_hot, 176.3 | 0.7000, 2; 145 s | the same; 108 s | the same; 108 s |
+| dc, ff_hot, 16.3 | 0.2000, 1; 249 s | the same; 201 s | the same; 211 s |
+| wake, ss_cold | 215.00 ns; 236 s | the same; 182 s | the same; 162 s |
+| slew, ss_cold | 487.17 kHz; 250 s | every cycle the same; 198 s | every cycle the same; 153 s |
+| all ten runs | 1929 s, 198,204 time points | 1547 s, 160,515 points | 1418 s, 141,288 points |
+
+xtrtol=2 kept every cycle in all ten cases and saved about a fifth of the time points; xtrtol=3 changed the decisions at code 240.3 and is rejected. The cases do not cover the mismatch samples of dc_triangle_mismatch or the power and pd decks, which keep trtol 1. The slew runs kept every cycle, but their figure read 486.36 kHz under xtrtol=2 and 469.17 kHz under xtrtol=3, because post.py found the start of the ramp where the recorded input rose by more than zero, and a PWL source's record carries solver residue of up to 1e-10 LSB before its ramp. post.py now finds the ramp above 1e-3 LSB a cycle (a test with such residue covers it), and with that all three runs give 487.17 kHz.
 
 The clock period that post.py samples with is now the mean over the whole record instead of the median of single periods: with longer internal steps a single clock edge can sit a few picoseconds off, which moved the slew figure from 499.31 to 499.21 kHz on one run.
 
