@@ -46,16 +46,16 @@ xstep clk running cmp up8 up7 up6 up5 up4 up3 up2 up1
 + d7 d6 d5 d4 d3 d2 d1 d0 t direction level 0 tadc_step
 
 * counter in co-simulation
-* The up and down state registers change a clock-to-output after the edge,
-* that of the kit's sg13g2_dfrbp_1 into a select input at typical process
-* and the logic supply (0.26, 0.20 and 0.17 ns at 1.08, 1.20 and 1.32 V).
-* Slow and fast process move it by about a quarter either way, and the
-* direction path, in transistors, stays the later one into the selects at
-* every corner (0.65 against 0.56 ns at ss, 1.08 V, -40 C), so the bridge
+* The up and down state registers reach the selects a clock-to-output and
+* a wire after the clock point, as the flow times them on the routed logic
+* (Loop timing, section The logic through the stock flow): 0.34, 0.21 and
+* 0.11 ns at its slow, typical and fast corners, taken here by the logic
+* supply. The direction path, in transistors, stays the later one into the
+* selects at every corner (0.65 ns at ss, 1.08 V, -40 C), so the bridge
 * neither sets the loop delay nor adds a select glitch of its own.
 * Every other bridge has 1 ps of delay and 50 ps edges; d_cosim's own
 * defaults of 1 ns would make the loop two periods long.
-.param state_delay={vddd < 1.14 ? 0.26n : (vddd < 1.26 ? 0.20n : 0.17n)}
+.param state_delay={vddd < 1.14 ? 0.34n : (vddd < 1.26 ? 0.21n : 0.11n)}
 .model logic_in adc_bridge in_low={vddd / 2} in_high={vddd / 2} rise_delay=1p fall_delay=1p
 .model logic_core d_cosim simulation="$ROOT/build/cosim/tadc_cosim.so" delay={state_delay}
 .model logic_out dac_bridge out_low=0 out_high={vddd} t_rise=50p t_fall=50p
