@@ -28,10 +28,17 @@ BOLTZMANN = 1.380649e-23
 # Steps of the clocked run's input staircases, in LSB about the static trip
 # point: fine near it, coarse out to 8 LSB, because the latch's own offset
 # under mismatch moves the clocked trip point by several LSB from the
-# preamplifier's static one.
+# preamplifier's static one. 15 steps, 0.6 LSB apart near it, moved the
+# hysteresis at ss_cold by 0.16 LSB and the memory by 0.07.
 STAIRCASE = [-8.0, -6.0, -4.5, -3.2, -2.2, -1.5, -1.0, -0.6, -0.3, 0.0, 0.3, 0.6, 1.0, 1.5, 2.2, 3.2, 4.5, 6.0, 8.0]
 NEAR_STAIRCASE = [-8.0, -4.5, -2.2, -1.0, -0.3, 0.3, 1.0, 2.2, 4.5, 8.0]
-SETTLE_CYCLES = 4
+# The run starts from its operating point, so two cycles settle it: the
+# figures are the same as after four.
+SETTLE_CYCLES = 2
+# Step of the dc sweep for the preamplifier's trip point, in LSB; its
+# output is linear over a step, so the interpolated balance moves by under
+# 1e-4 LSB against a tenth of an LSB.
+TRIP_STEP = 0.5
 # Input of the memory cycles above the trip point, in LSB: the steady
 # triangle's pattern, +0.3 and -0.7 LSB in turn.
 MEMORY_INPUT = 0.3
@@ -105,46 +112,68 @@ def figure(log, name):
 
 # Static run
 
+def gray(index):
+    return index ^ (index >> 1)
+
+
+def gray_index(state):
+    """The index whose Gray code is state."""
+    index = 0
+    while state:
+        index ^= state
+        state >>= 1
+    return index
+
+
 def static_deck(env, code, level_codes=None, noise=True):
     """Ladder levels, the preamplifier's trip point at code and its .noise.
 
-    level_codes None sweeps both paths over all 257 codes; otherwise
-    both paths are swept over the codes of that list, which must be
-    consecutive.
+    level_codes None sweeps all 512 states of the count in one Gray-order
+    sweep (benches/ladder_gray_fixture.spice); otherwise both paths are
+    swept over the codes of that list, which must be consecutive.
     """
+    fixture = "ladder_fixture.spice" if level_codes is not None else "ladder_gray_fixture.spice"
     lines = [
         "tadc model static block run",
         f".include {env['header']}",
         f".include {env['netlist']}",
-        f".include {ROOT}/benches/ladder_fixture.spice",
+        f".include {ROOT}/benches/{fixture}",
         ".options method=gear reltol=1e-4",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        # The latch rests in reset with CLK high, so no operating point
-        # sits on its metastable balance.
-        f"alter vclk_source dc = {env['vddd']}",
     ]
     # Both paths are swept: the switches' on-resistance differs between
     # their VREFP and VREFN sides, so a leg's weight depends on the code and
     # the up path is no shifted copy of the down path.
-    low, high = (0, 256) if level_codes is None else (min(level_codes), max(level_codes))
-    lines += [
-        "alter vpath dc = 0",
-        f"dc vcode {low} {high} 1",
-        "wrdata levels_down.txt v(vdac)",
-        "alter vpath dc = 1",
-        f"dc vcode {low} {high} 1",
-        "wrdata levels_up.txt v(vdac)",
-    ]
+    if level_codes is None:
+        lines += [
+            "dc vindex 0 511 1",
+            "wrdata levels.txt v(vdac)",
+            # VDAC at code on the down path, for the trip point
+            f"alter vindex dc = {gray_index(code)}",
+        ]
+    else:
+        low, high = min(level_codes), max(level_codes)
+        lines += [
+            # The latch rests in reset with CLK high, so no operating point
+            # sits on its metastable balance.
+            f"alter vclk_source dc = {env['vddd']}",
+            "alter vpath dc = 0",
+            f"dc vcode {low} {high} 1",
+            "wrdata levels_down.txt v(vdac)",
+            "alter vpath dc = 1",
+            f"dc vcode {low} {high} 1",
+            "wrdata levels_up.txt v(vdac)",
+            "alter vpath dc = 0",
+            f"alter vcode dc = {code}",
+        ]
 
     # trip point of the preamplifier with VDAC at code
     low = VREFN + (code - 12) * LSB
     high = VREFN + (code + 12) * LSB
     lines += [
-        "alter vpath dc = 0",
-        f"alter vcode dc = {code}",
-        f"dc vin_source {low:.7f} {high:.7f} {0.1 * LSB:.9f}",
+        f"dc vin_source {low:.7f} {high:.7f} {TRIP_STEP * LSB:.9f}",
         "let difference = v(xcore.xtadc_preamp.outp) - v(xcore.xtadc_preamp.outn)",
         "wrdata trip.txt difference v(vdac)",
         "meas dc trip when difference = 0 cross = 1",
@@ -175,6 +204,24 @@ def static_deck(env, code, level_codes=None, noise=True):
 def read_levels(folder, name):
     record = measure.load_record(os.path.join(folder, name), ["v-sweep", "v(vdac)"])
     return record["v(vdac)"]
+
+
+def gray_levels(folder):
+    """Both paths of the count from the Gray-order sweep, as the paths of ladder_fixture name them.
+
+    The down path at code c is (n, t) = (c, 0), and at 256 (255, 1); the
+    up path at c is (c - 1, 1), and at 0 (0, 0).
+    """
+    swept = read_levels(folder, "levels.txt")
+    if len(swept) != 512:
+        raise MeasureError(f"the ladder sweep holds {len(swept)} levels, 512 expected")
+    level = {}
+    for index, value in enumerate(swept):
+        state = gray(index)
+        level[(state & 255, state >> 8)] = float(value)
+    down = [level[(c, 0)] for c in range(256)] + [level[(255, 1)]]
+    up = [level[(0, 0)]] + [level[(c - 1, 1)] for c in range(1, 257)]
+    return down, up
 
 
 def trip_point(folder, code):
@@ -560,17 +607,19 @@ def measure_parameters(env=None, code=128, near=None):
     # static run
     level_codes = None if near is None else [c for c in range(near - 3, near + 5) if 0 <= c <= 255]
     log = run_ngspice(folder, "static", static_deck(env, code, level_codes, noise=near is None))
-    down_swept = read_levels(folder, "levels_down.txt")
-    up_swept = read_levels(folder, "levels_up.txt")
-    codes = list(range(257)) if level_codes is None else level_codes
-    if len(down_swept) != len(codes) or len(up_swept) != len(codes):
-        raise MeasureError(f"the ladder sweeps hold {len(down_swept)} and {len(up_swept)} levels, "
-                           f"{len(codes)} expected")
-    # outside the codes near a given one, the ideal line
-    down = [VREFN + LSB * c for c in range(257)]
-    up = list(down)
-    for index, c in enumerate(codes):
-        down[c], up[c] = float(down_swept[index]), float(up_swept[index])
+    if level_codes is None:
+        down, up = gray_levels(folder)
+    else:
+        down_swept = read_levels(folder, "levels_down.txt")
+        up_swept = read_levels(folder, "levels_up.txt")
+        if len(down_swept) != len(level_codes) or len(up_swept) != len(level_codes):
+            raise MeasureError(f"the ladder sweeps hold {len(down_swept)} and {len(up_swept)} levels, "
+                               f"{len(level_codes)} expected")
+        # outside the codes near a given one, the ideal line
+        down = [VREFN + LSB * c for c in range(257)]
+        up = list(down)
+        for index, c in enumerate(level_codes):
+            down[c], up[c] = float(down_swept[index]), float(up_swept[index])
 
     trip, trip_vdac = trip_point(folder, code)
     trip_offset_v = trip - trip_vdac

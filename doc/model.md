@@ -33,12 +33,12 @@ The static run holds CLK high, so the latch rests in reset and no operating poin
 
 | Parameter | Measured as |
 |---|---|
-| levels_down, levels_up | dc sweeps of VDAC over all 257 counts of both paths of the count (t = 0 and t = 1), through the switches, with VIN through 5 kohm and the references through 5 ohm (benches/ladder_fixture.spice). Both paths are swept because a leg's weight moves with the code: the switches' on-resistance differs between their VREFP and VREFN sides. |
-| notes.static_trip_lsb | the VIN at which the preamplifier's outputs balance, from a dc sweep of +-12 LSB about the code; the clocked run centres its staircases on it |
+| levels_down, levels_up | one dc sweep of VDAC over all 512 states (n, t) of the count, which hold both paths (t = 0 and t = 1) of all 257 codes, through the switches, with VIN through 5 kohm and the references through 5 ohm (benches/ladder_gray_fixture.spice). The sweep visits the states in Gray order, so that one switch changes from one point to the next; each switch that changes costs the sweep Newton iterations, which are most of the static run's time. Both paths are swept because a leg's weight moves with the code: the switches' on-resistance differs between their VREFP and VREFN sides. |
+| notes.static_trip_lsb | the VIN at which the preamplifier's outputs balance, from a dc sweep of +-12 LSB about the code in 0.5-LSB steps, interpolated (the preamplifier is linear over a step: 0.1-LSB steps move the balance by under 1e-4 LSB); the clocked run centres its staircases on it |
 | noise_front_lsb | .noise of the preamplifier's differential output from VIN's source, 10 kHz to 20 GHz, divided by the gain at 1 MHz: VIN's 5 kohm source, the ladder and the preamplifier (every device and rppd of the extracted core contributes) |
 | noise_latch_lsb | an estimate, below |
 
-The clocked run is one short transient of the extracted core with the loop's step path (spice/tadc_step.spice) in the kit's cells at the corner. A pattern in place of CMP feeds the direction flip-flop, so T, and with it VDAC, steps at the step path's own clock-to-T of that corner; CMP drives a flip-flop of the same cell. VIN steps through its 5 kohm source at about the same instant. The cycles are 4 to settle, a staircase of VIN up and one down (from -8 to +8 LSB about the static trip point, 0.3 LSB apart near it, because the latch's own offset under mismatch moves the clocked trip point by several LSB), 3 cycles at +0.3 LSB, 8 cycles in which T toggles (+0.3 and -0.7 LSB in turn, the steady triangle's input), and 4 cycles of a 4-LSB input. A lone flip-flop beside the core gives the setup time.
+The clocked run is one short transient of the extracted core with the loop's step path (spice/tadc_step.spice) in the kit's cells at the corner. A pattern in place of CMP feeds the direction flip-flop, so T, and with it VDAC, steps at the step path's own clock-to-T of that corner; CMP drives a flip-flop of the same cell. VIN steps through its 5 kohm source at about the same instant. The cycles are 2 to settle (the run starts from its operating point), a staircase of VIN up and one down (from -8 to +8 LSB about the static trip point, 0.3 LSB apart near it, because the latch's own offset under mismatch moves the clocked trip point by several LSB), 3 cycles at +0.3 LSB, 8 cycles in which T toggles (+0.3 and -0.7 LSB in turn, the steady triangle's input), and 4 cycles of a 4-LSB input. A lone flip-flop beside the core gives the setup time.
 
 | Parameter | Measured as |
 |---|---|
@@ -50,7 +50,7 @@ The clocked run is one short transient of the extracted core with the loop's ste
 | latch_edge_ns, setup_ns, deadline_ns | the latest latch edge after the rising CLK edge, the least margin at which the lone flip-flop still captured D (15 ps steps), and the period less both |
 | clock_to_t_ns | the rising CLK edge to T, for the record |
 
-`measure_near(code)` is the light subset for one input code: the levels of both paths within a few codes of it (the ideal line elsewhere), the static trip point and a shorter clocked run at that code (10-step staircases, 6 toggling cycles, no 4-LSB input). It measures no noise, since the dc comparison runs the model without it.
+`measure_near(code)` is the light subset for one input code: the levels of both paths within a few codes of it (the ideal line elsewhere), the static trip point and a shorter clocked run at that code (2 settling cycles, 10-step staircases, 6 toggling cycles, no 4-LSB input). It measures no noise, since the dc comparison runs the model without it.
 
 ## The latch's noise
 
