@@ -52,6 +52,23 @@ The clocked run is one short transient of the extracted core with the loop's ste
 
 `measure_near(code)` is the light subset for one input code: the levels of both paths within a few codes of it (the ideal line elsewhere), the static trip point and a shorter clocked run at that code (2 settling cycles, 10-step staircases, 6 toggling cycles, no 4-LSB input). It measures no noise, since the dc comparison runs the model without it.
 
+## Run time of the block runs
+
+The static run sweeps the ladder's 512 states in one Gray-order dc sweep and the trip point in 0.5-LSB steps, and the clocked runs settle for 2 cycles in place of 4. The levels, the trip point and the noise are unchanged to the last printed digit, and so are the offset, hysteresis, memory, deadline and noise at ss_cold. The decision time at 0.1 LSB moves by -1.5 ps at tt and by +11 ps in ss_cold sample 1, because the SR stage's delay is the median over the cycles in which CMP moved, and the settling cycles left out are among them. From `signoff sim signoff/tadc.toml model --corner CORNER --samples 2 -j 1 --out build/runs/NAME` (model, parameters from the extracted core), before the change and after it:
+
+| Run | sndr_db before, after | offset (LSB) before, after | decision at 0.1 LSB (ns) before, after | static run (s) before, after |
+|---|---|---|---|---|
+| tt | 45.458, 45.458 | -0.4298, -0.4298 | 0.2600, 0.2585 | 36.8, 37.3 |
+| tt sample 1 | 45.353, 45.356 | -7.3676, -7.3677 | 0.2596, 0.2596 | 34.3, 25.9 |
+| tt sample 2 | 45.487, 45.487 | -0.9923, -0.9923 | 0.2501, 0.2501 | 38.6, 35.2 |
+| ss_cold | 45.629, 45.630 | -0.3403, -0.3403 | 0.4501, 0.4501 | 61.8, 58.5 |
+| ss_cold sample 1 | 45.536, 45.533 | -7.5350, -7.5341 | 0.4387, 0.4497 | 70.5, 44.9 |
+| ss_cold sample 2 | 45.512, 45.512 | -3.2240, -3.2240 | 0.4480, 0.4480 | 61.0, 51.7 |
+
+The times are ngspice's own, on a machine that other work shared, and the runs after the change met more of that load: the same static deck took 25.3 and 43.3 s at tt and ss_cold in a quieter hour. Counted in Newton iterations, which set the time because the devices' evaluation takes most of it (nine tenths of the clocked run, three quarters of the static run), the Gray order cuts the ladder's sweeps at tt from 17448 to 14531, and the two settling cycles cut the clocked run's time points from 9095 to 8768.
+
+Three other savings were measured and left out. Staircases of 15 steps, 0.6 LSB apart near the trip point, with 6 toggling cycles (45 cycles in place of 57) cut the clocked run by a quarter, and kept sndr_db within 0.06 dB, but moved the hysteresis at ss_cold from -0.070 to -0.225 LSB and the memory from 0.115 to 0.185. A 50-ps internal step in the clocked run (`.tran 20p T 0 50p`) cut its time points by a third but moved the memory at tt from 0.018 to 0.098 and the offset by 0.05 LSB. KLU in the static run did not converge in the ladder's sweep and fell back to source stepping. A staircase centred from the static run's trip point alone does not serve: the clocked trip point of tt sample 1 lies 4.2 LSB below its static one.
+
 ## The latch's noise
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the latch's own noise is an estimate, and parameters.json says so in notes.noise_latch. The estimate is kT/C on each of the first stage's integrating nodes DP and DN, with C their extracted wiring capacitance alone, taken as noise at the latch's inputs and divided by the preamplifier's gain. The devices' own capacitance on those nodes is left out, so the estimate is high. The model adds it to the .noise figure as an independent source (noise_lsb is their root sum of squares).
