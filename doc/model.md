@@ -33,12 +33,12 @@ The static run holds CLK high, so the latch rests in reset and no operating poin
 
 | Parameter | Measured as |
 |---|---|
-| levels_down, levels_up | dc sweeps of VDAC over all 257 counts of both paths of the count (t = 0 and t = 1), through the switches, with VIN through 5 kohm and the references through 5 ohm (benches/ladder_fixture.spice). Both paths are swept because a leg's weight moves with the code: the switches' on-resistance differs between their VREFP and VREFN sides. |
-| notes.static_trip_lsb | the VIN at which the preamplifier's outputs balance, from a dc sweep of +-12 LSB about the code; the clocked run centres its staircases on it |
+| levels_down, levels_up | one dc sweep of VDAC over all 512 states (n, t) of the count, which hold both paths (t = 0 and t = 1) of all 257 codes, through the switches, with VIN through 5 kohm and the references through 5 ohm (benches/ladder_gray_fixture.spice). The sweep visits the states in Gray order, so that one switch changes from one point to the next; each switch that changes costs the sweep Newton iterations, which are most of the static run's time. Both paths are swept because a leg's weight moves with the code: the switches' on-resistance differs between their VREFP and VREFN sides. |
+| notes.static_trip_lsb | the VIN at which the preamplifier's outputs balance, from a dc sweep of +-12 LSB about the code in 0.5-LSB steps, interpolated (the preamplifier is linear over a step: 0.1-LSB steps move the balance by under 1e-4 LSB); the clocked run centres its staircases on it |
 | noise_front_lsb | .noise of the preamplifier's differential output from VIN's source, 10 kHz to 20 GHz, divided by the gain at 1 MHz: VIN's 5 kohm source, the ladder and the preamplifier (every device and rppd of the extracted core contributes) |
 | noise_latch_lsb | an estimate, below |
 
-The clocked run is one short transient of the extracted core with the loop's step path (spice/tadc_step.spice) in the kit's cells at the corner. A pattern in place of CMP feeds the direction flip-flop, so T, and with it VDAC, steps at the step path's own clock-to-T of that corner; CMP drives a flip-flop of the same cell. VIN steps through its 5 kohm source at about the same instant. The cycles are 4 to settle, a staircase of VIN up and one down (from -8 to +8 LSB about the static trip point, 0.3 LSB apart near it, because the latch's own offset under mismatch moves the clocked trip point by several LSB), 3 cycles at +0.3 LSB, 8 cycles in which T toggles (+0.3 and -0.7 LSB in turn, the steady triangle's input), and 4 cycles of a 4-LSB input. A lone flip-flop beside the core gives the setup time.
+The clocked run is one short transient of the extracted core with the loop's step path (spice/tadc_step.spice) in the kit's cells at the corner. A pattern in place of CMP feeds the direction flip-flop, so T, and with it VDAC, steps at the step path's own clock-to-T of that corner; CMP drives a flip-flop of the same cell. VIN steps through its 5 kohm source at about the same instant. The cycles are 2 to settle (the run starts from its operating point), a staircase of VIN up and one down (from -8 to +8 LSB about the static trip point, 0.3 LSB apart near it, because the latch's own offset under mismatch moves the clocked trip point by several LSB), 3 cycles at +0.3 LSB, 8 cycles in which T toggles (+0.3 and -0.7 LSB in turn, the steady triangle's input), and 4 cycles of a 4-LSB input. A lone flip-flop beside the core gives the setup time.
 
 | Parameter | Measured as |
 |---|---|
@@ -50,7 +50,24 @@ The clocked run is one short transient of the extracted core with the loop's ste
 | latch_edge_ns, setup_ns, deadline_ns | the latest latch edge after the rising CLK edge, the least margin at which the lone flip-flop still captured D (15 ps steps), and the period less both |
 | clock_to_t_ns | the rising CLK edge to T, for the record |
 
-`measure_near(code)` is the light subset for one input code: the levels of both paths within a few codes of it (the ideal line elsewhere), the static trip point and a shorter clocked run at that code (10-step staircases, 6 toggling cycles, no 4-LSB input). It measures no noise, since the dc comparison runs the model without it.
+`measure_near(code)` is the light subset for one input code: the levels of both paths within a few codes of it (the ideal line elsewhere), the static trip point and a shorter clocked run at that code (2 settling cycles, 10-step staircases, 6 toggling cycles, no 4-LSB input). It measures no noise, since the dc comparison runs the model without it.
+
+## Run time of the block runs
+
+The static run sweeps the ladder's 512 states in one Gray-order dc sweep and the trip point in 0.5-LSB steps, and the clocked runs settle for 2 cycles in place of 4. The levels, the trip point and the noise are unchanged to the last printed digit, and so are the offset, hysteresis, memory, deadline and noise at ss_cold. The decision time at 0.1 LSB moves by -1.5 ps at tt and by +11 ps in ss_cold sample 1, because the SR stage's delay is the median over the cycles in which CMP moved, and the settling cycles left out are among them. From `signoff sim signoff/tadc.toml model --corner CORNER --samples 2 -j 1 --out build/runs/NAME` (model, parameters from the extracted core), before the change and after it:
+
+| Run | sndr_db before, after | offset (LSB) before, after | decision at 0.1 LSB (ns) before, after | static run (s) before, after |
+|---|---|---|---|---|
+| tt | 45.458, 45.458 | -0.4298, -0.4298 | 0.2600, 0.2585 | 36.8, 37.3 |
+| tt sample 1 | 45.353, 45.356 | -7.3676, -7.3677 | 0.2596, 0.2596 | 34.3, 25.9 |
+| tt sample 2 | 45.487, 45.487 | -0.9923, -0.9923 | 0.2501, 0.2501 | 38.6, 35.2 |
+| ss_cold | 45.629, 45.630 | -0.3403, -0.3403 | 0.4501, 0.4501 | 61.8, 58.5 |
+| ss_cold sample 1 | 45.536, 45.533 | -7.5350, -7.5341 | 0.4387, 0.4497 | 70.5, 44.9 |
+| ss_cold sample 2 | 45.512, 45.512 | -3.2240, -3.2240 | 0.4480, 0.4480 | 61.0, 51.7 |
+
+The times are ngspice's own, on a machine that other work shared, and the runs after the change met more of that load: the same static deck took 25.3 and 43.3 s at tt and ss_cold in a quieter hour. Counted in Newton iterations, which set the time because the devices' evaluation takes most of it (nine tenths of the clocked run, three quarters of the static run), the Gray order cuts the ladder's sweeps at tt from 17448 to 14531, and the two settling cycles cut the clocked run's time points from 9095 to 8768.
+
+Three other savings were measured and left out. Staircases of 15 steps, 0.6 LSB apart near the trip point, with 6 toggling cycles (45 cycles in place of 57) cut the clocked run by a quarter, and kept sndr_db within 0.06 dB, but moved the hysteresis at ss_cold from -0.070 to -0.225 LSB and the memory from 0.115 to 0.185. A 50-ps internal step in the clocked run (`.tran 20p T 0 50p`) cut its time points by a third but moved the memory at tt from 0.018 to 0.098 and the offset by 0.05 LSB. KLU in the static run did not converge in the ladder's sweep and fell back to source stepping. A staircase centred from the static run's trip point alone does not serve: the clocked trip point of tt sample 1 lies 4.2 LSB below its static one.
 
 ## The latch's noise
 
