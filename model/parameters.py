@@ -302,9 +302,9 @@ def clocked_deck(env, cycles, trip_offset_v, level_v, output):
     """One short clocked run of the core with the step path at its corner."""
     vddd = env["vddd"]
     first_edge = 1.25e-9 + 25e-12
-    # The counter's state registers change a clock-to-output after the
-    # edge, as the loop benches' co-simulation bridge has it.
-    state_delay = 0.26e-9 if vddd < 1.14 else (0.20e-9 if vddd < 1.26 else 0.17e-9)
+    # The counter's state registers reach the selects after the edge, as
+    # the loop benches' co-simulation bridge has it (benches/tadc_fixture.spice).
+    state_delay = 0.34e-9 if vddd < 1.14 else (0.21e-9 if vddd < 1.26 else 0.11e-9)
     ramp = 50e-12
 
     # VIN steps at about the T instant of each cycle
