@@ -6,12 +6,14 @@
 * within one period.
 .param vin_code=128.3
 .param t_release=20n
-* The run ends 100 ns after the count reaches the input (70 ns of release
+* The run ends 60 ns after the count reaches the input (70 ns of release
 * and hold, then one LSB a cycle from mid-scale). A triangle of h LSB turns
-* every h cycles, so a 4-LSB triangle still leaves 10 reversal codes where
-* the mean needs 8. A steady triangle's codes are all equal, so a longer
-* tail adds nothing to the mean.
-.param t_run={t_release + 70n + abs(vin_code - 128) * 2.5n + 100n}
+* every h cycles, so a 3-LSB triangle still leaves 8 reversal codes, which
+* the mean needs; a higher one gives no figure and fails the run. The
+* extracted core's triangles are 1 and 2 LSB high (23 codes or more in a
+* 100 ns tail). A steady triangle's codes are all equal, so a longer tail
+* adds nothing to the mean.
+.param t_run={t_release + 70n + abs(vin_code - 128) * 2.5n + 60n}
 
 vin_source vin_source 0 {0.10 + vin_code * 0.30 / 256}
 videal ideal 0 {vin_code}
