@@ -135,7 +135,17 @@ SNDR falls well before the slew bound: from 200 kHz on, the count climbs or fall
 
 `make model-calibration` runs the model bench at MODEL_CORNER (default ss_cold) over five fixed-seed mismatch samples (`signoff sim signoff/tadc.toml model --corner ss_cold --samples 5`), and then model/calibration_gain.py on each sample's parameters.json. For each sample, the model runs the eight pilot windows as the calibration machine does (a wake, the 256-clock wait, then the maxima and minima of the count over 768 clocks, with noise), and stores each pilot's error as model/calibration.py does. It then takes the mean CODE/2 at 32 steady inputs (4.3 to 252.3 LSB, 8 LSB apart) with noise, before and after the correction that a controller applies to CODE (linear interpolation between the pilots), and the SNDR of the 100 kHz sine before and after it. INL is the largest deviation from the best straight line. An input whose mean code lies within one LSB of either end of the range is left out of both figures, because the sample's offset has pushed it past the end, where the code saturates and no correction can recover it; the table gives the number of inputs kept.
 
-{{CALIBRATION}}
+From `make model-calibration` (model, parameters from block runs of the extracted core at ss_cold, mismatch samples 1 to 5):
+
+| Sample | Offset (LSB) | Inputs kept of 32 | Mean-code error before (LSB) | INL before (LSB) | Mean-code error after (LSB) | INL after (LSB) | SNDR before (dB) | SNDR after (dB) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | -7.54 | 31 | 8.02 | 0.44 | 0.32 | 0.19 | 45.4 | 45.5 |
+| 2 | -3.22 | 31 | 3.83 | 0.40 | 0.25 | 0.22 | 45.6 | 45.7 |
+| 3 | -3.59 | 31 | 4.16 | 0.21 | 0.23 | 0.17 | 45.6 | 45.7 |
+| 4 | -0.41 | 32 | 0.82 | 0.44 | 0.40 | 0.30 | 45.3 | 45.3 |
+| 5 | +4.20 | 31 | 4.70 | 0.19 | 0.29 | 0.16 | 45.5 | 45.6 |
+
+The stored errors of sample 1 run from 7.0 to 8.0 LSB over the eight pilots, and those of sample 5 from -4.75 to -3.75 LSB.
 
 Most of each sample's error is the comparator's offset under mismatch, which the eight errors carry almost equally; the correction removes it, and the worst sample's mean-code error falls within 1 LSB. SNDR ignores an offset, so it barely moves.
 
