@@ -128,6 +128,16 @@ Figures from `signoff sim signoff/tadc.toml BENCH --corner CORNER` with signoff/
 
 **The mid-scale carry loses a step on the slew ramp.** On the extracted core the slew bench at ss_cold and ss_hot loses one step at the carry from 127 to 128: the count returns from 129 to 128 with the input at 132, the slope falls to 0.976 LSB a cycle and the bandwidth to 487.17 kHz against the 499.3 kHz bound (a stretch row; it was 499.31 kHz on the schematic). The drawn leg nets settle more slowly than the schematic's estimates, and the latch fires before the carry's residue has passed the preamplifier. A 3 um clock-gate pull-up (was 4 um) moved the latch edge 0.05 ns later: the slew bench reached 499.31 kHz at ss_cold but still lost the step at ss_hot, eight of the 32 dc inputs ran a 2-LSB triangle in place of five, and the schematic's timing bench kept only 0.13 and 0.16 ns of the period at ss_cold and ss_hot. The pull-up went back to 4 um, and the slew row stays on the pending list.
 
+## Error model and its benches
+
+Figures from the model, with parameters from block runs of the extracted core (`signoff sim signoff/tadc.toml model --corner CORNER`), and from the dc and slew benches on the extracted core.
+
+**The clocked run's staircase missed a mismatch sample's trip point.** The clocked run first stepped VIN from -2.5 to +2.5 LSB about the preamplifier's static trip point. The latch's own offset under mismatch moves the clocked trip point by several LSB from the static one, so at ss_cold mismatch sample 1 (a clocked offset of -7.5 LSB) the up staircase never changed its decision, and the model bench exited without a figure. The staircases now reach 8 LSB; samples 1 and 2 at ss_cold give 45.53 and 45.51 dB.
+
+**The dc command ran the deck's default input.** The first dc command bench put the row's vin_code ahead of the deck's own `.param vin_code=128.3`, and ngspice keeps the last definition of a parameter, so the run at code 144.3 converted 128.3 and compared the model with it there. The case's parameters now go just ahead of `.end`, as signoff places them in its own decks.
+
+**The slew figure moved with the solver's residue.** post.py found the start of the slew ramp where the recorded input first rose by more than zero. A PWL source's record carries up to 1e-10 LSB of solver residue before its ramp, so a run at trtol 2 found the ramp 8 cycles early and fitted part of the flat input: 486.36 kHz where the count was the same in every cycle as the run that gave 487.17 kHz. The ramp is now found above 1e-3 LSB a cycle.
+
 ## Core layout
 
 Figures from `signoff run signoff/tadc_core.toml` and from Magic's extraction of the drawn core.
