@@ -39,7 +39,7 @@ export DONT_BUFFER_PORTS = 1
 
 # Clock tree: the kit's fan-out of 8 binds the tree too
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 50
+export CTS_BUF_DISTANCE = 200
 export SKIP_CTS_REPAIR_TIMING = 1
 export PRE_CTS_TCL = $(PROJECT)/flow/pre_cts.tcl
 export POST_CTS_TCL = $(PROJECT)/flow/post_cts.tcl

@@ -150,15 +150,34 @@ puts $report
 
 # Logic power at 400 MHz
 # CMP turns every cycle, as in a steady one-LSB triangle; PD stays low and
-# the other inputs toggle once in ten cycles. OpenSTA propagates the rest.
-if { $corner == "typical" } {
-  set_power_activity -input -activity 0.1
-  set_power_activity -input_ports cmp -activity 1.0
-  set_power_activity -input_ports pd -activity 0.0
+# SELECT toggles once in ten cycles. OpenSTA propagates the rest. The
+# calibration machine's clock gate is held shut with CAL low for the
+# tracking figure, and open with CAL high for the calibrating one.
+proc total_power {} {
   sta::with_output_to_variable report { report_power -digits 4 }
   puts $report
   if { ![regexp -line {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $report -> internal switching leakage total] } {
     error "report: no total power"
   }
-  figure power_uw [expr { $total * 1e6 }]
+  return [expr { $total * 1e6 }]
+}
+if { $corner == "typical" } {
+  set gate [get_cells -hierarchical *clock_gate]
+  if { [llength $gate] != 1 } {
+    error "report: no single clock gate in the calibration machine"
+  }
+  set gate_enable [get_pins -of_objects $gate -filter "name == GATE"]
+  set_power_activity -input -activity 0.1
+  set_power_activity -input_ports cmp -activity 1.0
+  set_power_activity -input_ports pd -activity 0.0 -duty 0.0
+
+  puts "report: power with CAL low and the calibration's clock gate shut"
+  set_power_activity -input_ports cal -activity 0.0 -duty 0.0
+  set_power_activity -pins $gate_enable -activity 0.0 -duty 0.0
+  figure power_uw [total_power]
+
+  puts "report: power with CAL high and the calibration's clock gate open"
+  set_power_activity -input_ports cal -activity 0.0 -duty 1.0
+  set_power_activity -pins $gate_enable -activity 0.0 -duty 1.0
+  figure power_calibrating_uw [total_power]
 }

@@ -144,6 +144,7 @@ def main():
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"power_uw = {pick(figures, 'power_uw_typical'):.1f}")
+    print(f"power_calibrating_uw = {pick(figures, 'power_calibrating_uw_typical'):.1f}")
 
     # Figures for the loop benches
     for corner in ("slow", "fast", "typical"):

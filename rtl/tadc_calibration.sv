@@ -57,6 +57,11 @@ module tadc_calibration (
 
     logic signed [12:0] corrections [8];
 
+    logic [2:0]  select_held;
+
+    logic [1:0]  quiet_count;
+    logic        clock_enable, machine_clock;
+
     // Synchronise CAL from the board
     always_ff @(posedge clk or posedge pd) begin
         if (pd)
@@ -65,32 +70,48 @@ module tadc_calibration (
             cal_sync <= {cal_sync[0], cal};
     end
 
+    // Gate the machine's clock while it is idle
+    // The clock stops three edges after the machine has gone idle with no
+    // step left, when every gated register holds its idle value, and runs
+    // again at the edge where the synchronised CAL first stands high, so no
+    // edge that changes a register is lost. CAL's synchroniser and the
+    // read register CORR stay on the free clock.
+    always_ff @(posedge machine_clock or posedge pd) begin
+        if (pd)
+            quiet_count <= 2'd0;
+        else if (cal_sync[1] || phase != IDLE || step != 6'd0)
+            quiet_count <= 2'd0;
+        else if (quiet_count != 2'd3)
+            quiet_count <= quiet_count + 2'd1;
+    end
+
+    assign clock_enable = cal_sync[1] || (quiet_count != 2'd3);
+
+    sg13g2_lgcp_1 clock_gate (.GCLK(machine_clock), .CLK(clk), .GATE(clock_enable));
+
     // Step through the eight pilot windows
+    // PILOT and CAL_DONE leave the block, so they and the phase take the
+    // free clock with the gate's enable, and change only at the edges that
+    // the gate passes; CAL_DONE is a register, not a decode of the phase,
+    // to leave its port the whole output budget.
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             phase <= IDLE;
             pilot <= 3'd0;
-            cycle <= 10'd0;
-            window_end <= 1'b0;
-            target <= 3'd0;
-        end else begin
-            window_end <= 1'b0;
+            cal_done <= 1'b0;
+        end else if (clock_enable) begin
             if (!cal_sync[1]) begin
                 phase <= IDLE;
                 pilot <= 3'd0;
-                cycle <= 10'd0;
+                cal_done <= 1'b0;
             end else begin
                 case (phase)
                     IDLE: begin
                         phase <= MEASURE;
                         pilot <= 3'd0;
-                        cycle <= 10'd0;
                     end
                     MEASURE: begin
-                        cycle <= cycle + 10'd1;
                         if (cycle == LAST_CYCLE) begin
-                            window_end <= 1'b1;
-                            target <= pilot;
                             if (pilot == 3'd7)
                                 phase <= FINISH;
                             else
@@ -98,11 +119,33 @@ module tadc_calibration (
                         end
                     end
                     FINISH: begin
-                        if (store && target == 3'd7)
+                        if (store && target == 3'd7) begin
                             phase <= DONE;
+                            cal_done <= 1'b1;
+                        end
                     end
                     default: ;
                 endcase
+            end
+        end
+    end
+
+    // Count the clocks of each window
+    always_ff @(posedge machine_clock or posedge pd) begin
+        if (pd) begin
+            cycle <= 10'd0;
+            window_end <= 1'b0;
+            target <= 3'd0;
+        end else begin
+            window_end <= 1'b0;
+            if (!cal_sync[1] || phase != MEASURE) begin
+                cycle <= 10'd0;
+            end else begin
+                cycle <= cycle + 10'd1;
+                if (cycle == LAST_CYCLE) begin
+                    window_end <= 1'b1;
+                    target <= pilot;
+                end
             end
         end
     end
@@ -112,7 +155,7 @@ module tadc_calibration (
     // Register the extremes
     // A blocked step loads both extremes with the same count, so one
     // register holds whichever was taken.
-    always_ff @(posedge clk or posedge pd) begin
+    always_ff @(posedge machine_clock or posedge pd) begin
         if (pd) begin
             extreme <= '0;
             add_max <= 1'b0;
@@ -139,7 +182,7 @@ module tadc_calibration (
             step_next = 6'd0;
     end
 
-    always_ff @(posedge clk or posedge pd) begin
+    always_ff @(posedge machine_clock or posedge pd) begin
         if (pd) begin
             step <= 6'd0;
             clear_mode <= 1'b0;
@@ -170,14 +213,14 @@ module tadc_calibration (
     // then its high five. The serial steps shift the quotients out from
     // bit 0, and the maxima's register takes the error bits in at bit 13.
     tadc_calibration_channel channel_max (
-        .clk(clk), .pd(pd), .clear_mode(clear_mode), .accumulate_mode(accumulate_mode),
+        .clk(machine_clock), .pd(pd), .clear_mode(clear_mode), .accumulate_mode(accumulate_mode),
         .divide_low_mode(divide_low_mode), .divide_high_mode(divide_high_mode),
         .shift_mode(shift_mode), .add(add_max), .extreme(extreme), .serial_in(error_bit),
         .work(work_max), .number(number_max)
     );
 
     tadc_calibration_channel channel_min (
-        .clk(clk), .pd(pd), .clear_mode(clear_mode), .accumulate_mode(accumulate_mode),
+        .clk(machine_clock), .pd(pd), .clear_mode(clear_mode), .accumulate_mode(accumulate_mode),
         .divide_low_mode(divide_low_mode), .divide_high_mode(divide_high_mode),
         .shift_mode(shift_mode), .add(add_min), .extreme(extreme), .serial_in(1'b0),
         .work(work_min), .number(number_min)
@@ -199,7 +242,7 @@ module tadc_calibration (
     assign ideal = ideal_bits[bit_index];
     assign error_bit = total ^ ideal ^ borrow_error;
 
-    always_ff @(posedge clk or posedge pd) begin
+    always_ff @(posedge machine_clock or posedge pd) begin
         if (pd) begin
             carry_max <= 1'b1;
             carry_min <= 1'b1;
@@ -221,13 +264,24 @@ module tadc_calibration (
     end
 
     // Store the pilot's error in sixteenths of an LSB
-    always_ff @(posedge clk or posedge pd) begin
+    always_ff @(posedge machine_clock or posedge pd) begin
         if (pd) begin
             for (int i = 0; i < 8; i++)
                 corrections[i] <= '0;
         end else if (store) begin
             corrections[target] <= missing ? MISSING : work_max[13:1];
         end
+    end
+
+    // Hold SELECT while CLK is low
+    // The latch is open while CLK is high and holds SELECT from the falling
+    // edge, so SELECT, which settles within 1.0 ns of the rising edge, reaches
+    // CORR unchanged, and its next change passes only once the latch opens
+    // at the edge that loads CORR. SELECT's hold against CORR, whose clock
+    // comes late through the balanced tree, then rests on the latch.
+    always_latch begin
+        if (clk)
+            select_held = select;
     end
 
     // Read the selected register
@@ -237,10 +291,8 @@ module tadc_calibration (
         if (pd)
             corr <= '0;
         else
-            corr <= corrections[select];
+            corr <= corrections[select_held];
     end
-
-    assign cal_done = (phase == DONE);
 
 endmodule
 

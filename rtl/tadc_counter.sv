@@ -20,7 +20,7 @@ module tadc_counter (
 
     // Count state is {n, t}; the DAC level is c = n + t.
     logic [8:0] up_next, down_next;
-    logic [8:0] state;
+    logic [8:0] up_from_up, up_from_down, down_from_up, down_from_down;
 
     logic [1:0] release_sync;
     logic [4:0] hold_count;
@@ -28,33 +28,69 @@ module tadc_counter (
     logic       stepped, last_stepped;
     logic       last_direction;
     logic [8:0] previous_count;
+    logic       at_top, at_bottom;
     logic [1:0] reversals;
 
-    logic [8:0] count;
-    logic       reversal, blocked;
+    logic [8:0] count, count_up, count_down;
 
-    // Follow the state that the step path selects
-    // The step path's own multiplexers drive the core; this copy feeds only
-    // the next-state logic, so the core's drivers carry no extra load.
-    assign state = direction ? up_state : down_state;
-    assign count = {1'b0, state[8:1]} + {8'd0, state[0]};
+    logic       blocked_up, blocked_down, turn_up, turn_down;
+    logic       capture_up, capture_down;
+    logic [9:0] code_at_minimum, code_at_maximum, code_blocked;
+    logic [5:0] low_at_minimum, low_at_maximum;
+    logic [5:0] previous_plus_up, previous_plus_down;
+    logic [5:0] max_plus_up, max_plus_down, min_plus_up, min_plus_down;
+    logic       max_load_if_up, max_load_if_down, min_load_if_up, min_load_if_down;
+    logic [9:0] code_if_up, code_if_down;
+    logic [8:0] max_if_up, max_if_down, min_if_up, min_if_down;
+    logic [1:0] reversals_counted;
+    logic       valid_counted;
 
-    // Precompute both next states
-    always_comb begin
-        if (!state[0])
-            up_next = {state[8:1], 1'b1};
-        else if (state[8:1] != 8'd255)
-            up_next = {state[8:1] + 8'd1, 1'b1};
+    // Step the redundant count up or down
+    function automatic logic [8:0] step_up(input logic [8:0] from);
+        if (!from[0])
+            return {from[8:1], 1'b1};
+        else if (from[8:1] != 8'd255)
+            return {from[8:1] + 8'd1, 1'b1};
         else
-            up_next = state;
+            return from;
+    endfunction
 
-        if (state[0])
-            down_next = {state[8:1], 1'b0};
-        else if (state[8:1] != 8'd0)
-            down_next = {state[8:1] - 8'd1, 1'b0};
+    function automatic logic [8:0] step_down(input logic [8:0] from);
+        if (from[0])
+            return {from[8:1], 1'b0};
+        else if (from[8:1] != 8'd0)
+            return {from[8:1] - 8'd1, 1'b0};
         else
-            down_next = state;
-    end
+            return from;
+    endfunction
+
+    // Add a register's low five bits to those of a state's count
+    // The termination bit enters as the carry, so the count's own increment
+    // costs no adder. Where that increment wraps the low five bits (n ends
+    // in 31 with t set) the count's low bits are 0 and nothing carries.
+    function automatic logic [5:0] low_sum(input logic [4:0] register_low, input logic [5:0] state_low);
+        logic [5:0] sum;
+        sum = {1'b0, register_low} + {1'b0, state_low[5:1]} + {5'd0, state_low[0]};
+        return {sum[5] && !(&state_low), sum[4:0]};
+    endfunction
+
+    // Precompute both next states from both registers
+    // The step path selects up_state when the direction is up, so each
+    // register's next value is formed from both and the direction, which
+    // arrives last, drives only the final select.
+    assign up_from_up = step_up(up_state);
+    assign up_from_down = step_up(down_state);
+    assign down_from_up = step_down(up_state);
+    assign down_from_down = step_down(down_state);
+    assign up_next = direction ? up_from_up : up_from_down;
+    assign down_next = direction ? down_from_up : down_from_down;
+
+    // Follow the count that the step path selects
+    // The step path's own multiplexers drive the core; these copies feed
+    // only the counter, so the core's drivers carry no extra load.
+    assign count_up = {1'b0, up_state[8:1]} + {8'd0, up_state[0]};
+    assign count_down = {1'b0, down_state[8:1]} + {8'd0, down_state[0]};
+    assign count = direction ? count_up : count_down;
 
     // Synchronise the release of power-down
     always_ff @(posedge clk or posedge pd) begin
@@ -95,26 +131,83 @@ module tadc_counter (
     end
 
     // Remember the step just taken
+    // at_top and at_bottom hold whether previous_count is 256 or 0, so the
+    // blocked step's test starts at a register.
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             stepped <= 1'b0;
             last_stepped <= 1'b0;
             last_direction <= 1'b0;
             previous_count <= 9'd128;
+            at_top <= 1'b0;
+            at_bottom <= 1'b0;
         end else begin
             stepped <= running;
             last_stepped <= stepped;
             last_direction <= direction;
             previous_count <= count;
+            at_top <= direction ? (count_up == 9'd256) : (count_down == 9'd256);
+            at_bottom <= direction ? (count_up == 9'd0) : (count_down == 9'd0);
         end
     end
 
-    // Find reversals and blocked steps
+    // Form the blocked step's code from registers
+    assign code_blocked = {previous_count, 1'b0};
+
+    // Find reversals and blocked steps for either direction
     // The first step after the hold only sets the direction. A step that the
     // range blocks loads both extremes, so the code saturates at either end.
-    assign blocked = stepped && ((direction && previous_count == 9'd256) ||
-                                 (!direction && previous_count == 9'd0));
-    assign reversal = stepped && last_stepped && (direction != last_direction);
+    assign blocked_up = stepped && at_top;
+    assign blocked_down = stepped && at_bottom;
+    assign turn_up = stepped && last_stepped && !last_direction;
+    assign turn_down = stepped && last_stepped && last_direction;
+    assign capture_up = blocked_up || turn_up;
+    assign capture_down = blocked_down || turn_down;
+
+    // Next extremes and code for either direction
+    assign max_load_if_up = blocked_up;
+    assign max_load_if_down = capture_down;
+    assign min_load_if_up = capture_up;
+    assign min_load_if_down = blocked_down;
+    assign code_if_up = blocked_up ? code_blocked : (turn_up ? code_at_minimum : code);
+    assign code_if_down = blocked_down ? code_blocked : (turn_down ? code_at_maximum : code);
+    assign max_if_up = max_load_if_up ? previous_count : count_max;
+    assign max_if_down = max_load_if_down ? previous_count : count_max;
+    assign min_if_up = min_load_if_up ? previous_count : count_min;
+    assign min_if_down = min_load_if_down ? previous_count : count_min;
+    assign reversals_counted = (reversals != 2'd2) ? reversals + 2'd1 : reversals;
+    assign valid_counted = valid || (reversals == 2'd1);
+
+    // Add the low five bits of each next count to each register it may meet
+    assign previous_plus_up = low_sum(previous_count[4:0], up_state[5:0]);
+    assign previous_plus_down = low_sum(previous_count[4:0], down_state[5:0]);
+    assign max_plus_up = low_sum(count_max[4:0], up_state[5:0]);
+    assign max_plus_down = low_sum(count_max[4:0], down_state[5:0]);
+    assign min_plus_up = low_sum(count_min[4:0], up_state[5:0]);
+    assign min_plus_down = low_sum(count_min[4:0], down_state[5:0]);
+
+    // Register the low halves of both reversal codes a clock ahead
+    // low_at_minimum always holds the low five bits and the carry of
+    // count_max + previous_count, and low_at_maximum those of
+    // previous_count + count_min, because each takes the sum of the values
+    // that those registers take at the same edge. A reversal then adds only
+    // the high four bits and the registered carry.
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd) begin
+            low_at_minimum <= 6'd0;
+            low_at_maximum <= 6'd0;
+        end else begin
+            low_at_minimum <= direction ? (max_load_if_up ? previous_plus_up : max_plus_up)
+                                        : (max_load_if_down ? previous_plus_down : max_plus_down);
+            low_at_maximum <= direction ? (min_load_if_up ? previous_plus_up : min_plus_up)
+                                        : (min_load_if_down ? previous_plus_down : min_plus_down);
+        end
+    end
+
+    assign code_at_minimum = {{1'b0, count_max[8:5]} + {1'b0, previous_count[8:5]} + {4'd0, low_at_minimum[5]},
+                              low_at_minimum[4:0]};
+    assign code_at_maximum = {{1'b0, previous_count[8:5]} + {1'b0, count_min[8:5]} + {4'd0, low_at_maximum[5]},
+                              low_at_maximum[4:0]};
 
     // Capture the extremes and the code
     // max_taken and min_taken mark the cycle after an extreme is loaded, for
@@ -129,33 +222,17 @@ module tadc_counter (
             max_taken <= 1'b0;
             min_taken <= 1'b0;
         end else begin
-            max_taken <= 1'b0;
-            min_taken <= 1'b0;
+            count_max <= direction ? max_if_up : max_if_down;
+            count_min <= direction ? min_if_up : min_if_down;
+            code <= direction ? code_if_up : code_if_down;
+            max_taken <= direction ? blocked_up : capture_down;
+            min_taken <= direction ? capture_up : blocked_down;
             if (!stepped) begin
                 reversals <= 2'd0;
                 valid <= 1'b0;
-            end else if (blocked) begin
-                count_max <= previous_count;
-                count_min <= previous_count;
-                max_taken <= 1'b1;
-                min_taken <= 1'b1;
-                code <= {previous_count, 1'b0};
-                if (reversals != 2'd2)
-                    reversals <= reversals + 2'd1;
-                valid <= valid || (reversals == 2'd1);
-            end else if (reversal) begin
-                if (last_direction) begin
-                    count_max <= previous_count;
-                    max_taken <= 1'b1;
-                    code <= {1'b0, previous_count} + {1'b0, count_min};
-                end else begin
-                    count_min <= previous_count;
-                    min_taken <= 1'b1;
-                    code <= {1'b0, count_max} + {1'b0, previous_count};
-                end
-                if (reversals != 2'd2)
-                    reversals <= reversals + 2'd1;
-                valid <= valid || (reversals == 2'd1);
+            end else if (direction ? capture_up : capture_down) begin
+                reversals <= reversals_counted;
+                valid <= valid_counted;
             end
         end
     end
