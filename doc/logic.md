@@ -4,6 +4,8 @@ The logic of tadc is `tadc_digital`, which holds the tracking logic `tadc_logic`
 
 Every register is reset by PD, which is the only reset, so raise PD after power-up before the first conversion.
 
+The direction flip-flop's output reaches the counter last, a buffer after the step path's selects. The counter therefore forms each register's next value for both directions from registers alone, and the direction drives only the final 2:1 select into each register: the up and down states' next values from both state registers, the count from both, and the blocked test from the registers at_top and at_bottom. The two reversal codes, previous_count + count_min at a maximum and count_max + previous_count at a minimum, are split across two clocks, so that no clock holds a full 10-bit adder: the registers low_at_maximum and low_at_minimum take the low five bits and the carry of each sum a clock ahead, from the values that previous_count, count_max and count_min take at the same edge, and a reversal adds only the high four bits and that carry. This is the same function cycle by cycle as a counter that selects the state first and adds at the reversal.
+
 ## Ports
 
 | Port | Direction | Width | Meaning |
@@ -12,7 +14,7 @@ Every register is reset by PD, which is the only reset, so raise PD after power-
 | pd | input | 1 | power-down, high active, asynchronous; resets every register, the correction registers too |
 | cmp | input | 1 | comparator decision, high when VIN is above VDAC; captured at the rising edge |
 | cal | input | 1 | high to run the calibration; synchronised by two flip-flops |
-| select | input | 3 | correction register to show on corr at the next rising edge |
+| select | input | 3 | correction register to show on corr at the next rising edge; a latch holds it from the falling edge, so it must settle before then |
 | d | output | 8 | ladder code n, to the core's drivers |
 | t | output | 1 | termination leg, the direction flip-flop's Q |
 | code | output | 10 | sum of the last maximum and minimum of the count, so code/2 = (VIN - VREFN)/LSB |
@@ -32,11 +34,15 @@ Every register is reset by PD, which is the only reset, so raise PD after power-
 | release_sync | 2 | 11 | synchroniser of PD's release |
 | hold_count, running | 5, 1 | 0 | 16-cycle hold at mid-scale after the release |
 | stepped, last_stepped, last_direction, previous_count | 1, 1, 1, 9 | 0, 0, 0, 128 | the last two steps and the count before the last edge |
+| at_top, at_bottom | 1 each | 0 | previous_count is 256 or 0 |
+| low_at_maximum, low_at_minimum | 6 each | 0 | low five bits and carry of previous_count + count_min and of count_max + previous_count |
 | count_max, count_min | 9 each | 128 | last maximum and minimum |
 | code, reversals, valid | 10, 2, 1 | 256, 0, 0 | code, reversals since the hold (to two), valid |
 | max_taken, min_taken | 1 each | 0 | an extreme was captured at the last edge |
-| cal_sync | 2 | 00 | synchroniser of CAL |
-| phase, pilot, cycle | 2, 3, 10 | idle, 0, 0 | calibration phase, window and clock within the window |
+| cal_sync | 2 | 00 | synchroniser of CAL (free clock) |
+| quiet_count | 2 | 0 | edges since the machine went idle, up to 3, when its clock gate shuts |
+| phase, pilot, cal_done | 2, 3, 1 | idle, 0, 0 | calibration phase, window and completion (free clock, enabled with the gate) |
+| cycle, target, window_end | 10, 3, 1 | 0 | clock within the window, and the window that just ended |
 | extreme, add_max, add_min | 9, 1, 1 | 0 | the extreme taken at the last edge, and whether to add it to the maxima or the minima |
 | work_max, work_min | 24 each | 0 | sum of the window's maxima or minima in bits 22 to 5, then the division's remainder and quotient, then the error |
 | number_max, number_min | 10 each | 0 | numbers of the maxima and minima in the window, the divisors |
@@ -44,9 +50,10 @@ Every register is reset by PD, which is the only reset, so raise PD after power-
 | step, modes, store, missing | 6, 5, 1, 1 | 0 | step after the window's end and the registered mode of the work registers |
 | serial carries | 4 | 1, 1, 1, 0 | the two roundings' carries, the sum's carry and the subtraction's borrow |
 | corrections | 8 x 13 | 0 | stored error of each pilot |
-| corr | 13 | 0 | the register read on corr |
+| select_held | 3 | none | SELECT, through a latch that is open while CLK is high |
+| corr | 13 | 0 | the register read on corr (free clock) |
 
-Yosys's generic synthesis of `tadc_digital` (`yosys -p "read_liberty -lib $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; read_slang rtl/tadc_digital.sv rtl/tadc_logic.sv rtl/tadc_counter.sv rtl/tadc_step.sv rtl/tadc_calibration.sv --top tadc_digital; synth -top tadc_digital -flatten; stat"`) gives 323 flip-flops besides the kit's direction flip-flop: 69 in `tadc_logic` and 254 in `tadc_calibration`, 117 of them the correction registers and their read.
+Yosys's generic synthesis of `tadc_digital` (`yosys -p "read_liberty -lib $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; read_slang rtl/tadc_digital.sv rtl/tadc_logic.sv rtl/tadc_counter.sv rtl/tadc_step.sv rtl/tadc_calibration.sv --top tadc_digital; synth -top tadc_digital -flatten; stat"`) gives 337 flip-flops besides the kit's direction flip-flop, and three latches: 82 flip-flops in `tadc_logic` and 255 in `tadc_calibration`, 117 of them the correction registers and their read, and the latches of SELECT. 234 of the machine's flip-flops sit behind its clock gate.
 
 ## Calibration
 
@@ -77,6 +84,10 @@ The controller corrects CODE between the pilots by linear interpolation of the s
 
 where p_k is the pilot below CODE/2 and e_k its error in LSB. `correct(code, corrections)` in model/calibration.py is this correction, and `Calibration` in the same file is the machine cycle by cycle.
 
+### Clock gate
+
+The machine's clock passes through the kit's integrated clock gate, sg13g2_lgcp_1, whose latch holds the enable while CLK is low. The gate shuts three edges after the machine has gone idle (CAL low, phase idle, no step left), when every register behind it holds its idle value, and opens for the edge at which the synchronised CAL first stands high, so the first window starts at the third rising edge after CAL rises, as without the gate. CAL's synchroniser and CORR take the free clock, so you can read the corrections while the machine is idle. CORR's clock, like every other, comes as late as the gated clock, because the flow's tree builder balances the two, so SELECT enters through a latch that is open while CLK is high: its change after a rising edge reaches CORR only once the latch has opened at that edge, which keeps CORR's hold, and CORR still shows the register that SELECT named before the edge. The phase, PILOT and CAL_DONE take the free clock too, because they leave the block, and are enabled by the gate's own enable, so they change only at the edges that the gate passes. Only the extreme register, which the machine reads only while it accumulates, holds a value behind the gate that differs from an ungated machine's, and it is loaded again long before the first accumulation. PD resets the gate's count, so the gate stays open for the first three edges after a release.
+
 ## Verification
 
 The logic bench (`python3 benches/logic_bench.py`, or `make logic`) runs each case of tests/cases/logic_cases.toml through the Python model of the loop (model/logic.py and model/calibration.py) with a comparator against the DAC level of the model's count, and then feeds the comparator's decisions to `tadc_digital` in Icarus with the kit's Verilog cell models. Each cycle, SELECT changes 0.4 ns after the rising edge, CAL at 0.7 ns, PD at 1.1 ns (a glitch is a 0.4 ns pulse there) and CMP at 2.05 ns, and the outputs are compared with the model at 2.35 ns. It also checks in the trace that the count n + t moves by one step at most at every edge outside a reset. The bench prints each mismatch by case, cycle and signal (the first 40 of a case, and the number of the rest), and `failures`. In the calibration cases it also checks each stored error, read on CORR in the cycle after SELECT named it, against the mean of the extremes that the model's count gave in that window, within 0.1 LSB.
@@ -98,7 +109,7 @@ These figures come from the RTL with the kit's cell models in Icarus, compared w
 
 | Row | Limit | Result | Command | Wall time |
 |---|---|---|---|---|
-| logic_bench | 0 failures | 0 in 28 cases | `signoff sim signoff/tadc.toml logic --corner tt --samples 0 -j 1` | 6.4 s |
-| logic_reset | 0 unknown outputs | 0 in 9389 cycles | `signoff sim signoff/tadc.toml reset --corner tt --samples 0 -j 1` | 1.5 s |
+| logic_bench | 0 failures | 0 in 28 cases | `signoff sim signoff/tadc.toml logic --corner tt --samples 0 -j 1` | 9.2 s |
+| logic_reset | 0 unknown outputs | 0 in 9389 cycles | `signoff sim signoff/tadc.toml reset --corner tt --samples 0 -j 1` | 2.1 s |
 
 The planted fault tests/faults/blocked_step_max_only.patch makes a blocked step load only the maximum. With the patch applied to a copy of the project, `signoff sim signoff/tadc.toml logic --corner tt --samples 0 -j 1` reports 256 failures, all in step_beyond_both_ends, where the count leaves the top after blocked steps.

@@ -17,23 +17,21 @@ From `signoff run signoff/tadc.toml` (extracted core, every corner the row names
 | bias_start (schematic of the bias) | at most 100 ns | 8.9 to 31.2 ns | ss, -40 C |
 | slew_bw (stretch) | at least 499.3 kHz | 487.17 kHz, missed: the ramp loses one step at the mid-scale carry | ss_cold and ss_hot |
 
-The logic rows come from the RTL with the kit's cell models in Icarus, with `signoff sim signoff/tadc.toml logic --corner tt --samples 0 -j 1` (6.4 s) and `signoff sim signoff/tadc.toml reset --corner tt --samples 0 -j 1` (1.5 s), outside CI's run above. They have no corner.
+The logic rows come from the RTL with the kit's cell models in Icarus, with `signoff sim signoff/tadc.toml logic --corner tt --samples 0 -j 1` (9.2 s) and `signoff sim signoff/tadc.toml reset --corner tt --samples 0 -j 1` (2.1 s), outside CI's run above. They have no corner.
 
 | Row | Limit | Result |
 |---|---|---|
 | logic_bench (against the model) | 0 failures | 0 in 28 cases |
 | logic_reset | 0 unknown outputs | 0 |
 
-The rows of the model and the flow have no bench yet and are on the pending list.
-
-The rows of the model, the logic bench and the reset test have no bench yet and are on the pending list. The flow's rows come from `signoff sim signoff/tadc.toml flow --corner tt --samples 0 -j 1` (routed logic, its own slow and fast corners):
+The flow's rows come from `signoff sim signoff/tadc.toml flow --corner tt --samples 0 -j 1` (routed logic, its own slow and fast corners, 7 min 6 s on 2 cores):
 
 | Row | Limit | Result |
 |---|---|---|
 | flow_violations | 0 | 0 |
-| flow_setup | at least 0 ns | -0.255 ns, slow corner, missed: the tracking logic's code adder and down state |
-| flow_hold | at least 0 ns | 0.006 ns, fast corner |
-| counter_power (stretch, reported) | none | 13283 uW at the typical corner |
+| flow_setup | at least 0 ns | 0.000 ns at the SELECT latch, which lends time to CORR; 0.02 ns at the slowest flip-flop, slow corner |
+| flow_hold | at least 0 ns | 0.110 ns, fast corner |
+| counter_power (stretch, reported) | none | 5376 uW at the typical corner, calibration machine idle behind its clock gate |
 
 ## The project's own rows
 
