@@ -11,6 +11,10 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(filter-out %/tadc_cosim.sv,$(sort $(wildcard $(PROJECT)/rtl/*.sv)))
 export SYNTH_HDL_FRONTEND = slang
 
+# Keep the selects' copy of the state registers apart from the work copy
+# The slang front end names each kept instance's module after its path.
+export SYNTH_KEEP_MODULES = tadc_state_copy$$tadc_digital.tracking.counter.select_copy
+
 # Map against the slow corner, where the paths are longest
 # ABC aims at 1.5 ns, short of the 2.5 ns period, to leave room for the
 # clock tree's skew, the 5 % derate and the code's adder after the route.

@@ -19,6 +19,7 @@ module tadc_counter (
     localparam int unsigned HOLD_CYCLES = 16;
 
     // Count state is {n, t}; the DAC level is c = n + t.
+    logic [8:0] up_work, down_work;
     logic [8:0] up_next, down_next;
     logic [8:0] up_from_up, up_from_down, down_from_up, down_from_down;
 
@@ -78,18 +79,18 @@ module tadc_counter (
     // The step path selects up_state when the direction is up, so each
     // register's next value is formed from both and the direction, which
     // arrives last, drives only the final select.
-    assign up_from_up = step_up(up_state);
-    assign up_from_down = step_up(down_state);
-    assign down_from_up = step_down(up_state);
-    assign down_from_down = step_down(down_state);
+    assign up_from_up = step_up(up_work);
+    assign up_from_down = step_up(down_work);
+    assign down_from_up = step_down(up_work);
+    assign down_from_down = step_down(down_work);
     assign up_next = direction ? up_from_up : up_from_down;
     assign down_next = direction ? down_from_up : down_from_down;
 
     // Follow the count that the step path selects
     // The step path's own multiplexers drive the core; these copies feed
     // only the counter, so the core's drivers carry no extra load.
-    assign count_up = {1'b0, up_state[8:1]} + {8'd0, up_state[0]};
-    assign count_down = {1'b0, down_state[8:1]} + {8'd0, down_state[0]};
+    assign count_up = {1'b0, up_work[8:1]} + {8'd0, up_work[0]};
+    assign count_down = {1'b0, down_work[8:1]} + {8'd0, down_work[0]};
     assign count = direction ? count_up : count_down;
 
     // Synchronise the release of power-down
@@ -117,18 +118,30 @@ module tadc_counter (
     // Step the count
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
-            up_state <= MID_STATE;
-            down_state <= MID_STATE;
+            up_work <= MID_STATE;
+            down_work <= MID_STATE;
         end else begin
             if (running) begin
-                up_state <= up_next;
-                down_state <= down_next;
+                up_work <= up_next;
+                down_work <= down_next;
             end else begin
-                up_state <= MID_STATE;
-                down_state <= MID_STATE;
+                up_work <= MID_STATE;
+                down_work <= MID_STATE;
             end
         end
     end
+
+    // Copy the state for the selects
+    // The work registers feed the next states and the sums; this copy
+    // drives the step path's selects alone, so that its clock-to-output
+    // stays ahead of the direction's at the selects. The flow keeps its
+    // module whole (SYNTH_KEEP_MODULES), or synthesis merges it with the
+    // work registers.
+    tadc_state_copy select_copy (
+        .clk(clk), .pd(pd), .running(running),
+        .up_next(up_next), .down_next(down_next),
+        .up_state(up_state), .down_state(down_state)
+    );
 
     // Remember the step just taken
     // at_top and at_bottom hold whether previous_count is 256 or 0, so the
@@ -179,12 +192,12 @@ module tadc_counter (
     assign valid_counted = valid || (reversals == 2'd1);
 
     // Add the low five bits of each next count to each register it may meet
-    assign previous_plus_up = low_sum(previous_count[4:0], up_state[5:0]);
-    assign previous_plus_down = low_sum(previous_count[4:0], down_state[5:0]);
-    assign max_plus_up = low_sum(count_max[4:0], up_state[5:0]);
-    assign max_plus_down = low_sum(count_max[4:0], down_state[5:0]);
-    assign min_plus_up = low_sum(count_min[4:0], up_state[5:0]);
-    assign min_plus_down = low_sum(count_min[4:0], down_state[5:0]);
+    assign previous_plus_up = low_sum(previous_count[4:0], up_work[5:0]);
+    assign previous_plus_down = low_sum(previous_count[4:0], down_work[5:0]);
+    assign max_plus_up = low_sum(count_max[4:0], up_work[5:0]);
+    assign max_plus_down = low_sum(count_max[4:0], down_work[5:0]);
+    assign min_plus_up = low_sum(count_min[4:0], up_work[5:0]);
+    assign min_plus_down = low_sum(count_min[4:0], down_work[5:0]);
 
     // Register the low halves of both reversal codes a clock ahead
     // low_at_minimum always holds the low five bits and the carry of
@@ -234,6 +247,36 @@ module tadc_counter (
                 reversals <= reversals_counted;
                 valid <= valid_counted;
             end
+        end
+    end
+
+endmodule
+
+
+// tadc state copy
+
+module tadc_state_copy (
+    input  logic       clk,
+    input  logic       pd,
+    input  logic       running,
+    input  logic [8:0] up_next,
+    input  logic [8:0] down_next,
+    output logic [8:0] up_state,
+    output logic [8:0] down_state
+);
+
+    localparam logic [8:0] MID_STATE = {8'd128, 1'b0};
+
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd) begin
+            up_state <= MID_STATE;
+            down_state <= MID_STATE;
+        end else if (running) begin
+            up_state <= up_next;
+            down_state <= down_next;
+        end else begin
+            up_state <= MID_STATE;
+            down_state <= MID_STATE;
         end
     end
 

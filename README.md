@@ -54,7 +54,7 @@ Every figure below comes from the extracted layout of tadc_core (ladder, switche
 | Steady triangle on level 128.0 (dc_triangle_on_level) | at most 1 LSB | 1 LSB | 1 LSB, every corner | yes |
 | Steady triangle, 8 mismatch samples (dc_triangle_mismatch) | at most 1 LSB | 2 LSB in 2 of the 8 samples | | no |
 
-The bias rows simulate the bias cell alone, which stays a schematic. The logic bench against the model (logic_bench, 0 failures in 28 cases) and the reset test in Icarus (logic_reset, 0 unknown outputs) come from the RTL with the kit's cell models, and Logic describes them with the calibration machine. The routed logic (`make flow`, tadc_digital through the kit's stock OpenROAD flow, timed on its extracted parasitics) has no routing violation and meets setup (0.000 ns, at the SELECT latch, which lends time to CORR) and hold (0.110 ns) at the slow and fast corners with a 5 % derate, and takes 5.38 mW at the typical corner while the calibration machine is idle behind its clock gate (Loop timing, section The logic through the stock flow). The model's SNDR (row sndr, with its stretch row and its mismatch row sndr_mismatch) comes from the error model, whose parameters come from block runs of the extracted core at each corner (Error model). Those rows, the rows above that are not met, and every other part not built yet are on the pending list (signoff/pending), which CI prints.
+The bias rows simulate the bias cell alone, which stays a schematic. The logic bench against the model (logic_bench, 0 failures in 28 cases) and the reset test in Icarus (logic_reset, 0 unknown outputs) come from the RTL with the kit's cell models, and Logic describes them with the calibration machine. The routed logic (`make flow`, tadc_digital through the kit's stock OpenROAD flow, timed on its extracted parasitics) has no routing violation and meets setup (0.000 ns, at the SELECT latch, which lends time to CORR) and hold (0.086 ns) at the slow and fast corners with a 5 % derate, and takes 7.07 mW at the typical corner while the calibration machine is idle behind its clock gate (Loop timing, section The logic through the stock flow). The model's SNDR (row sndr, with its stretch row and its mismatch row sndr_mismatch) comes from the error model, whose parameters come from block runs of the extracted core at each corner (Error model). Those rows, the rows above that are not met, and every other part not built yet are on the pending list (signoff/pending), which CI prints.
 
 ## Ports
 

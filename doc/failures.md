@@ -138,6 +138,18 @@ Figures from the model, with parameters from block runs of the extracted core (`
 
 **The slew figure moved with the solver's residue.** post.py found the start of the slew ramp where the recorded input first rose by more than zero. A PWL source's record carries up to 1e-10 LSB of solver residue before its ramp, so a run at trtol 2 found the ramp 8 cycles early and fitted part of the flat input: 486.36 kHz where the count was the same in every cycle as the run that gave 487.17 kHz. The ramp is now found above 1e-3 LSB a cycle.
 
+## Logic through the stock flow
+
+Figures from the routed logic (`make flow`), timed with the kit's Liberty at its slow, fast and typical corners.
+
+**The first calibration machine did not fit a 2.5 ns period.** Its accumulators were whole-width adders and its divider a combinational one, and the flow closed at -2.23 ns at the slow corner, with routing congested around the divider. The accumulators now add in narrow chunks with registered carries, the divider works in place at two clocks a bit, and CORR is registered (Logic, section Calibration machine).
+
+**The tracking logic missed setup beside the calibration machine.** With the machine in the same block the clock tree grew two buffers deeper, and the last direction through the code's adder into CODE missed by 0.26 ns at the slow corner. Moving CODE's ports, aiming ABC at 1.0 ns and a lower placement density each left it between -0.22 and -0.43 ns. The counter now forms both directions' next values and both reversal codes' low halves from registers a clock ahead, so the direction drives only a last select (Logic).
+
+**The calibration machine's clock took most of the logic's power.** Clocked freely, its flip-flops took most of 13.3 mW at the typical corner while CAL was low. Its clock now passes the kit's clock gate, shut while the machine is idle, and SELECT passes a latch (Loop timing, section Power).
+
+**The state registers reached the selects after the direction.** Each of the counter's state registers fed the step path's selects and also the next-state and low-half sums for both directions, and reached the selects 0.54 ns after the clock point at the slow corner, later than the direction (0.42 ns), while the benches carried 0.34 ns. A copy of the two state registers now drives the selects alone (0.31 ns), at 18 flip-flops and 1.7 mW more at the typical corner (Loop timing, section The logic through the stock flow).
+
 ## Core layout
 
 Figures from `signoff run signoff/tadc_core.toml` and from Magic's extraction of the drawn core.

@@ -29,7 +29,8 @@ The direction flip-flop's output reaches the counter last, a buffer after the st
 
 | Register | Bits | Reset | Meaning |
 |---|---|---|---|
-| up_state, down_state | 9 each | {128, 0} | next state {n, t} for an up and for a down step, both precomputed |
+| up_work, down_work | 9 each | {128, 0} | next state {n, t} for an up and for a down step, both precomputed; they feed the next states, the count and the low-half sums |
+| up_state, down_state | 9 each | {128, 0} | copy of up_work and down_work in `tadc_state_copy`, driving only the step path's selects |
 | direction | 1 | 0 | comparator captured at the edge (kit flip-flop, held reset while the count holds) |
 | release_sync | 2 | 11 | synchroniser of PD's release |
 | hold_count, running | 5, 1 | 0 | 16-cycle hold at mid-scale after the release |
@@ -53,7 +54,7 @@ The direction flip-flop's output reaches the counter last, a buffer after the st
 | select_held | 3 | none | SELECT, through a latch that is open while CLK is high |
 | corr | 13 | 0 | the register read on corr (free clock) |
 
-Yosys's generic synthesis of `tadc_digital` (`yosys -p "read_liberty -lib $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; read_slang rtl/tadc_digital.sv rtl/tadc_logic.sv rtl/tadc_counter.sv rtl/tadc_step.sv rtl/tadc_calibration.sv --top tadc_digital; synth -top tadc_digital -flatten; stat"`) gives 337 flip-flops besides the kit's direction flip-flop, and three latches: 82 flip-flops in `tadc_logic` and 255 in `tadc_calibration`, 117 of them the correction registers and their read, and the latches of SELECT. 234 of the machine's flip-flops sit behind its clock gate.
+Yosys's generic synthesis of `tadc_digital` (`yosys -p "read_liberty -lib $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; read_slang rtl/tadc_digital.sv rtl/tadc_logic.sv rtl/tadc_counter.sv rtl/tadc_step.sv rtl/tadc_calibration.sv --top tadc_digital; synth -top tadc_digital -flatten; stat"`) gives 337 flip-flops besides the kit's direction flip-flop, and three latches: 82 flip-flops in `tadc_logic` and 255 in `tadc_calibration`, 117 of them the correction registers and their read, and the latches of SELECT. 234 of the machine's flip-flops sit behind its clock gate. This generic run merges the selects' copy of the state registers with the work registers; the flow keeps it as a module of its own (SYNTH_KEEP_MODULES in flow/config.mk), 18 flip-flops more.
 
 ## Calibration
 
