@@ -55,7 +55,7 @@ def read_values(folder):
     values = {}
     with open(path) as handle:
         for entry in csv.DictReader(handle):
-            corner = entry["where"].split()[0]
+            corner = entry["where"].split()[0].rstrip(",")
             if corner not in CORNERS:
                 raise SystemExit(f"datasheet_table: {path}: no corner in '{entry['where']}'")
             try:

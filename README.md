@@ -19,10 +19,10 @@ An up/down counter drives an R-2R DAC as a triangular stair-step around the inpu
  CLK --> [tadc_clkgate] -- LCLK ------------------> [tadc_latch] double-tail, SR
  PD ---> [tadc_header] -- PDA to every block                 |  CMP
   |                                                          v
-  +-------------------------------------------------> [tadc_logic] SystemVerilog
-                                          redundant count, reversal capture, wake hold
+  +-------------------------------------------------> [tadc_digital] SystemVerilog
+                          redundant count, reversal capture, wake hold, calibration
                                                              |
-                                   D[7:0], T back to the drivers; CODE[9:0], VALID out
+                D[7:0], T back to the drivers; CODE[9:0], VALID, PILOT, CORR, CAL_DONE out
 ```
 
 The specification names a StrongARM latch with an SR output stage. tadc departs from it and uses a double-tail latch with a NAND SR stage, because at 1.08 V and -40 C the PMOS-input StrongARM's four-high stack left its cross-coupled pair below threshold: it took 0.93 ns to decide 1 mV at the latch input at ss_cold, against 0.75 ns for the double-tail latch, whose second stage regenerates from the full supply (schematic, design bench latch, recorded in Design failures, section Comparator at the slow corners, when the StrongARM was replaced; that circuit is no longer in the project, so no committed command makes these two figures now).
@@ -31,7 +31,7 @@ The DAC has 257 levels: the termination leg is switched like the other legs and 
 
 ## Results
 
-Every figure below comes from the extracted layout of tadc_core (ladder, switches, header, preamplifier, latch and clock gate, extracted by `make pex` with capacitance only), with the bias as a schematic beside it, the loop's step path in the kit's standard cells (the direction flip-flop, whose Q drives T, and the eight multiplexers of D7 to D0), and the rest of the logic in co-simulation. The run is `signoff run signoff/tadc.toml`, which holds each row at the corners it names; the typical corner is tt, VDDA = VDDD = 1.2 V, 27 C. `signoff run signoff/tadc_core.toml` judges the drawn core alone: DRC (clean), LVS (a match) and the ladder's DNL on the extraction, with a planted layout fault that the DNL row catches (Core layout). `make pex` prints the wiring of each comparator net against its budget (all 20 within). signoff's records of these runs (spec/values.csv) name their netlist "schematic", since the bias and the step path's kit cells are simulated from their netlists; each run's cells.spice holds tadc_core as "extracted by the project", and signoff/tadc_core.toml, which simulates the core alone, names the same extraction "layout". Runs lists every row and the run time of each, and Loop timing gives the period's budget at each corner.
+The transistor rows below come from the extracted layout of tadc_core (ladder, switches, header, preamplifier, latch and clock gate, extracted by `make pex` with capacitance only), with the bias as a schematic beside it, the loop's step path in the kit's standard cells (the direction flip-flop, whose Q drives T, and the eight multiplexers of D7 to D0), and the rest of the logic in co-simulation. The run is `signoff run signoff/tadc.toml`, which holds each row at the corners it names; the typical corner is tt, VDDA = VDDD = 1.2 V, 27 C. `signoff run signoff/tadc_core.toml` judges the drawn core alone: DRC (clean), LVS (a match) and the ladder's DNL on the extraction, with a planted layout fault that the DNL row catches (Core layout). `make pex` prints the wiring of each comparator net against its budget (all 20 within). signoff's records of these runs (spec/values.csv) name their netlist "schematic", since the bias and the step path's kit cells are simulated from their netlists; each run's cells.spice holds tadc_core as "extracted by the project", and signoff/tadc_core.toml, which simulates the core alone, names the same extraction "layout". Runs lists every row and the run time of each, and Loop timing gives the period's budget at each corner.
 
 | Row | Limit | At tt | Worst corner | Met |
 |---|---|---|---|---|
@@ -41,32 +41,51 @@ Every figure below comes from the extracted layout of tadc_core (ladder, switche
 | Wake above the range, 0.41 V (wake_over_range) | at most 400 ns | 372.5 ns | 372.5 ns, every corner | yes |
 | Wake through the carry at 192 (wake_carry) | at most 400 ns | | 215 ns, ss_cold and ss_hot | yes |
 | Wake with VDDD and VDDA apart (wake_logic_high, wake_logic_low) | at most 400 ns | | 220 ns, ss_cold | yes |
-| Mean code of eight DC inputs (dc_error) | at most 2 LSB | 0.7 LSB | 1.19 LSB, ss_cold, ss_hot and ff_hot | yes |
+| Mean code of eight DC inputs (dc_error) | at most 2 LSB | 0.7 LSB | 1.18 LSB, ss_cold, ss_hot and ff_hot | yes |
 | Mean code on level 128.0 (dc_on_level) | at most 2 LSB | 0.5 LSB | 0.5 LSB, every corner | yes |
 | Worst DNL, mean + 3 sigma of 40 samples (dnl_mc) | at most 0.5 LSB | 0.434 LSB | | yes |
-| Power-down current (pd_current) | at most 2 uA | | 1.62 uA, ff_hot | yes |
+| Power-down current (pd_current) | at most 2 uA | | 1.63 uA, ff_hot | yes |
 | Power-down current, VDDD and VDDA apart (pd_logic_high, pd_logic_low) | at most 2 uA | | 1.67 uA, ff_hot | yes |
-| Active power (active_power) | at most 0.8 mW | 0.596 mW | | yes |
+| Active power (active_power) | at most 0.8 mW | 0.597 mW | | yes |
 | Bias start-up at -40 and 125 C (bias_start, schematic) | at most 100 ns | 20.2 ns | 31.2 ns, ss_cold | yes |
 | Bias start-up from a VDDA ramp (bias_ramp_start, schematic) | at most 100 ns | 0 ns | 0 ns | yes |
-| Slew-limited bandwidth (slew_bw, stretch) | at least 499.3 kHz | | 487.17 kHz, ss_cold and ss_hot | no |
-| Steady triangle (dc_triangle) | at most 1 LSB | 2 LSB at code 240.3 | 2 LSB at 5 of the 32 inputs | no |
+| SNDR, 100 kHz at 90 % of full scale (sndr, model) | at least 40 dB | 45.46 dB | 44.78 dB, ss_hot | yes |
+| SNDR, stretch (sndr_stretch, model) | at least 44 dB | 45.46 dB | 44.78 dB, ss_hot | yes |
+| SNDR, five mismatch samples (sndr_mismatch, model) | at least 40 dB | 45.33 dB | | yes |
+| Model against the extracted loop on a ramp (agreement) | at most 1 LSB rms | 0.18 LSB | 0.40 LSB, ss_cold | yes |
+| Model's mean code against the extracted loop's (model_dc) | at most 0.5 LSB | 0.5 LSB | 0.5 LSB, tt, ss_hot and ff_hot | yes |
+| Logic against the model (logic_bench) | 0 failures | 0 in 28 cases | | yes |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | | yes |
+| Routed logic: violations, setup, hold (flow_violations, flow_setup, flow_hold) | 0, at least 0 ns, at least 0 ns | 0, 0.000 ns, 0.086 ns | | yes |
+| Slew-limited bandwidth (slew_bw, stretch) | at least 499.3 kHz | | 495.74 kHz, ss_cold and ss_hot | no |
+| Steady triangle (dc_triangle) | at most 1 LSB | 2 LSB at code 240.3 | 2 LSB at 7 of the 32 inputs | no |
 | Steady triangle on level 128.0 (dc_triangle_on_level) | at most 1 LSB | 1 LSB | 1 LSB, every corner | yes |
 | Steady triangle, 8 mismatch samples (dc_triangle_mismatch) | at most 1 LSB | 2 LSB in 2 of the 8 samples | | no |
+| Triangle height, model against the extracted loop (model_dc_triangle, stretch) | 0 inputs differ | 1 | 3 of 36 inputs | no |
 
-The bias rows simulate the bias cell alone, which stays a schematic. The logic bench against the model (logic_bench, 0 failures in 28 cases) and the reset test in Icarus (logic_reset, 0 unknown outputs) come from the RTL with the kit's cell models, and Logic describes them with the calibration machine. The routed logic (`make flow`, tadc_digital through the kit's stock OpenROAD flow, timed on its extracted parasitics) has no routing violation and meets setup (0.000 ns, at the SELECT latch, which lends time to CORR) and hold (0.086 ns) at the slow and fast corners with a 5 % derate, and takes 7.07 mW at the typical corner while the calibration machine is idle behind its clock gate (Loop timing, section The logic through the stock flow). The model's SNDR (row sndr, with its stretch row and its mismatch row sndr_mismatch) comes from the error model, whose parameters come from block runs of the extracted core at each corner (Error model). Those rows, the rows above that are not met, and every other part not built yet are on the pending list (signoff/pending), which CI prints.
+These figures come from one run of `signoff run signoff/tadc.toml` in CI's script on a clean clone of this revision, which ended in SIGNOFF OPEN with dc_triangle and dc_triangle_mismatch open; `signoff run signoff/tadc_core.toml` ended in SIGNOFF PASS. The datasheet (doc/datasheet.md) gives every row at each corner with its source, the comparator's offset and noise, and the plots. The bias rows simulate the bias cell alone, which stays a schematic. The logic rows come from the RTL with the kit's cell models in Icarus, and Logic describes them with the calibration machine. The flow rows come from the routed logic (`make flow`, tadc_digital through the kit's stock OpenROAD flow, timed on its extracted parasitics at the slow and fast corners with a 5 % derate); the worst setup slack, 0.000 ns, is the SELECT latch's, which lends time to CORR, and the logic takes 7.07 mW at the typical corner while the calibration machine is idle behind its clock gate (Loop timing, section The logic through the stock flow). The SNDR rows come from the error model, whose parameters come from block runs of the extracted core at each corner (Error model).
+
+The ladder draws up to 259 uA from a reference at tt (210 to 281 uA over the corners), so each ohm of source resistance in series with each reference moves the code by up to 0.142 LSB at tt (0.11 to 0.15 LSB over the corners; rows reference_current and reference_error, extracted core).
+
+The rows not met, and every part not built yet, are on the pending list (signoff/pending), which CI prints.
 
 ## Ports
 
 | Port | Direction | Level | Meaning |
 |---|---|---|---|
 | VDDA, VSSA | supply | 1.08 to 1.32 V | analog supply and ground |
+| VDDD | supply | 1.08 to 1.32 V | logic supply |
 | VREFP, VREFN | input | 0.40 V, 0.10 V | references from the board; the ladder spans them |
 | VIN | input | 0.10 to 0.40 V | converted input |
 | CLK | input | VDDD | 400 MHz clock; the count updates on its rising edge, the latch fires on its falling edge |
 | PD | input | VDDD | power-down, high to power down; the count holds at mid-scale |
 | CODE[9:0] | output | VDDD | sum of the last maximum and minimum of the count, so CODE/2 = (VIN - VREFN)/LSB |
 | VALID | output | VDDD | high from the second reversal after the wake hold |
+| CAL | input | VDDD | high to run the eight-pilot calibration |
+| SELECT[2:0] | input | VDDD | correction register shown on CORR |
+| PILOT[2:0] | output | VDDD | pilot to apply to VIN while CAL is high |
+| CORR[12:0] | output | VDDD | stored error of pilot SELECT, signed, in sixteenths of an LSB |
+| CAL_DONE | output | VDDD | high once all eight errors are stored |
 
 After PD falls, the logic synchronises the release with two flip-flops, holds the count at mid-scale for 16 cycles while the bias settles, and then tracks at one LSB a cycle. The first step sets the direction; VALID rises at the second reversal. A step that the range blocks (down at 0, up at 256) counts as a reversal and loads both extremes, so the code saturates at 0 and 512.
 
@@ -94,7 +113,7 @@ Other targets run one part:
 | `make model-calibration` | what calibration gains at MODEL_CORNER over five mismatch samples |
 | `make picture` | the core's layout picture for the documents |
 
-`python3 scripts/datasheet_plots.py build/signoff/tadc/spec doc` draws the datasheet's plots from a whole run of `signoff run signoff/tadc.toml`.
+`python3 scripts/datasheet_plots.py build/signoff/tadc/spec doc` draws the datasheet's plots, and `python3 scripts/datasheet_table.py build/signoff/tadc/spec` prints its table of characteristics, from a whole run of `signoff run signoff/tadc.toml`.
 
 The leaf cells were sized on design benches, which CI does not run. Run one with `signoff sim benches/design.toml BENCH --corner CORNER` (for example `timing`, which measures each segment of the loop's timing at one corner).
 

@@ -71,7 +71,89 @@ While CAL is high, the logic runs eight windows of 1024 clocks, one for each pil
 
 ## Characteristics
 
-{{CHARACTERISTICS}}
+The corners are those of the sign-off configuration: tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C) and ff_hot (ff, 1.32 V, 125 C), with VDDD equal to VDDA and the kit's worst-case or best-case resistors, capacitors and HBTs with each process corner. The rows wake_logic_high, wake_logic_low, pd_logic_high and pd_logic_low set VDDD and VDDA to opposite ends of their range.
+
+Every figure below comes from one run of `signoff run signoff/tadc.toml` in CI's script (`bash .ci/run`) on a clean clone of this revision, which ended in SIGNOFF OPEN: every row is met except dc_triangle and dc_triangle_mismatch, which the pending list holds with their causes. The table is made from that run's records by `python3 scripts/datasheet_table.py build/signoff/tadc/spec`; each cell is the worst figure at that corner over the row's inputs or mismatch samples. "Extracted core" means the layout of tadc_core as `make pex` extracts it (capacitance only), with the bias as a schematic beside it, the step path in the kit's standard cells from their SPICE netlists and the rest of the logic in co-simulation; signoff's own records call these runs "schematic" because of the netlists beside the core. The logic rows have no process corner and the flow rows time the routed logic at its own Liberty corners, so their figure stands in the tt column.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Met |
+|---|---|---|---|---|---|---|---|
+| wake_tt | at most 400 ns | 215 |  |  |  | extracted core | yes |
+| wake | at most 400 ns | 215 | 215 | 215 | 215 | extracted core | yes |
+| dc_error | at most 2 LSB | 0.7 (worst of 8) | 1.183 (worst of 8) | 1.183 (worst of 8) | 1.183 (worst of 8) | extracted core | yes |
+| dnl_mc | at most 0.5 LSB | 0.4344 (worst of 2) |  |  |  | extracted core | yes |
+| pd_current | at most 2 uA |  |  |  | 1.625 | extracted core | yes |
+| active_power | at most 0.8 mW | 0.5968 |  |  |  | extracted core | yes |
+| counter_power | reported (stretch) | 7074 |  |  |  | routed logic, its own slow, fast and typical corners | reported |
+| bias_start | at most 100 ns | 20.22 (worst of 2) | 31.18 (worst of 2) | 31.18 (worst of 2) | 11.2 (worst of 2) | schematic of the bias | yes |
+| sndr | at least 40 dB | 45.46 | 45.63 | 44.78 | 44.89 | model, parameters from the extracted core | yes |
+| sndr_stretch | at least 44 dB (stretch) | 45.46 | 45.63 | 44.78 | 44.89 | model, parameters from the extracted core | yes |
+| sndr_mismatch | at least 40 dB | 45.33 (worst of 5) |  |  |  | model, parameters from the extracted core | yes |
+| agreement | at most 1 LSB | 0.1759 | 0.3983 | 0.3734 | 0.2182 | extracted core against the model | yes |
+| slew_bw | at least 499.3 kHz (stretch) |  | 495.7 | 495.7 |  | extracted core | no |
+| logic_bench | at most 0 | 0 |  |  |  | RTL in Icarus | yes |
+| logic_reset | at most 0 | 0 |  |  |  | RTL in Icarus | yes |
+| flow_violations | at most 0 | 0 |  |  |  | routed logic, its own slow, fast and typical corners | yes |
+| flow_setup | at least 0 ns | 0 |  |  |  | routed logic, its own slow, fast and typical corners | yes |
+| flow_hold | at least 0 ns | 0.0864 |  |  |  | routed logic, its own slow, fast and typical corners | yes |
+| wake_ends | at most 400 ns | 372.5 (worst of 2) | 372.5 (worst of 2) | 372.5 (worst of 2) | 372.5 (worst of 2) | extracted core | yes |
+| wake_near_ends | at most 400 ns | 367.5 (worst of 2) | 365 (worst of 2) | 365 (worst of 2) | 367.5 (worst of 2) | extracted core | yes |
+| wake_carry | at most 400 ns |  | 215 | 215 |  | extracted core | yes |
+| wake_logic_high | at most 400 ns |  | 215 |  | 215 | extracted core | yes |
+| wake_logic_low | at most 400 ns |  | 220 |  | 215 | extracted core | yes |
+| pd_logic_high | at most 2 uA |  | 0.0112 |  | 1.388 | extracted core | yes |
+| pd_logic_low | at most 2 uA |  | 0.001711 |  | 1.674 | extracted core | yes |
+| wake_over_range | at most 400 ns | 372.5 | 372.5 | 372.5 | 372.5 | extracted core | yes |
+| dc_triangle | at most 1 LSB | 2 (worst of 8) | 2 (worst of 8) | 2 (worst of 8) | 2 (worst of 8) | extracted core | no |
+| dc_triangle_on_level | at most 1 LSB | 1 | 1 | 1 | 1 | extracted core | yes |
+| dc_triangle_mismatch | at most 1 LSB | 2 (worst of 8) |  |  |  | extracted core | no |
+| dc_on_level | at most 2 LSB | 0.5 | 0.5 | 0.5 | 0.5 | extracted core | yes |
+| bias_before_hold | at most 45 ns | 20.22 (worst of 2) | 31.18 (worst of 2) | 31.18 (worst of 2) | 11.2 (worst of 2) | schematic of the bias | yes |
+| bias_ramp_start | at most 100 ns | 0 (worst of 2) | 0 (worst of 2) | 0 (worst of 2) | 0 (worst of 2) | schematic of the bias | yes |
+| reference_current | reported (stretch) | 259.3 | 220.4 | 210.4 | 281.2 | extracted core | reported |
+| reference_error | reported (stretch) | 0.1424 | 0.1181 | 0.112 | 0.1544 | extracted core | reported |
+| model_dc | at most 0.5 LSB | 0.5 (worst of 9) | 0.0167 (worst of 9) | 0.5 (worst of 9) | 0.5 (worst of 9) | model against the extracted core | yes |
+| model_dc_triangle | at most 0 (stretch) | 1 (worst of 9) | 0 (worst of 9) | 1 (worst of 9) | 1 (worst of 9) | model against the extracted core | no |
+
+Rows marked (stretch) gate nothing: slew_bw and model_dc_triangle are missed and listed on the pending list; counter_power, reference_current and reference_error are reported only.
+
+### Conversion
+
+| Figure | Value | Source and run |
+|---|---|---|
+| Code at a steady input | CODE/2 within 1.18 LSB of the input at the eight inputs 16.3 to 240.3 LSB, at every corner | extracted core, rows dc_error and dc_on_level |
+| Steady triangle | one LSB at 25 of 32 inputs; two LSB at 7 (144.3 at ss_hot, 176.3 at ss_cold and ss_hot, 208.3 at ff_hot, 240.3 at tt, ss_cold and ss_hot) | extracted core, row dc_triangle |
+| Wake to a valid code, 3/4 scale | 215 ns at every corner | extracted core, rows wake_tt and wake |
+| Wake at 0.10 and 0.40 V | 372.5 ns | extracted core, row wake_ends |
+| Slew-limited bandwidth, full-scale sine | 495.74 kHz at ss_cold and ss_hot (ideal loop: 499.3 kHz) | extracted core, row slew_bw |
+| SNDR, 100 kHz at 90 % of full scale | 44.78 dB (ss_hot) to 45.63 dB (ss_cold); 45.33 to 45.49 dB over five mismatch samples at tt | model, rows sndr and sndr_mismatch |
+| Worst DNL of the ladder, mean + 3 sigma of 40 samples | 0.434 LSB | extracted core, row dnl_mc |
+| Worst INL of the ladder, up path | 0.65 (ss_hot) to 1.20 LSB (ff_hot) | extracted core, the model bench's static run |
+
+The SNDR record is taken from the model: a 100 kHz sine at 90 % of full scale about mid-scale, 400 lead cycles and then 8 whole periods (32000 cycles), CODE/2 read at every rising clock edge after VALID, SNDR over DC to f_clk/2 with a four-term Blackman-Harris window. The model's parameters come from block runs of the extracted core at the same corner (Error model). On a quarter-range ramp in 500 ns the model and the extracted core's loop differ by 0.18 (tt) to 0.40 LSB rms (ss_cold), clock by clock after VALID (row agreement).
+
+### Comparator offset and noise
+
+| Figure | Value | How it was made |
+|---|---|---|
+| Offset of the clocked comparator, no mismatch | -0.34 (ss_cold) to -0.54 LSB (ff_hot), -0.40 to -0.63 mV | the model bench's clocked run of the extracted comparator: VIN stepped in staircases about the trip point, the latch's decisions read each cycle |
+| Offset under mismatch, five samples at tt | -7.37, -0.99, -2.54, -2.29 and +2.24 LSB | the same run in each of sndr_mismatch's fixed-seed samples |
+| Offset under mismatch, eight samples at tt | sigma 4.0 mV (3.4 LSB), mean -2.3 mV | design bench comparator_mismatch on the schematic, before the latch was resized and the wire loads added (Runs) |
+| Input-referred noise of VIN's 5 kohm source, the ladder and the preamplifier | 0.40 (ss_cold) to 0.51 LSB rms (ss_hot) | .noise of the extracted core's preamplifier output, 10 kHz to 20 GHz, divided by its gain |
+| Latch noise, estimate | 0.30 to 0.35 LSB rms | kT/C on each of the first stage's integrating nodes with their extracted wiring capacitance alone, referred through the preamplifier's gain; ngspice has no periodic noise analysis, and the estimate is high because it leaves out the devices' own capacitance |
+
+The offset under mismatch is several LSB and moves each part's code by that much; the calibration measures and stores it (section Calibration). The model with the calibration's corrections brings the worst of five mismatch samples at ss_cold within 0.40 LSB of the input, from up to 8.02 LSB before (`make model-calibration`, Error model, section Calibration).
+
+### References
+
+The ladder draws at most 210 uA (ss_hot) to 281 uA (ff_hot) from a reference, 259 uA at tt, over its 257 levels. A source resistance in series with each reference drops VREFP and lifts VREFN by its current, so each ohm of it moves the level that moves most by 0.11 to 0.15 LSB (0.142 LSB at tt), and the code with it. The benches drive each reference through 5 ohm. Both figures come from the extracted ladder's static sweep (rows reference_current and reference_error).
+
+### Power
+
+| Figure | Value | Source |
+|---|---|---|
+| Active power from VDDA and the references, tt | 0.597 mW | extracted core, row active_power |
+| Power-down current, ff_hot | 1.63 uA; 1.67 uA with VDDD at 1.08 V and VDDA at 1.32 V | extracted core, rows pd_current and pd_logic_low |
+| Logic power at 400 MHz, typical Liberty corner | 7.07 mW tracking with the calibration idle; 16.43 mW calibrating | routed logic, OpenROAD's report_power, row counter_power (Loop timing, section Power) |
 
 ## Departures from the specification
 
@@ -79,4 +161,24 @@ The specification names a StrongARM latch with an SR output stage. tadc uses a d
 
 ## Plots
 
-{{PLOTS}}
+The plots are made by `python3 scripts/datasheet_plots.py build/signoff/tadc/spec doc` from the same run's records, and the layout by `make picture`.
+
+![Transfer curve, DNL and INL of the extracted ladder at tt over 40 mismatch samples](datasheet_ladder.png)
+
+The extracted ladder's levels at tt over the 40 samples of row dnl_mc.
+
+![Wake at 3/4 scale at ss_cold](datasheet_wake.png)
+
+A wake at 3/4 scale at ss_cold, the corner that converts last (all four corners take 215 ns): the count holds at mid-scale through the synchroniser and the 16-cycle hold, climbs one LSB a cycle and turns at the input.
+
+![Model spectrum at ss_hot](datasheet_spectrum.png)
+
+The model's spectrum at ss_hot, the corner of the lowest SNDR, 44.8 dB.
+
+![Bias start-up at -40 and 125 C](datasheet_bias.png)
+
+The bias current after the release of power-down at -40 and 125 C, at the slow and fast process corners (schematic of the bias, row bias_start).
+
+![Layout of tadc_core](tadc_core_layout.png)
+
+The drawn core, 375.8 x 123.4 um: the ladder and its switches, the header, the preamplifier, the latch and the clock gate.

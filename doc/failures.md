@@ -128,6 +128,8 @@ Figures from `signoff sim signoff/tadc.toml BENCH --corner CORNER` with signoff/
 
 **The mid-scale carry loses a step on the slew ramp.** On the extracted core the slew bench at ss_cold and ss_hot loses one step at the carry from 127 to 128: the count returns from 129 to 128 with the input at 132, the slope falls to 0.976 LSB a cycle and the bandwidth to 487.17 kHz against the 499.3 kHz bound (a stretch row; it was 499.31 kHz on the schematic). The drawn leg nets settle more slowly than the schematic's estimates, and the latch fires before the carry's residue has passed the preamplifier. A 3 um clock-gate pull-up (was 4 um) moved the latch edge 0.05 ns later: the slew bench reached 499.31 kHz at ss_cold but still lost the step at ss_hot, eight of the 32 dc inputs ran a 2-LSB triangle in place of five, and the schematic's timing bench kept only 0.13 and 0.16 ns of the period at ss_cold and ss_hot. The pull-up went back to 4 um, and the slew row stays on the pending list.
 
+**The step path's buffer and the flow's delays moved the 2-LSB inputs.** In CI's run after the step path took its direction buffer and the benches the flow's state delays and T's load, the slew figure rose to 495.74 kHz at ss_cold and ss_hot (the count climbs 86 LSB in 88 cycles of the ramp), while dc_triangle held one LSB at 25 of the 32 inputs in place of 27: code 144.3 at ss_hot and 208.3 at ff_hot now run two LSB, and the model gives one LSB at these and at 240.3 at tt. No attempt was spent on them: dc_triangle has its three recorded attempts and waits, with the comparator's memory, until the whole specification is built.
+
 ## Error model and its benches
 
 Figures from the model, with parameters from block runs of the extracted core (`signoff sim signoff/tadc.toml model --corner CORNER`), and from the dc and slew benches on the extracted core.

@@ -85,31 +85,46 @@ and over mismatch samples with `--samples 5`.
 
 ## Results
 
-Every figure below comes from the model, with parameters from block runs of the extracted core (the bias and the step path's kit cells from their netlists; signoff names such runs "schematic" because of them). Each corner's row is one run of `signoff sim signoff/tadc.toml model --corner CORNER --samples 0 -j 1 --out build/runs/model_CORNER`, without mismatch, on one core of a machine that other work shared.
+Every figure below comes from the model, with parameters from block runs of the extracted core (the bias and the step path's kit cells from their netlists; signoff names such runs "schematic" because of them), in one run of `signoff run signoff/tadc.toml` in CI's script on a clean clone, with eight runs at a time. A single corner runs with the command in section The model bench.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| sndr_db (rows sndr, at least 40 dB, and sndr_stretch, 44 dB) | 45.45 | 45.61 | 44.78 | 44.90 |
-| SNDR without noise (dB) | 49.61 | 50.60 | 50.73 | 49.49 |
-| offset (LSB) | -0.430 | -0.339 | -0.358 | -0.539 |
-| hysteresis (LSB) | -0.005 | -0.052 | -0.052 | -0.004 |
+| sndr_db (rows sndr, at least 40 dB, and sndr_stretch, 44 dB) | 45.46 | 45.63 | 44.78 | 44.89 |
+| SNDR without noise (dB) | 49.63 | 50.37 | 50.70 | 49.51 |
+| offset (LSB) | -0.430 | -0.340 | -0.366 | -0.539 |
+| hysteresis (LSB) | -0.010 | -0.070 | -0.080 | -0.009 |
 | noise from .noise (LSB rms) | 0.437 | 0.405 | 0.511 | 0.494 |
 | latch noise, estimate (LSB rms) | 0.296 | 0.308 | 0.349 | 0.306 |
-| memory m | 0.016 | 0.130 | 0.133 | 0.018 |
-| decision time at 0.1 LSB, latch edge to CMP (ns) | 0.326 | 0.587 | 0.550 | 0.237 |
-| decision tau (ns) | 0.028 | 0.063 | 0.054 | 0.021 |
-| deadline after the latch edge (ns) | 1.034 | 0.925 | 0.919 | 1.104 |
-| clock to T (ns) | 0.262 | 0.414 | 0.404 | 0.185 |
+| memory m | 0.018 | 0.115 | 0.130 | 0.022 |
+| decision time at 0.1 LSB, latch edge to CMP (ns) | 0.324 | 0.609 | 0.562 | 0.234 |
+| decision tau (ns) | 0.028 | 0.065 | 0.054 | 0.021 |
+| deadline after the latch edge (ns) | 1.033 | 0.923 | 0.918 | 1.104 |
+| clock to T (ns) | 0.267 | 0.421 | 0.411 | 0.190 |
 | ladder's worst DNL, up path (LSB) | 0.395 | 0.327 | 0.264 | 0.416 |
 | ladder's worst INL, up path (LSB) | 1.083 | 0.750 | 0.654 | 1.202 |
-| block runs, wall time (s) | 116 | 134 | 108 | 91 |
-| whole bench, wall time (s) | 120 | 138 | 112 | 95 |
+| whole bench, wall time (s) | 83 | 102 | 79 | 85 |
 
-sndr and sndr_stretch are met at all four corners; the worst is ss_hot, 44.78 dB. The model itself takes under half a second; the block runs take the rest, the static run 60 s and the clocked run about 55 s at ss_cold. That is over the 90 s that the block runs were sized for, because both paths of the ladder are swept in full.
+sndr and sndr_stretch are met at all four corners; the worst is ss_hot, 44.78 dB. The model itself takes under half a second; the block runs take the rest.
 
-The offset is the clocked comparator's: the static trip point of the preamplifier is within 0.001 LSB of the level, and the clocked trip point sits 0.34 to 0.54 LSB below it, with VIN through its 5 kohm source and VDAC held by the ladder. No decision comes near its deadline at these corners: the smallest input that decides in time is below 0.001 LSB.
+The offset is the clocked comparator's: the static trip point of the preamplifier is within 0.001 LSB of the level, and the clocked trip point sits 0.34 to 0.54 LSB below it, with VIN through its 5 kohm source and VDAC held by the ladder. No decision comes near its deadline at these corners.
 
-The table's runs used staircases from -2.5 to +2.5 LSB. With them, the mismatch samples at ss_cold (`--samples 5`) gave 45.53 dB for sample 2, whose clocked offset is -3.22 LSB, but sample 1 failed: its up staircase never changed decision, so its trip point lay beyond 2.5 LSB and the bench exited with that message. The staircases now reach 8 LSB; the mismatch samples have not been run again with them, so sndr_mismatch stays on the pending list. With them, the ss_cold run without mismatch (`--out build/runs/model_ss_cold_wide`) gave 45.65 dB, an offset of -0.340 LSB and a memory of 0.109, in 154 s, of which the clocked run took 90 s; the other corners have not been run again.
+sndr_mismatch runs the same bench in five fixed-seed mismatch samples at tt, where the ladder's levels and the comparator's offset are the sample's own:
+
+| Sample | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|
+| sndr_db | 45.36 | 45.49 | 45.33 | 45.36 | 45.45 |
+| offset (LSB) | -7.37 | -0.99 | -2.54 | -2.29 | 2.24 |
+| memory m | -0.193 | 0.034 | 0.036 | 0.047 | 0.068 |
+
+SNDR ignores an offset, so the samples' SNDR stays within 0.2 dB of the corner's. Sample 1's memory comes out negative, with a hysteresis of +0.32 LSB beside its -7.4 LSB offset; this run did not look into why.
+
+## Agreement with the transistors
+
+Two benches compare the model with the extracted core's loop. Both run the model without noise, because the transistors' devices are silent in transient, and both measure the model's parameters at the corner in the same run, never from the loop they are compared with.
+
+The agreement bench (`agree`, model/agree_bench.py with benches/agree.sp) runs the extracted loop on the quarter-range ramp, code 127.5 to 191.5 in 500 ns, and the model on the same input, with the parameters measured at code 160. The decision that edge k takes was made at the latch instant of the cycle before, so the model takes the record's input one cycle earlier. CODE/2 is compared clock by clock from the later VALID on, over 208 to 210 cycles. Row agreement (at most 1 LSB rms): 0.176 LSB at tt, 0.398 at ss_cold, 0.373 at ss_hot and 0.218 at ff_hot; at every corner the largest difference in a cycle is 1.0 LSB.
+
+The dc bench (model/dc_bench.py) converts each steady input on the extracted loop and then runs the model on the same cycles with parameters measured near that input (`measure_near`, section Parameters and how they are measured). Row model_dc compares the mean codes at the eight dc inputs and level 128.0 at every corner: 0 LSB at 30 of the 36 inputs, 0.017 LSB at three, and 0.5 LSB at tt 240.3, ss_hot 144.3 and ff_hot 208.3, the limit. The stretch row model_dc_triangle counts the inputs whose triangle differs: the same three, where the extracted loop runs two LSB and the model one. The other four 2-LSB inputs of dc_triangle (ss_cold 176.3 and 240.3, ss_hot 176.3 and 240.3) the model gives as two. The three that differ stay on the pending list as a listed miss.
 
 ## Longer records
 

@@ -4,34 +4,33 @@ The rows of signoff/tadc.toml simulate the extracted layout of tadc_core: the la
 
 ## Rows of the specification
 
-From `signoff run signoff/tadc.toml` (extracted core, every corner the row names), in CI's script on a clean clone (Run time, section CI's run on the extracted core).
+From `signoff run signoff/tadc.toml` (extracted core, every corner the row names), in CI's script on a clean clone (Run time, section CI's run on the extracted core). The datasheet gives each row at each corner.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
 | wake_tt | at most 400 ns | 215 ns | tt |
 | wake | at most 400 ns | 215 ns | every corner |
-| dc_error | at most 2 LSB | 0.2 to 1.19 LSB | ss_cold and ss_hot at code 208.3, ff_hot at code 240.3 |
+| dc_error | at most 2 LSB | 0.2 to 1.18 LSB | ss_cold and ss_hot at code 208.3, ff_hot at code 240.3 |
 | dnl_mc | at most 0.5 LSB | 0.434 LSB, mean plus three sigma of 40 samples | tt |
-| pd_current | at most 2 uA | 1.62 uA | ff_hot |
-| active_power | at most 0.8 mW | 0.596 mW | tt |
-| bias_start (schematic of the bias) | at most 100 ns | 8.9 to 31.2 ns | ss, -40 C |
-| slew_bw (stretch) | at least 499.3 kHz | 487.17 kHz, missed: the ramp loses one step at the mid-scale carry | ss_cold and ss_hot |
+| pd_current | at most 2 uA | 1.63 uA | ff_hot |
+| active_power | at most 0.8 mW | 0.597 mW | tt |
+| bias_start (schematic of the bias) | at most 100 ns | 11.2 to 31.2 ns | ss, -40 C |
+| sndr (model) | at least 40 dB | 44.78 to 45.63 dB | ss_hot |
+| sndr_stretch (model, stretch) | at least 44 dB | 44.78 dB | ss_hot |
+| sndr_mismatch (model, five samples) | at least 40 dB | 45.33 to 45.49 dB | tt, sample 3 |
+| agreement (extracted loop against the model) | at most 1 LSB | 0.18 to 0.40 LSB rms | ss_cold |
+| slew_bw (stretch) | at least 499.3 kHz | 495.74 kHz, missed: the count climbs 86 LSB in 88 cycles of the ramp | ss_cold and ss_hot |
+| counter_power (stretch, reported) | none | 7074 uW at the typical Liberty corner, calibration machine idle behind its clock gate | |
 
-The logic rows come from the RTL with the kit's cell models in Icarus, with `signoff sim signoff/tadc.toml logic --corner tt --samples 0 -j 1` (9.2 s) and `signoff sim signoff/tadc.toml reset --corner tt --samples 0 -j 1` (2.1 s), outside CI's run above. They have no corner.
+The logic rows come from the RTL with the kit's cell models in Icarus, and the flow's rows from the routed logic at its own slow, fast and typical corners; signoff runs them in the same run, under the corner tt.
 
 | Row | Limit | Result |
 |---|---|---|
 | logic_bench (against the model) | 0 failures | 0 in 28 cases |
 | logic_reset | 0 unknown outputs | 0 |
-
-The flow's rows come from `signoff sim signoff/tadc.toml flow --corner tt --samples 0 -j 1` (routed logic, its own slow and fast corners, 7 min 6 s on 2 cores):
-
-| Row | Limit | Result |
-|---|---|---|
 | flow_violations | 0 | 0 |
-| flow_setup | at least 0 ns | 0.000 ns at the SELECT latch, which lends time to CORR; 0.02 ns at the slowest flip-flop, slow corner |
-| flow_hold | at least 0 ns | 0.110 ns, fast corner |
-| counter_power (stretch, reported) | none | 5376 uW at the typical corner, calibration machine idle behind its clock gate |
+| flow_setup | at least 0 ns | 0.000 ns at the SELECT latch, which lends time to CORR; 0.001 ns at the slowest flip-flop, slow corner |
+| flow_hold | at least 0 ns | 0.086 ns, fast corner |
 
 ## The project's own rows
 
@@ -43,12 +42,16 @@ The flow's rows come from `signoff sim signoff/tadc.toml flow --corner tt --samp
 | wake_carry | at most 400 ns | 215 ns at code 193.3 from below | ss_cold and ss_hot |
 | wake_logic_high, wake_logic_low | at most 400 ns | 215 to 220 ns | ss_cold, VDDD 1.08 V with VDDA 1.32 V |
 | pd_logic_high, pd_logic_low | at most 2 uA | 1.39 and 1.67 uA at ff_hot | ff_hot, VDDD 1.08 V with VDDA 1.32 V |
-| dc_triangle | at most 1 LSB | 1 LSB at 27 of the 32 inputs; 2 LSB at code 176.3 at ss_cold and ss_hot and at code 240.3 at tt, ss_cold and ss_hot, missed | ss_cold, ss_hot, tt |
+| dc_triangle | at most 1 LSB | 1 LSB at 25 of the 32 inputs; 2 LSB at code 144.3 at ss_hot, 176.3 at ss_cold and ss_hot, 208.3 at ff_hot and 240.3 at tt, ss_cold and ss_hot, missed | every corner |
 | dc_triangle_on_level | at most 1 LSB | 1 LSB | every corner |
-| dc_triangle_mismatch | at most 1 LSB | 1 LSB in 6 of 8 samples, 2 LSB in samples 2 and 7, missed | tt, code 144.3, 8 samples |
+| dc_triangle_mismatch | at most 1 LSB | 1 LSB in 6 of 8 samples, 2 LSB in samples 6 and 7, missed | tt, code 144.3, 8 samples |
 | dc_on_level | at most 2 LSB | 0.5 LSB | every corner |
 | bias_before_hold (schematic of the bias) | at most 45 ns | 31.2 ns | ss, -40 C |
 | bias_ramp_start (schematic of the bias) | at most 100 ns | 0 ns: the bias is within 5 % before VDDA ends its 1 us ramp, at -40 and 125 C | every corner |
+| model_dc (model against the extracted loop) | at most 0.5 LSB | 0 to 0.5 LSB at the eight dc inputs and level 128.0 | tt 240.3, ss_hot 144.3, ff_hot 208.3 |
+| model_dc_triangle (stretch) | 0 inputs differ | 3 of 36 inputs: the model gives one LSB where the extracted loop gives two, missed | tt 240.3, ss_hot 144.3, ff_hot 208.3 |
+| reference_current (stretch, reported) | none | 210.4 to 281.2 uA, 259.3 uA at tt | ff_hot |
+| reference_error (stretch, reported) | none | 0.112 to 0.154 LSB for each ohm in series with each reference, 0.142 at tt | ff_hot |
 
 ## Loop timing
 
@@ -85,17 +88,19 @@ The latch, comparator_offset and comparator_mismatch benches instantiate the clo
 
 ## Run time
 
-CI runs `signoff run` on every configuration in signoff/, and the loop benches (dc, wake, slew, power and pd, each the whole converter with its step path in transistors) take nearly all of it. The rows of signoff/tadc.toml run 44 dc runs, 30 wake runs, 5 pd runs, 2 slew runs and one power run. Once tadc_core has its layout key, each of them simulates the extraction, which costs about 1.3 times the schematic at tt and up to twice at ss_cold.
+CI runs `signoff run` on every configuration in signoff/, and the loop benches (dc, wake, slew, power and pd, each the whole converter with its step path in transistors) take nearly all of it. The rows of signoff/tadc.toml run 44 dc runs, 30 wake runs, 5 pd runs, 2 slew runs and one power run of the loop, 4 agreement runs, 9 model benches of block runs, 44 ladder sweeps, the bias runs, the logic benches and the flow. Every transistor run simulates the extraction, which costs about 1.3 times the schematic at tt and up to twice at ss_cold.
 
 ### Run lengths
 
 | Bench | Run | What its figure needs |
 |---|---|---|
-| dc | release at 20 ns, 70 ns of synchroniser and hold, 2.5 ns for each LSB from mid-scale, then a 100 ns tail (was 190 ns) | The mean of CODE/2 over at least 8 reversal codes after VALID (was 16) and the triangle over the same cycles. A steady triangle of h LSB turns every h cycles and gives the same code at every reversal, so 8 codes, four periods, make a sound mean; the 100 ns tail leaves 10 of them for a 4-LSB triangle. |
+| dc | release at 20 ns, 70 ns of synchroniser and hold, 2.5 ns for each LSB from mid-scale, then a 60 ns tail (was 190 ns, then 100 ns) | The mean of CODE/2 over at least 8 reversal codes after VALID (was 16) and the triangle over the same cycles. A steady triangle of h LSB turns every h cycles and gives the same code at every reversal, so 8 codes make a sound mean; the 60 ns tail leaves 8 of them for a 3-LSB triangle, and the extracted core's triangles are 1 and 2 LSB high. A higher triangle gives no figure and fails the run. |
 | wake | 425 ns (was 440 ns) | The last cycle sample falls 402.5 ns after the release, so a run that never converges reads above the 400 ns limit (the fault on the latch inputs relies on it), and the ends of the range, which convert at 372.5 ns, are still held for 12 cycles. |
 | slew | 460 ns: code 96 until 180 ns, then a ramp of one LSB a cycle to code 200 (was 40 to 216, 780 ns) | A fit over a ramp that crosses the slowest carries, the mid-scale carry at 128 and the seven-bit carry at 192, with the count already tracking. The fit starts 16 cycles into the ramp, at code 112. |
 | power | 250 ns steady run, averaged from 150 ns (was 400 ns, from 150 ns), and the 700 ns ramp run (was 720 ns) | The steady input repeats a two-cycle pattern, so twenty periods give its mean; the ramp's average window, 200 to 700 ns, is the specification's quarter-range ramp and is unchanged. |
 | pd | 200 ns, averaged over the last 100 ns (was 400 ns, averaged over the last 200 ns) | Leakage with PD held high from the operating point on; nothing in the circuit moves after the first cycles. |
+| agree | 600 ns: the release, the hold at mid-scale, then the quarter-range ramp from code 127.5 to 191.5 in 500 ns from 90 ns | The specification's quarter-range ramp in 500 ns, compared clock by clock after VALID. |
+| model | the ladder's 512 states in one Gray-order dc sweep, and one clocked run of 2 settling cycles, two staircases, 3 cycles at +0.3 LSB, 8 toggling cycles and 4 cycles of a 4-LSB input | The parameters of the error model (Error model). |
 | bias, bias_ramp, ladder | unchanged | The bias cell alone (a few seconds a run) and the ladder's static levels; none is a loop. |
 
 ### Simulator settings
@@ -143,62 +148,75 @@ The dc figures at code 112.3 move with the tail, not with the settings. At tt th
 
 ### CI's run on the extracted core
 
-CI's script ran on a clean clone of this project, with an empty HOME and CI=true, on 8 cores: 43 min 58 s from start to end, exit 0. signoff/tadc.toml ended in SIGNOFF OPEN (spec group 39.9 min, faults 3.7 min), and signoff/tadc_core.toml, which ran beside it, in SIGNOFF PASS (spec 394 s, faults 398 s). The tables below come from `python3 scripts/run_times.py signoff/tadc.toml` in that clone, from ngspice's own elapsed time in each run's log. A run that several rows share counts in each of them. The first runs started while signoff/tadc_core.toml's 40 ladder samples shared the cores, which is why the first wake and dc runs (wake at tt and ss_cold, dc at code 16.3 at tt) took over 500 s where their like took about 230 s; no closed-loop run stays within 4 minutes of CPU when they start together, and the dc runs from mid-scale to codes 16.3 and 240.3 took 220 to 310 s in this work's single bench runs, with other runs sharing the machine.
+CI's script ran on a clean clone of this revision, with an empty HOME and CI=true, on 8 cores: 2725 s (45 min 25 s) from start to end, exit 0, 25 s over the 45 minutes aimed at. signoff/tadc.toml ended in SIGNOFF OPEN (spec group 42.0 min, faults 3.1 min), and signoff/tadc_core.toml, which ran beside it, in SIGNOFF PASS (spec 370 s, faults 392 s). The tables below come from `python3 scripts/run_times.py signoff/tadc.toml` in that clone, from ngspice's own elapsed time in each run's log and the wall_s that each command bench prints; the row table sums its table of runs. A run that several rows share counts in each of them, and dnl_mc's two figures each count the 40 ladder samples. The runs at tt started while signoff/tadc_core.toml's ladder samples and faults shared the cores, so a dc run at tt took up to 502 s where its like at ss_hot took 120 to 220 s.
+
+The spec group's runs take 330.9 min of simulation, so on 8 cores they need at least 41.4 min; the run took 42.0. The dc runs take 45 % of it, the wake runs 31 % and the agreement runs 7 %. A shorter CI needs fewer simulated nanoseconds, mainly in the dc runs' approach from mid-scale to the input, which grows with the distance, and in the 600 ns agreement runs.
 
 Each row:
 
 | Row | Bench | Runs | Wall time (s) | Longest (s) |
 |---|---|---|---|---|
-| wake_tt | wake | 1 | 518 | 518 |
-| wake | wake | 5 | 2478 | 519 |
-| dc_error | dc | 32 | 7835 | 567 |
-| dnl_mc | ladder | 40 | 1174 | 41 |
-| pd_current | pd | 1 | 41 | 41 |
-| active_power | power | 1 | 529 | 529 |
-| bias_start | bias | 8 | 32 | 6 |
-| slew_bw | slew | 2 | 435 | 232 |
-| wake_ends | wake | 8 | 1635 | 229 |
-| wake_near_ends | wake | 8 | 1757 | 229 |
-| wake_carry | wake | 2 | 418 | 216 |
-| wake_logic_high | wake | 2 | 422 | 229 |
-| wake_logic_low | wake | 2 | 420 | 219 |
-| pd_logic_high | pd | 2 | 79 | 40 |
-| pd_logic_low | pd | 2 | 82 | 43 |
-| wake_over_range | wake | 4 | 748 | 202 |
-| dc_triangle | dc | 32 | 7835 | 567 |
-| dc_triangle_on_level | dc | 4 | 352 | 96 |
-| dc_triangle_mismatch | dc | 8 | 929 | 122 |
-| dc_on_level | dc | 4 | 352 | 96 |
-| bias_before_hold | bias | 8 | 32 | 6 |
-| bias_ramp_start | bias_ramp | 8 | 27 | 4 |
+| wake_tt | wake | 1 | 378 | 378 |
+| wake | wake | 4 | 1522 | 400 |
+| dc_error | dc | 32 | 7962 | 502 |
+| dnl_mc | ladder | 2 | 2037 | 1019 |
+| pd_current | pd | 1 | 36 | 36 |
+| active_power | power | 1 | 496 | 496 |
+| counter_power | flow | 1 | 358 | 358 |
+| bias_start | bias | 8 | 24 | 3 |
+| sndr | model | 4 | 349 | 102 |
+| sndr_stretch | model | 4 | 349 | 102 |
+| sndr_mismatch | model | 5 | 444 | 95 |
+| agreement | agree | 4 | 1361 | 356 |
+| slew_bw | slew | 2 | 350 | 181 |
+| logic_bench | logic | 1 | 5 | 5 |
+| logic_reset | reset | 1 | 0 | 0 |
+| flow_violations | flow | 1 | 358 | 358 |
+| flow_setup | flow | 1 | 358 | 358 |
+| flow_hold | flow | 1 | 358 | 358 |
+| wake_ends | wake | 8 | 1371 | 182 |
+| wake_near_ends | wake | 8 | 1406 | 186 |
+| wake_carry | wake | 2 | 361 | 188 |
+| wake_logic_high | wake | 2 | 358 | 189 |
+| wake_logic_low | wake | 2 | 391 | 199 |
+| pd_logic_high | pd | 2 | 92 | 48 |
+| pd_logic_low | pd | 2 | 90 | 46 |
+| wake_over_range | wake | 4 | 681 | 178 |
+| dc_triangle | dc | 32 | 7962 | 502 |
+| dc_triangle_on_level | dc | 4 | 421 | 108 |
+| dc_triangle_mismatch | dc | 8 | 605 | 80 |
+| dc_on_level | dc | 4 | 421 | 108 |
+| bias_before_hold | bias | 8 | 24 | 3 |
+| bias_ramp_start | bias_ramp | 8 | 23 | 3 |
+| reference_current | ladder | 4 | 129 | 61 |
+| reference_error | ladder | 4 | 129 | 61 |
+| model_dc | dc | 36 | 8383 | 502 |
+| model_dc_triangle | dc | 36 | 8383 | 502 |
 
 Each bench:
 
 | Bench | Runs | Wall time (s) | Longest run (s) |
 |---|---|---|---|
-| bias | 8 | 33 | 5.5 |
-| bias_ramp | 8 | 27 | 3.6 |
-| dc | 44 | 9117 | 566.6 |
-| ladder | 40 | 1174 | 40.8 |
-| pd | 5 | 202 | 43.1 |
-| power | 1 | 529 | 528.6 |
-| slew | 2 | 435 | 231.6 |
-| wake | 30 | 7358 | 519.0 |
-| all | 138 | 18873 | 566.6 |
+| agree | 4 | 1361 | 355.5 |
+| bias | 8 | 24 | 3.1 |
+| bias_ramp | 8 | 23 | 3.1 |
+| dc | 44 | 8988 | 501.7 |
+| flow | 1 | 358 | 358.1 |
+| ladder | 44 | 1148 | 61.2 |
+| logic | 1 | 5 | 4.6 |
+| model | 9 | 793 | 102.1 |
+| pd | 5 | 218 | 47.5 |
+| power | 1 | 496 | 496.1 |
+| reset | 1 | 0 | 0.5 |
+| slew | 2 | 350 | 180.8 |
+| wake | 30 | 6090 | 399.6 |
+| all | 158 | 19855 | 501.7 |
 
 Each check group of signoff/tadc.toml:
 
 | Group | Wall time (min) |
 |---|---|
-| lock | 0.0 |
-| logic | 0.0 |
-| liberty | 0.0 |
-| arcs | 0.0 |
-| reference | 0.0 |
-| spec | 39.9 |
-| rebuilt | 0.0 |
-| goals | 0.0 |
-| faults | 3.7 |
-| all | 43.6 |
-
-The settings rejected above would shorten every closed-loop run by about half; they need a decision on whether the loop's behaviour within a tenth of an LSB of a level may follow the simulator's step.
+| lock, logic, liberty, arcs, reference, rebuilt, goals | 0.0 |
+| spec | 42.0 |
+| faults | 3.1 |
+| all | 45.0 |
