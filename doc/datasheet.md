@@ -73,7 +73,7 @@ While CAL is high, the logic runs eight windows of 1024 clocks, one for each pil
 
 The corners are those of the sign-off configuration: tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C) and ff_hot (ff, 1.32 V, 125 C), with VDDD equal to VDDA and the kit's worst-case or best-case resistors, capacitors and HBTs with each process corner. The rows wake_logic_high, wake_logic_low, pd_logic_high and pd_logic_low set VDDD and VDDA to opposite ends of their range.
 
-Every figure below comes from one run of `signoff run signoff/tadc.toml` in CI's script (`bash .ci/run`) on a clean clone of this revision, which ended in SIGNOFF OPEN: every row is met except dc_triangle and dc_triangle_mismatch, which the pending list holds with their causes. The table is made from that run's records by `python3 scripts/datasheet_table.py build/signoff/tadc/spec`; each cell is the worst figure at that corner over the row's inputs or mismatch samples. "Extracted core" means the layout of tadc_core as `make pex` extracts it (capacitance only), with the bias as a schematic beside it, the step path in the kit's standard cells from their SPICE netlists and the rest of the logic in co-simulation; signoff's own records call these runs "schematic" because of the netlists beside the core. The logic rows have no process corner and the flow rows time the routed logic at its own Liberty corners, so their figure stands in the tt column.
+Every figure below comes from one run of `signoff run signoff/tadc.toml` in CI's script (`bash .ci/run`) on a clean clone of commit 195b645, whose circuits, logic and benches this revision keeps, which ended in SIGNOFF OPEN: every row is met except dc_triangle and dc_triangle_mismatch, which the pending list holds with their causes. The table is made from that run's records by `python3 scripts/datasheet_table.py build/signoff/tadc/spec`; each cell is the worst figure at that corner over the row's inputs or mismatch samples. "Extracted core" means the layout of tadc_core as `make pex` extracts it (capacitance only), with the bias as a schematic beside it, the step path in the kit's standard cells from their SPICE netlists and the rest of the logic in co-simulation; signoff's own records call these runs "schematic" because of the netlists beside the core. The logic rows have no process corner and the flow rows time the routed logic at its own Liberty corners, so their figure stands in the tt column.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Met |
 |---|---|---|---|---|---|---|---|

@@ -148,7 +148,7 @@ The dc figures at code 112.3 move with the tail, not with the settings. At tt th
 
 ### CI's run on the extracted core
 
-CI's script ran on a clean clone of this revision, with an empty HOME and CI=true, on 8 cores: 2725 s (45 min 25 s) from start to end, exit 0, 25 s over the 45 minutes aimed at. signoff/tadc.toml ended in SIGNOFF OPEN (spec group 42.0 min, faults 3.1 min), and signoff/tadc_core.toml, which ran beside it, in SIGNOFF PASS (spec 370 s, faults 392 s). The tables below come from `python3 scripts/run_times.py signoff/tadc.toml` in that clone, from ngspice's own elapsed time in each run's log and the wall_s that each command bench prints; the row table sums its table of runs. A run that several rows share counts in each of them, and dnl_mc's two figures each count the 40 ladder samples. The runs at tt started while signoff/tadc_core.toml's ladder samples and faults shared the cores, so a dc run at tt took up to 502 s where its like at ss_hot took 120 to 220 s.
+CI's script ran on a clean clone of commit 195b645, whose circuits, logic and benches this revision keeps, with an empty HOME and CI=true, on 8 cores: 2725 s (45 min 25 s) from start to end, exit 0, 25 s over the 45 minutes aimed at. signoff/tadc.toml ended in SIGNOFF OPEN (spec group 42.0 min, faults 3.1 min), and signoff/tadc_core.toml, which ran beside it, in SIGNOFF PASS (spec 370 s, faults 392 s). The tables below come from `python3 scripts/run_times.py signoff/tadc.toml` in that clone, from ngspice's own elapsed time in each run's log and the wall_s that each command bench prints; the row table sums its table of runs. A run that several rows share counts in each of them, and dnl_mc's two figures each count the 40 ladder samples. The runs at tt started while signoff/tadc_core.toml's ladder samples and faults shared the cores, so a dc run at tt took up to 502 s where its like at ss_hot took 120 to 220 s.
 
 The spec group's runs take 330.9 min of simulation, so on 8 cores they need at least 41.4 min; the run took 42.0. The dc runs take 45 % of it, the wake runs 31 % and the agreement runs 7 %. A shorter CI needs fewer simulated nanoseconds, mainly in the dc runs' approach from mid-scale to the input, which grows with the distance, and in the 600 ns agreement runs.
 
