@@ -6,14 +6,14 @@
 * within one period.
 .param vin_code=128.3
 .param t_release=20n
-* The run ends 60 ns after the count reaches the input (70 ns of release
-* and hold, then one LSB a cycle from mid-scale). A triangle of h LSB turns
-* every h cycles, so a 3-LSB triangle still leaves 8 reversal codes, which
-* the mean needs; a higher one gives no figure and fails the run. The
-* extracted core's triangles are 1 and 2 LSB high (23 codes or more in a
-* 100 ns tail). A steady triangle's codes are all equal, so a longer tail
-* adds nothing to the mean.
-.param t_run={t_release + 70n + abs(vin_code - 128) * 2.5n + 60n}
+* The count leaves mid-scale 45 ns after the release and moves one LSB a
+* cycle; the run ends 70 ns, 28 cycles, after it reaches the input. A
+* triangle of h LSB turns every h cycles, so a 3-LSB triangle still leaves 8
+* reversal codes after the first turns, which the mean needs; a higher one
+* gives no figure and fails the run. The extracted core's triangles are 1
+* and 2 LSB high (12 codes or more). A steady triangle's codes are all
+* equal, so a longer tail adds nothing to the mean.
+.param t_run={t_release + 45n + abs(vin_code - 128) * 2.5n + 70n}
 
 vin_source vin_source 0 {0.10 + vin_code * 0.30 / 256}
 videal ideal 0 {vin_code}

@@ -3,7 +3,12 @@
 * Sourced by a top-level bench's .control block after its run: decodes the
 * logic's outputs and writes stream.txt for model/post.py.
 .control
-linearize clk pd d7 d6 d5 d4 d3 d2 d1 d0 t valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ideal level
+* A bench whose run a stop may end early sets record_as_simulated: linearize
+* would pad its vectors with zeros to the .tran's end.
+if $?record_as_simulated
+else
+  linearize clk pd d7 d6 d5 d4 d3 d2 d1 d0 t valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ideal level
+end
 * Decode each line at half the logic level, so a bump on a driven gate
 * reads as the logic does; the columns stay scaled by the level.
 let half = v(level) / 2

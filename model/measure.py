@@ -162,6 +162,25 @@ def triangle_height(counts):
 
 # Ladder
 
+def gray_paths(values):
+    """Down and up paths of the count from a quantity swept over its 512 states in Gray order.
+
+    Step k of the sweep holds the state k ^ (k >> 1): bits 7 to 0 are the
+    ladder code n and bit 8 is the termination bit t. The down path at code
+    c is (n, t) = (c, 0), and at 256 (255, 1); the up path at c is
+    (c - 1, 1), and at 0 (0, 0).
+    """
+    values = np.asarray(values, dtype=float)
+    if len(values) != 512:
+        raise MeasureError(f"the Gray-order sweep holds {len(values)} states, 512 expected")
+    by_state = np.empty(512)
+    for index, value in enumerate(values):
+        by_state[index ^ (index >> 1)] = value
+    down = np.concatenate((by_state[0:256], [by_state[256 + 255]]))
+    up = np.concatenate(([by_state[0]], by_state[256:512]))
+    return down, up
+
+
 def linearity(levels):
     """DNL and INL of a transfer curve, in LSB of its own end-point line."""
     levels = np.asarray(levels, dtype=float)

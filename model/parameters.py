@@ -112,10 +112,6 @@ def figure(log, name):
 
 # Static run
 
-def gray(index):
-    return index ^ (index >> 1)
-
-
 def gray_index(state):
     """The index whose Gray code is state."""
     index = 0
@@ -207,21 +203,9 @@ def read_levels(folder, name):
 
 
 def gray_levels(folder):
-    """Both paths of the count from the Gray-order sweep, as the paths of ladder_fixture name them.
-
-    The down path at code c is (n, t) = (c, 0), and at 256 (255, 1); the
-    up path at c is (c - 1, 1), and at 0 (0, 0).
-    """
-    swept = read_levels(folder, "levels.txt")
-    if len(swept) != 512:
-        raise MeasureError(f"the ladder sweep holds {len(swept)} levels, 512 expected")
-    level = {}
-    for index, value in enumerate(swept):
-        state = gray(index)
-        level[(state & 255, state >> 8)] = float(value)
-    down = [level[(c, 0)] for c in range(256)] + [level[(255, 1)]]
-    up = [level[(0, 0)]] + [level[(c - 1, 1)] for c in range(1, 257)]
-    return down, up
+    """Both paths of the count from the Gray-order sweep, as the paths of ladder_fixture name them."""
+    down, up = measure.gray_paths(read_levels(folder, "levels.txt"))
+    return [float(value) for value in down], [float(value) for value in up]
 
 
 def trip_point(folder, code):

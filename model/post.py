@@ -16,6 +16,9 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 STREAM_COLUMNS = ["clk", "pd", "count", "code", "valid", "ideal", "level"]
+# The specification's conversion time after power-down release; a wake run
+# that ends earlier without a valid code cannot bound it.
+WAKE_LIMIT = 400e-9
 
 
 # Clock and release
@@ -79,6 +82,10 @@ def wake(folder):
 
     settled = measure.conversion_time(times, stream["code"], stream["valid"], stream["ideal"])
     if settled is None:
+        if times[-1] < WAKE_LIMIT:
+            raise MeasureError(f"CODE/2 is not within 1 LSB of {stream['ideal']} with VALID high at the end of "
+                               f"the run, {times[-1] * 1e9:.1f} ns after the release, which is too short to "
+                               f"bound the conversion time")
         print(f"wake: CODE/2 is not within 1 LSB of {stream['ideal']} with VALID high at the end of the run; "
               "the figure below is the length of the run, a lower bound")
         settled = times[-1]
@@ -127,8 +134,27 @@ def slew(folder):
     print(f"f_max_khz = {frequency / 1e3:.2f}")
 
 
+def ladder_paths(folder):
+    """Both paths' levels, the references and their currents along the down path.
+
+    The ladder levels bench writes states.txt, the count's 512 states in
+    Gray order; the design bench ladder writes levels.txt, the two paths in
+    order of code.
+    """
+    states = os.path.join(folder, "states.txt")
+    if not os.path.exists(states):
+        return measure.load_record(os.path.join(folder, "levels.txt"),
+                                   ["up", "down", "refp", "refn", "irefp", "irefn"])
+    record = measure.load_record(states, ["v(vdac)", "v(vrefp)", "v(vrefn)", "irefp", "irefn"])
+    down, up = measure.gray_paths(record["v(vdac)"])
+    paths = {"up": up, "down": down}
+    for name, column in (("refp", "v(vrefp)"), ("refn", "v(vrefn)"), ("irefp", "irefp"), ("irefn", "irefn")):
+        paths[name] = measure.gray_paths(record[column])[0]
+    return paths
+
+
 def ladder(folder):
-    record = measure.load_record(os.path.join(folder, "levels.txt"), ["up", "down", "refp", "refn", "irefp", "irefn"])
+    record = ladder_paths(folder)
     low, high = float(np.median(record["refn"])), float(np.median(record["refp"]))
     worst_dnl = worst_inl = worst_error = 0.0
     for path in ("up", "down"):

@@ -161,6 +161,69 @@ def test_ladder_bench_refuses_a_short_record(tmp_path):
         post.ladder(str(tmp_path))
 
 
+def test_gray_paths_take_each_path_in_code_order():
+    # each step of the sweep holds its state's number, n + 256 t
+    values = [index ^ (index >> 1) for index in range(512)]
+    down, up = measure.gray_paths(values)
+    assert list(down) == list(range(256)) + [511]
+    assert list(up) == [0] + list(range(256, 512))
+
+
+def test_gray_paths_refuse_a_short_sweep():
+    with pytest.raises(MeasureError, match="512 expected"):
+        measure.gray_paths(np.zeros(500))
+
+
+def test_ladder_bench_reads_the_gray_sweep(tmp_path, capsys):
+    # an ideal ladder whose level (n, t) is n + t LSB above VREFN
+    lsb = 0.30 / 256
+    rows = ["v-sweep v(vdac) v(vrefp) v(vrefn) irefp irefn"]
+    for index in range(512):
+        state = index ^ (index >> 1)
+        level = 0.10 + ((state & 255) + (state >> 8)) * lsb
+        rows.append(f"{index} {level:.9f} 0.4 0.1 2.5e-4 2.5e-4")
+    (tmp_path / "states.txt").write_text("\n".join(rows) + "\n")
+    post.ladder(str(tmp_path))
+    printed = capsys.readouterr().out
+    assert "dnl_max_lsb = 0.0000" in printed
+    assert "ref_current_ua = 250.00" in printed
+
+
+# Wake
+
+def write_wake_stream(folder, cycles, code):
+    """A loop record released at 20 ns whose CODE/2 holds at code with VALID high, for an input at 192."""
+    period, step = 2.5e-9, 0.125e-9
+    times = np.arange(0, cycles * period, step)
+    clock = np.where((times % period) < period / 2, 0.0, 1.2)
+    pd = np.where(times < 20e-9, 1.2, 0.0)
+    rows = ["time clk pd count code valid ideal level"]
+    for index, time in enumerate(times):
+        rows.append(f"{time:.6e} {clock[index]:.3f} {pd[index]:.3f} {1.2 * code:.4f} "
+                    f"{1.2 * 2 * code:.4f} 1.2 192 1.2")
+    (folder / "stream.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_short_wake_run_without_a_valid_code_fails(tmp_path):
+    write_wake_stream(tmp_path, cycles=120, code=128)
+    with pytest.raises(MeasureError, match="too short"):
+        post.wake(str(tmp_path))
+
+
+def test_full_wake_run_without_a_valid_code_reads_its_length(tmp_path, capsys):
+    write_wake_stream(tmp_path, cycles=170, code=128)
+    post.wake(str(tmp_path))
+    figure = float(capsys.readouterr().out.split("t_conv_ns = ")[1].split()[0])
+    assert figure > 400
+
+
+def test_short_wake_run_that_converged_reads_its_time(tmp_path, capsys):
+    write_wake_stream(tmp_path, cycles=120, code=192)
+    post.wake(str(tmp_path))
+    figure = float(capsys.readouterr().out.split("t_conv_ns = ")[1].split()[0])
+    assert figure < 5
+
+
 # Records
 
 def test_whole_record_reads():

@@ -94,14 +94,15 @@ CI runs `signoff run` on every configuration in signoff/, and the loop benches (
 
 | Bench | Run | What its figure needs |
 |---|---|---|
-| dc | release at 20 ns, 70 ns of synchroniser and hold, 2.5 ns for each LSB from mid-scale, then a 60 ns tail (was 190 ns, then 100 ns) | The mean of CODE/2 over at least 8 reversal codes after VALID (was 16) and the triangle over the same cycles. A steady triangle of h LSB turns every h cycles and gives the same code at every reversal, so 8 codes make a sound mean; the 60 ns tail leaves 8 of them for a 3-LSB triangle, and the extracted core's triangles are 1 and 2 LSB high. A higher triangle gives no figure and fails the run. |
-| wake | 425 ns (was 440 ns) | The last cycle sample falls 402.5 ns after the release, so a run that never converges reads above the 400 ns limit (the fault on the latch inputs relies on it), and the ends of the range, which convert at 372.5 ns, are still held for 12 cycles. |
+| dc | release at 20 ns; the count leaves mid-scale 45 ns later and moves 2.5 ns for each LSB to the input; then a 70 ns tail (was 190 ns, then 100 ns, then 85 ns) | The mean of CODE/2 over at least 8 reversal codes after VALID (was 16) and the triangle over the same cycles. A steady triangle of h LSB turns every h cycles and gives the same code at every reversal, so 8 codes make a sound mean; the 70 ns tail, 28 cycles, leaves 8 of them for a 3-LSB triangle after its first turns, and the extracted core's triangles are 1 and 2 LSB high (23 to 25 codes and 12 codes). A higher triangle gives no figure and fails the run. The 85 ns tail before it came from a hold counted as 70 ns; cut to 70 ns on the records of CI's run of commit 195b645, every dc figure and every model comparison of the 44 runs is unchanged. |
+| wake | until CODE/2 has been within 1 LSB of the input with VALID high for 60 ns, at most 425 ns (was 425 ns for every input, before that 440 ns): about 295 ns at 3/4 scale, 425 ns at the ends and near them | A stop in the deck watches a 1 pF timer that charges while CODE is valid and empties while not, and ends the run after 24 valid cycles. A run that never converges goes the whole 425 ns, whose last cycle sample falls 402.5 ns after the release, so it reads above the 400 ns limit (the fault on the latch inputs relies on it), and the ends of the range, which convert at 372.5 ns, are still held for 12 cycles. At tt (`signoff sim signoff/tadc.toml wake --corner tt --samples 0 -j 1`) the run at 3/4 scale stopped after 102.8 s with the same 215 ns, where the whole 425 ns at code 0 took 157.8 s and gave the same 372.5 ns. |
 | slew | 460 ns: code 96 until 180 ns, then a ramp of one LSB a cycle to code 200 (was 40 to 216, 780 ns) | A fit over a ramp that crosses the slowest carries, the mid-scale carry at 128 and the seven-bit carry at 192, with the count already tracking. The fit starts 16 cycles into the ramp, at code 112. |
 | power | 250 ns steady run, averaged from 150 ns (was 400 ns, from 150 ns), and the 700 ns ramp run (was 720 ns) | The steady input repeats a two-cycle pattern, so twenty periods give its mean; the ramp's average window, 200 to 700 ns, is the specification's quarter-range ramp and is unchanged. |
 | pd | 200 ns, averaged over the last 100 ns (was 400 ns, averaged over the last 200 ns) | Leakage with PD held high from the operating point on; nothing in the circuit moves after the first cycles. |
 | agree | 600 ns: the release, the hold at mid-scale, then the quarter-range ramp from code 127.5 to 191.5 in 500 ns from 90 ns | The specification's quarter-range ramp in 500 ns, compared clock by clock after VALID. |
 | model | the ladder's 512 states in one Gray-order dc sweep, and one clocked run of 2 settling cycles, two staircases, 3 cycles at +0.3 LSB, 8 toggling cycles and 4 cycles of a 4-LSB input | The parameters of the error model (Error model). |
-| bias, bias_ramp, ladder | unchanged | The bias cell alone (a few seconds a run) and the ladder's static levels; none is a loop. |
+| ladder | the count's 512 states in one Gray-order dc sweep (was two sweeps of the 257 codes, one along each path) | Both paths' static levels and the references' currents. One switch changes from one point to the next, and each change costs the sweep's Newton iterations: 19.9 s against 26.9 s at tt (ngspice's elapsed time in `signoff sim signoff/tadc_core.toml ladder --corner tt --samples 0 -j 1`, one run after the other), with every level within 1e-10 V of the two sweeps' and the same DNL in mismatch samples 1 and 2 (0.4021 and 0.4074 LSB). |
+| bias, bias_ramp | unchanged | The bias cell alone, a few seconds a run; neither is a loop. |
 
 ### Simulator settings
 
