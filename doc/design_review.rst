@@ -210,8 +210,8 @@ Findings of the review of the drawn core
    * - 21
      - With the rows on the extraction, CI would take 90 to 113 minutes.
      - high
-     - dc tails sized to the triangle that they read, shorter wake, slew, power and pd runs, KLU, and xtrtol=2 in the dc, wake, slew and agreement decks, which kept every cycle of ten cases closest to a level; xtrtol=3 and a 100 ps step changed decisions and were rejected.
-     - scripts/run_times.py gives each row's wall time from a run; Runs, section Run time, holds the table of CI's run.
+     - dc tails sized to the triangle that they read from the measured hold, wake runs that stop after 60 ns of valid code, shorter slew, power and pd runs, the ladder's levels in one Gray-order sweep, KLU, and xtrtol=2 in the dc, wake, slew and agreement decks, which kept every cycle of ten cases closest to a level; xtrtol=3 and a 100 ps step changed decisions and were rejected.
+     - scripts/run_times.py gives each row's wall time from a run; Runs, section Run time, holds the table of CI's run on a clean clone, 42 min 23 s on 8 cores.
    * - 22
      - A model without the comparator's memory cannot show the 2-LSB and 4-LSB triangles, and its agreement row would not notice.
      - high

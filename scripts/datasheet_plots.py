@@ -57,8 +57,8 @@ def ladder_plot(folder, target):
         raise SystemExit("datasheet_plots: no ladder samples at tt")
     figure, (transfer, dnl_axis, inl_axis) = plt.subplots(3, 1, figsize=(6.4, 6.4), sharex=True)
     for name in samples:
-        record = measure.load_record(os.path.join(folder, "ladder", name, "levels.txt"), ["up", "refp", "refn"])
-        levels = record["up"]
+        record = post.ladder_paths(os.path.join(folder, "ladder", name))
+        levels = np.asarray(record["up"])
         lsb = (np.median(record["refp"]) - np.median(record["refn"])) / 256
         dnl, inl = measure.linearity(levels)
         codes = np.arange(len(levels))

@@ -46,7 +46,7 @@ The transistor rows below come from the extracted layout of tadc_core (ladder, s
 | Worst DNL, mean + 3 sigma of 40 samples (dnl_mc) | at most 0.5 LSB | 0.434 LSB | | yes |
 | Power-down current (pd_current) | at most 2 uA | | 1.63 uA, ff_hot | yes |
 | Power-down current, VDDD and VDDA apart (pd_logic_high, pd_logic_low) | at most 2 uA | | 1.67 uA, ff_hot | yes |
-| Active power (active_power) | at most 0.8 mW | 0.597 mW | | yes |
+| Active power (active_power) | at most 0.8 mW | 0.596 mW | | yes |
 | Bias start-up at -40 and 125 C (bias_start, schematic) | at most 100 ns | 20.2 ns | 31.2 ns, ss_cold | yes |
 | Bias start-up from a VDDA ramp (bias_ramp_start, schematic) | at most 100 ns | 0 ns | 0 ns | yes |
 | SNDR, 100 kHz at 90 % of full scale (sndr, model) | at least 40 dB | 45.46 dB | 44.78 dB, ss_hot | yes |
@@ -63,7 +63,7 @@ The transistor rows below come from the extracted layout of tadc_core (ladder, s
 | Steady triangle, 8 mismatch samples (dc_triangle_mismatch) | at most 1 LSB | 2 LSB in 2 of the 8 samples | | no |
 | Triangle height, model against the extracted loop (model_dc_triangle, stretch) | 0 inputs differ | 1 | 3 of 36 inputs | no |
 
-These figures come from one run of `signoff run signoff/tadc.toml` in CI's script on a clean clone of commit 195b645, whose circuits, logic and benches this revision keeps, which ended in SIGNOFF OPEN with dc_triangle and dc_triangle_mismatch open; `signoff run signoff/tadc_core.toml` ended in SIGNOFF PASS. The datasheet (doc/datasheet.md) gives every row at each corner with its source, the comparator's offset and noise, and the plots. The bias rows simulate the bias cell alone, which stays a schematic. The logic rows come from the RTL with the kit's cell models in Icarus, and Logic describes them with the calibration machine. The flow rows come from the routed logic (`make flow`, tadc_digital through the kit's stock OpenROAD flow, timed on its extracted parasitics at the slow and fast corners with a 5 % derate); the worst setup slack, 0.000 ns, is the SELECT latch's, which lends time to CORR, and the logic takes 7.07 mW at the typical corner while the calibration machine is idle behind its clock gate (Loop timing, section The logic through the stock flow). The SNDR rows come from the error model, whose parameters come from block runs of the extracted core at each corner (Error model).
+These figures come from one run of `signoff run signoff/tadc.toml` in CI's script on a clean clone of commit 4d41061, whose circuits, logic and benches this revision keeps, which ended in SIGNOFF OPEN with dc_triangle and dc_triangle_mismatch open; `signoff run signoff/tadc_core.toml` ended in SIGNOFF PASS. The datasheet (doc/datasheet.md) gives every row at each corner with its source, the comparator's offset and noise, and the plots. The bias rows simulate the bias cell alone, which stays a schematic. The logic rows come from the RTL with the kit's cell models in Icarus, and Logic describes them with the calibration machine. The flow rows come from the routed logic (`make flow`, tadc_digital through the kit's stock OpenROAD flow, timed on its extracted parasitics at the slow and fast corners with a 5 % derate); the worst setup slack, 0.000 ns, is the SELECT latch's, which lends time to CORR, and the logic takes 7.07 mW at the typical corner while the calibration machine is idle behind its clock gate (Loop timing, section The logic through the stock flow). The SNDR rows come from the error model, whose parameters come from block runs of the extracted core at each corner (Error model).
 
 The ladder draws up to 259 uA from a reference at tt (210 to 281 uA over the corners), so each ohm of source resistance in series with each reference moves the code by up to 0.142 LSB at tt (0.11 to 0.15 LSB over the corners; rows reference_current and reference_error, extracted core).
 

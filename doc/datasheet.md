@@ -73,16 +73,16 @@ While CAL is high, the logic runs eight windows of 1024 clocks, one for each pil
 
 The corners are those of the sign-off configuration: tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C) and ff_hot (ff, 1.32 V, 125 C), with VDDD equal to VDDA and the kit's worst-case or best-case resistors, capacitors and HBTs with each process corner. The rows wake_logic_high, wake_logic_low, pd_logic_high and pd_logic_low set VDDD and VDDA to opposite ends of their range.
 
-Every figure below comes from one run of `signoff run signoff/tadc.toml` in CI's script (`bash .ci/run`) on a clean clone of commit 195b645, whose circuits, logic and benches this revision keeps, which ended in SIGNOFF OPEN: every row is met except dc_triangle and dc_triangle_mismatch, which the pending list holds with their causes. The table is made from that run's records by `python3 scripts/datasheet_table.py build/signoff/tadc/spec`; each cell is the worst figure at that corner over the row's inputs or mismatch samples. "Extracted core" means the layout of tadc_core as `make pex` extracts it (capacitance only), with the bias as a schematic beside it, the step path in the kit's standard cells from their SPICE netlists and the rest of the logic in co-simulation; signoff's own records call these runs "schematic" because of the netlists beside the core. The logic rows have no process corner and the flow rows time the routed logic at its own Liberty corners, so their figure stands in the tt column.
+Every figure below comes from one run of `signoff run signoff/tadc.toml` in CI's script (`bash .ci/run`) on a clean clone of commit 4d41061, whose circuits, logic and benches this revision keeps, which ended in SIGNOFF OPEN: every row is met except dc_triangle and dc_triangle_mismatch, which the pending list holds with their causes. The table is made from that run's records by `python3 scripts/datasheet_table.py build/signoff/tadc/spec`; each cell is the worst figure at that corner over the row's inputs or mismatch samples. "Extracted core" means the layout of tadc_core as `make pex` extracts it (capacitance only), with the bias as a schematic beside it, the step path in the kit's standard cells from their SPICE netlists and the rest of the logic in co-simulation; signoff's own records call these runs "schematic" because of the netlists beside the core. The logic rows have no process corner and the flow rows time the routed logic at its own Liberty corners, so their figure stands in the tt column.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Met |
 |---|---|---|---|---|---|---|---|
 | wake_tt | at most 400 ns | 215 |  |  |  | extracted core | yes |
 | wake | at most 400 ns | 215 | 215 | 215 | 215 | extracted core | yes |
-| dc_error | at most 2 LSB | 0.7 (worst of 8) | 1.183 (worst of 8) | 1.183 (worst of 8) | 1.183 (worst of 8) | extracted core | yes |
+| dc_error | at most 2 LSB | 0.7 (worst of 8) | 1.179 (worst of 8) | 1.179 (worst of 8) | 1.179 (worst of 8) | extracted core | yes |
 | dnl_mc | at most 0.5 LSB | 0.4344 (worst of 2) |  |  |  | extracted core | yes |
 | pd_current | at most 2 uA |  |  |  | 1.625 | extracted core | yes |
-| active_power | at most 0.8 mW | 0.5968 |  |  |  | extracted core | yes |
+| active_power | at most 0.8 mW | 0.5961 |  |  |  | extracted core | yes |
 | counter_power | reported (stretch) | 7074 |  |  |  | routed logic, its own slow, fast and typical corners | reported |
 | bias_start | at most 100 ns | 20.22 (worst of 2) | 31.18 (worst of 2) | 31.18 (worst of 2) | 11.2 (worst of 2) | schematic of the bias | yes |
 | sndr | at least 40 dB | 45.46 | 45.63 | 44.78 | 44.89 | model, parameters from the extracted core | yes |
@@ -100,8 +100,8 @@ Every figure below comes from one run of `signoff run signoff/tadc.toml` in CI's
 | wake_carry | at most 400 ns |  | 215 | 215 |  | extracted core | yes |
 | wake_logic_high | at most 400 ns |  | 215 |  | 215 | extracted core | yes |
 | wake_logic_low | at most 400 ns |  | 220 |  | 215 | extracted core | yes |
-| pd_logic_high | at most 2 uA |  | 0.0112 |  | 1.388 | extracted core | yes |
-| pd_logic_low | at most 2 uA |  | 0.001711 |  | 1.674 | extracted core | yes |
+| pd_logic_high | at most 2 uA |  | 0.01102 |  | 1.388 | extracted core | yes |
+| pd_logic_low | at most 2 uA |  | 0.001298 |  | 1.674 | extracted core | yes |
 | wake_over_range | at most 400 ns | 372.5 | 372.5 | 372.5 | 372.5 | extracted core | yes |
 | dc_triangle | at most 1 LSB | 2 (worst of 8) | 2 (worst of 8) | 2 (worst of 8) | 2 (worst of 8) | extracted core | no |
 | dc_triangle_on_level | at most 1 LSB | 1 | 1 | 1 | 1 | extracted core | yes |
@@ -111,7 +111,7 @@ Every figure below comes from one run of `signoff run signoff/tadc.toml` in CI's
 | bias_ramp_start | at most 100 ns | 0 (worst of 2) | 0 (worst of 2) | 0 (worst of 2) | 0 (worst of 2) | schematic of the bias | yes |
 | reference_current | reported (stretch) | 259.3 | 220.4 | 210.4 | 281.2 | extracted core | reported |
 | reference_error | reported (stretch) | 0.1424 | 0.1181 | 0.112 | 0.1544 | extracted core | reported |
-| model_dc | at most 0.5 LSB | 0.5 (worst of 9) | 0.0167 (worst of 9) | 0.5 (worst of 9) | 0.5 (worst of 9) | model against the extracted core | yes |
+| model_dc | at most 0.5 LSB | 0.5 (worst of 9) | 0.0208 (worst of 9) | 0.5 (worst of 9) | 0.5 (worst of 9) | model against the extracted core | yes |
 | model_dc_triangle | at most 0 (stretch) | 1 (worst of 9) | 0 (worst of 9) | 1 (worst of 9) | 1 (worst of 9) | model against the extracted core | no |
 
 Rows marked (stretch) gate nothing: slew_bw and model_dc_triangle are missed and listed on the pending list; counter_power, reference_current and reference_error are reported only.
@@ -151,7 +151,7 @@ The ladder draws at most 210 uA (ss_hot) to 281 uA (ff_hot) from a reference, 25
 
 | Figure | Value | Source |
 |---|---|---|
-| Active power from VDDA and the references, tt | 0.597 mW | extracted core, row active_power |
+| Active power from VDDA and the references, tt | 0.596 mW | extracted core, row active_power |
 | Power-down current, ff_hot | 1.63 uA; 1.67 uA with VDDD at 1.08 V and VDDA at 1.32 V | extracted core, rows pd_current and pd_logic_low |
 | Logic power at 400 MHz, typical Liberty corner | 7.07 mW tracking with the calibration idle; 16.43 mW calibrating | routed logic, OpenROAD's report_power, row counter_power (Loop timing, section Power) |
 

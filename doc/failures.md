@@ -180,3 +180,9 @@ Figures from `signoff run signoff/tadc_core.toml` and from Magic's extraction of
 **Two levels of cross-coupling made the gate channel tall.** OUTA and OUTB crossing on two Metal2 levels needed a 2.9 um channel, and its joins and output wires kept them at 5.4 fF. They now cross at one level, OUTA on Metal2 and OUTB on Metal3, in a 2.1 um channel. OUTB's vias first landed beside the join at that level, where their Metal2 pad met OUTA's strap; they land on MPA's gate bar. CMP and CMPB cross the same way. OUTA and OUTB then carry 4.99 fF each.
 
 **The first stage's drains ran beside their source.** O1N and O1P had straps over the input pair's 2 um fingers, each beside CS1's along the pair's 12.5 um, and rose 12 um to the output pair at the top of its resistors: 11.2 fF and 9.1 fF against 8 fF. O1N now leaves each drain upwards to a strap over the INN bar and O1P downwards to one under the INP bar, the pair's contact columns cover 72 % of its fingers, and the output pair stands at the foot of its resistors, so that OUTP and OUTN rise instead: O1N 7.95 fF, O1P 7.68 fF, OUTP 4.71 fF.
+
+## CI's run time
+
+Figures from CI's script on clean clones, with the run times that `python3 scripts/run_times.py signoff/tadc.toml` gives (Runs, section CI's run on the extracted core).
+
+**CI ran 25 s over its 45 minutes.** On commit 195b645 CI took 45 min 25 s, with 330.9 min of simulation in the spec group. Three benches ran longer than their figures need. The ladder bench swept the count's two paths in binary order, where a carry changes up to nine switches at once and each point costs about 36 Newton iterations; in Gray order one switch changes a point and the 512 states cost 26 each (ngspice's iteration count at tt). The wake runs simulated 425 ns at every input, though an input at 3/4 scale converts at 215 ns. The dc runs counted the release and hold as 70 ns, where the count leaves mid-scale 45 ns after the release, so each tail ran 15 ns longer than it was sized. The ladder levels now come from one Gray-order sweep, the wake run stops once CODE has been valid for 60 ns, and the dc run's length counts the measured hold. On commit 4d41061 CI took 42 min 23 s, with 309.2 min of simulation.

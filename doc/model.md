@@ -124,7 +124,7 @@ Two benches compare the model with the extracted core's loop. Both run the model
 
 The agreement bench (`agree`, model/agree_bench.py with benches/agree.sp) runs the extracted loop on the quarter-range ramp, code 127.5 to 191.5 in 500 ns, and the model on the same input, with the parameters measured at code 160. The decision that edge k takes was made at the latch instant of the cycle before, so the model takes the record's input one cycle earlier. CODE/2 is compared clock by clock from the later VALID on, over 208 to 210 cycles. Row agreement (at most 1 LSB rms): 0.176 LSB at tt, 0.398 at ss_cold, 0.373 at ss_hot and 0.218 at ff_hot; at every corner the largest difference in a cycle is 1.0 LSB.
 
-The dc bench (model/dc_bench.py) converts each steady input on the extracted loop and then runs the model on the same cycles with parameters measured near that input (`measure_near`, section Parameters and how they are measured). Row model_dc compares the mean codes at the eight dc inputs and level 128.0 at every corner: 0 LSB at 30 of the 36 inputs, 0.017 LSB at three, and 0.5 LSB at tt 240.3, ss_hot 144.3 and ff_hot 208.3, the limit. The stretch row model_dc_triangle counts the inputs whose triangle differs: the same three, where the extracted loop runs two LSB and the model one. The other four 2-LSB inputs of dc_triangle (ss_cold 176.3 and 240.3, ss_hot 176.3 and 240.3) the model gives as two. The three that differ stay on the pending list as a listed miss.
+The dc bench (model/dc_bench.py) converts each steady input on the extracted loop and then runs the model on the same cycles with parameters measured near that input (`measure_near`, section Parameters and how they are measured). Row model_dc compares the mean codes at the eight dc inputs and level 128.0 at every corner: 0 LSB at 30 of the 36 inputs, 0.021 LSB at three, and 0.5 LSB at tt 240.3, ss_hot 144.3 and ff_hot 208.3, the limit. The stretch row model_dc_triangle counts the inputs whose triangle differs: the same three, where the extracted loop runs two LSB and the model one. The other four 2-LSB inputs of dc_triangle (ss_cold 176.3 and 240.3, ss_hot 176.3 and 240.3) the model gives as two. The three that differ stay on the pending list as a listed miss.
 
 ## Longer records
 

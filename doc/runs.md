@@ -13,7 +13,7 @@ From `signoff run signoff/tadc.toml` (extracted core, every corner the row names
 | dc_error | at most 2 LSB | 0.2 to 1.18 LSB | ss_cold and ss_hot at code 208.3, ff_hot at code 240.3 |
 | dnl_mc | at most 0.5 LSB | 0.434 LSB, mean plus three sigma of 40 samples | tt |
 | pd_current | at most 2 uA | 1.63 uA | ff_hot |
-| active_power | at most 0.8 mW | 0.597 mW | tt |
+| active_power | at most 0.8 mW | 0.596 mW | tt |
 | bias_start (schematic of the bias) | at most 100 ns | 11.2 to 31.2 ns | ss, -40 C |
 | sndr (model) | at least 40 dB | 44.78 to 45.63 dB | ss_hot |
 | sndr_stretch (model, stretch) | at least 44 dB | 44.78 dB | ss_hot |
@@ -94,7 +94,7 @@ CI runs `signoff run` on every configuration in signoff/, and the loop benches (
 
 | Bench | Run | What its figure needs |
 |---|---|---|
-| dc | release at 20 ns; the count leaves mid-scale 45 ns later and moves 2.5 ns for each LSB to the input; then a 70 ns tail (was 190 ns, then 100 ns, then 85 ns) | The mean of CODE/2 over at least 8 reversal codes after VALID (was 16) and the triangle over the same cycles. A steady triangle of h LSB turns every h cycles and gives the same code at every reversal, so 8 codes make a sound mean; the 70 ns tail, 28 cycles, leaves 8 of them for a 3-LSB triangle after its first turns, and the extracted core's triangles are 1 and 2 LSB high (23 to 25 codes and 12 codes). A higher triangle gives no figure and fails the run. The 85 ns tail before it came from a hold counted as 70 ns; cut to 70 ns on the records of CI's run of commit 195b645, every dc figure and every model comparison of the 44 runs is unchanged. |
+| dc | release at 20 ns; the count leaves mid-scale 45 ns later and moves 2.5 ns for each LSB to the input; then a 70 ns tail (was 190 ns, then 100 ns, then 85 ns) | The mean of CODE/2 over at least 8 reversal codes after VALID (was 16) and the triangle over the same cycles. A steady triangle of h LSB turns every h cycles and gives the same code at every reversal, so 8 codes make a sound mean; the 70 ns tail, 28 cycles, leaves 8 of them for a 3-LSB triangle after its first turns, and the extracted core's triangles are 1 and 2 LSB high (23 to 25 codes and 12 codes). A higher triangle gives no figure and fails the run. The 85 ns tail before it came from a hold counted as 70 ns; cut to 70 ns on the records of CI's run of commit 195b645, every triangle and every model triangle of the 44 runs is unchanged, and a mean code moves by at most 0.004 LSB, where a one-LSB triangle's first reversal code lies half an LSB below the others; CI's run of commit 4d41061 gave the same. |
 | wake | until CODE/2 has been within 1 LSB of the input with VALID high for 60 ns, at most 425 ns (was 425 ns for every input, before that 440 ns): about 295 ns at 3/4 scale, 425 ns at the ends and near them | A stop in the deck watches a 1 pF timer that charges while CODE is valid and empties while not, and ends the run after 24 valid cycles. A run that never converges goes the whole 425 ns, whose last cycle sample falls 402.5 ns after the release, so it reads above the 400 ns limit (the fault on the latch inputs relies on it), and the ends of the range, which convert at 372.5 ns, are still held for 12 cycles. At tt (`signoff sim signoff/tadc.toml wake --corner tt --samples 0 -j 1`) the run at 3/4 scale stopped after 102.8 s with the same 215 ns, where the whole 425 ns at code 0 took 157.8 s and gave the same 372.5 ns. |
 | slew | 460 ns: code 96 until 180 ns, then a ramp of one LSB a cycle to code 200 (was 40 to 216, 780 ns) | A fit over a ramp that crosses the slowest carries, the mid-scale carry at 128 and the seven-bit carry at 192, with the count already tracking. The fit starts 16 cycles into the ramp, at code 112. |
 | power | 250 ns steady run, averaged from 150 ns (was 400 ns, from 150 ns), and the 700 ns ramp run (was 720 ns) | The steady input repeats a two-cycle pattern, so twenty periods give its mean; the ramp's average window, 200 to 700 ns, is the specification's quarter-range ramp and is unchanged. |
@@ -149,75 +149,77 @@ The dc figures at code 112.3 move with the tail, not with the settings. At tt th
 
 ### CI's run on the extracted core
 
-CI's script ran on a clean clone of commit 195b645, whose circuits, logic and benches this revision keeps, with an empty HOME and CI=true, on 8 cores: 2725 s (45 min 25 s) from start to end, exit 0, 25 s over the 45 minutes aimed at. signoff/tadc.toml ended in SIGNOFF OPEN (spec group 42.0 min, faults 3.1 min), and signoff/tadc_core.toml, which ran beside it, in SIGNOFF PASS (spec 370 s, faults 392 s). The tables below come from `python3 scripts/run_times.py signoff/tadc.toml` in that clone, from ngspice's own elapsed time in each run's log and the wall_s that each command bench prints; the row table sums its table of runs. A run that several rows share counts in each of them, and dnl_mc's two figures each count the 40 ladder samples. The runs at tt started while signoff/tadc_core.toml's ladder samples and faults shared the cores, so a dc run at tt took up to 502 s where its like at ss_hot took 120 to 220 s.
+CI's script ran on a clean clone of commit 4d41061 with an empty HOME and CI=true, on 8 cores: 2543 s (42 min 23 s) from start to end, exit 0, within the 45 minutes that the plan allows and above the specification's aim of 30. signoff/tadc.toml ended in SIGNOFF OPEN (spec group 39.0 min, faults 3.0 min), and signoff/tadc_core.toml, which ran beside it, in SIGNOFF PASS (spec 304 s, faults 306 s). The tables below come from `python3 scripts/run_times.py signoff/tadc.toml` in that clone, from ngspice's own elapsed time in each run's log and the wall_s that each command bench prints; the row table sums its table of runs. A run that several rows share counts in each of them, and dnl_mc's two figures each count the 40 ladder samples. The runs at tt started while signoff/tadc_core.toml's ladder samples and faults shared the cores, so a dc run at tt took up to 510 s where its like at ss_hot took 106 to 196 s.
 
-The spec group's runs take 330.9 min of simulation, so on 8 cores they need at least 41.4 min; the run took 42.0. The dc runs take 45 % of it, the wake runs 31 % and the agreement runs 7 %. A shorter CI needs fewer simulated nanoseconds, mainly in the dc runs' approach from mid-scale to the input, which grows with the distance, and in the 600 ns agreement runs.
+The spec group's runs take 309.2 min of simulation, so on 8 cores they need at least 38.7 min; the run took 39.0. The dc runs take 44 % of it, the wake runs 29 % and the agreement runs 8 %.
+
+The run before, on commit 195b645 with the same circuits, logic and rows, took 2725 s (45 min 25 s), with 330.9 min of simulation in the spec group. Three bench changes made the difference, each checked against that run's figures (Run lengths): the ladder's levels in one Gray-order sweep (the ladder's 44 runs from 1148 to 924 s, and signoff/tadc_core.toml's spec and faults from 370 and 392 s to 304 and 306 s), wake runs that stop after 60 ns of valid code (the 30 wake runs from 6090 to 5302 s), and dc tails counted from the measured 45 ns hold (the 44 dc runs from 8988 to 8127 s). Every figure of this run equals that run's, except dc_error at ss_cold, ss_hot and ff_hot (1.179 LSB against 1.183: the shorter tail reads fewer codes of a one-LSB triangle whose first reversal code lies half an LSB below the others), model_dc there (0.021 against 0.017 LSB, the same cause), active_power (0.5961 against 0.5968 mW) and pd_logic_high and pd_logic_low at ss_cold (0.01102 and 0.0013 uA against 0.0112 and 0.0017 uA). The power and pd decks did not change between the two commits, and the cause of their small differences was not looked into.
 
 Each row:
 
 | Row | Bench | Runs | Wall time (s) | Longest (s) |
 |---|---|---|---|---|
-| wake_tt | wake | 1 | 378 | 378 |
-| wake | wake | 4 | 1522 | 400 |
-| dc_error | dc | 32 | 7962 | 502 |
-| dnl_mc | ladder | 2 | 2037 | 1019 |
-| pd_current | pd | 1 | 36 | 36 |
-| active_power | power | 1 | 496 | 496 |
-| counter_power | flow | 1 | 358 | 358 |
-| bias_start | bias | 8 | 24 | 3 |
-| sndr | model | 4 | 349 | 102 |
-| sndr_stretch | model | 4 | 349 | 102 |
-| sndr_mismatch | model | 5 | 444 | 95 |
-| agreement | agree | 4 | 1361 | 356 |
-| slew_bw | slew | 2 | 350 | 181 |
+| wake_tt | wake | 1 | 294 | 294 |
+| wake | wake | 4 | 1135 | 294 |
+| dc_error | dc | 32 | 7210 | 510 |
+| dnl_mc | ladder | 2 | 1669 | 834 |
+| pd_current | pd | 1 | 48 | 48 |
+| active_power | power | 1 | 576 | 576 |
+| counter_power | flow | 1 | 430 | 430 |
+| bias_start | bias | 8 | 29 | 4 |
+| sndr | model | 4 | 445 | 124 |
+| sndr_stretch | model | 4 | 445 | 124 |
+| sndr_mismatch | model | 5 | 510 | 112 |
+| agreement | agree | 4 | 1565 | 414 |
+| slew_bw | slew | 2 | 396 | 208 |
 | logic_bench | logic | 1 | 5 | 5 |
-| logic_reset | reset | 1 | 0 | 0 |
-| flow_violations | flow | 1 | 358 | 358 |
-| flow_setup | flow | 1 | 358 | 358 |
-| flow_hold | flow | 1 | 358 | 358 |
-| wake_ends | wake | 8 | 1371 | 182 |
-| wake_near_ends | wake | 8 | 1406 | 186 |
-| wake_carry | wake | 2 | 361 | 188 |
-| wake_logic_high | wake | 2 | 358 | 189 |
-| wake_logic_low | wake | 2 | 391 | 199 |
-| pd_logic_high | pd | 2 | 92 | 48 |
-| pd_logic_low | pd | 2 | 90 | 46 |
-| wake_over_range | wake | 4 | 681 | 178 |
-| dc_triangle | dc | 32 | 7962 | 502 |
-| dc_triangle_on_level | dc | 4 | 421 | 108 |
-| dc_triangle_mismatch | dc | 8 | 605 | 80 |
-| dc_on_level | dc | 4 | 421 | 108 |
-| bias_before_hold | bias | 8 | 24 | 3 |
-| bias_ramp_start | bias_ramp | 8 | 23 | 3 |
-| reference_current | ladder | 4 | 129 | 61 |
-| reference_error | ladder | 4 | 129 | 61 |
-| model_dc | dc | 36 | 8383 | 502 |
-| model_dc_triangle | dc | 36 | 8383 | 502 |
+| logic_reset | reset | 1 | 1 | 1 |
+| flow_violations | flow | 1 | 430 | 430 |
+| flow_setup | flow | 1 | 430 | 430 |
+| flow_hold | flow | 1 | 430 | 430 |
+| wake_ends | wake | 8 | 1474 | 200 |
+| wake_near_ends | wake | 8 | 1331 | 184 |
+| wake_carry | wake | 2 | 217 | 114 |
+| wake_logic_high | wake | 2 | 226 | 117 |
+| wake_logic_low | wake | 2 | 245 | 126 |
+| pd_logic_high | pd | 2 | 89 | 46 |
+| pd_logic_low | pd | 2 | 82 | 43 |
+| wake_over_range | wake | 4 | 674 | 178 |
+| dc_triangle | dc | 32 | 7210 | 510 |
+| dc_triangle_on_level | dc | 4 | 384 | 100 |
+| dc_triangle_mismatch | dc | 8 | 532 | 68 |
+| dc_on_level | dc | 4 | 384 | 100 |
+| bias_before_hold | bias | 8 | 29 | 4 |
+| bias_ramp_start | bias_ramp | 8 | 22 | 3 |
+| reference_current | ladder | 4 | 89 | 33 |
+| reference_error | ladder | 4 | 89 | 33 |
+| model_dc | dc | 36 | 7594 | 510 |
+| model_dc_triangle | dc | 36 | 7594 | 510 |
 
 Each bench:
 
 | Bench | Runs | Wall time (s) | Longest run (s) |
 |---|---|---|---|
-| agree | 4 | 1361 | 355.5 |
-| bias | 8 | 24 | 3.1 |
-| bias_ramp | 8 | 23 | 3.1 |
-| dc | 44 | 8988 | 501.7 |
-| flow | 1 | 358 | 358.1 |
-| ladder | 44 | 1148 | 61.2 |
-| logic | 1 | 5 | 4.6 |
-| model | 9 | 793 | 102.1 |
-| pd | 5 | 218 | 47.5 |
-| power | 1 | 496 | 496.1 |
-| reset | 1 | 0 | 0.5 |
-| slew | 2 | 350 | 180.8 |
-| wake | 30 | 6090 | 399.6 |
-| all | 158 | 19855 | 501.7 |
+| agree | 4 | 1565 | 413.5 |
+| bias | 8 | 29 | 3.9 |
+| bias_ramp | 8 | 22 | 3.0 |
+| dc | 44 | 8127 | 510.5 |
+| flow | 1 | 430 | 430.0 |
+| ladder | 44 | 924 | 32.9 |
+| logic | 1 | 5 | 5.2 |
+| model | 9 | 956 | 124.5 |
+| pd | 5 | 220 | 47.8 |
+| power | 1 | 575 | 575.5 |
+| reset | 1 | 1 | 0.6 |
+| slew | 2 | 397 | 208.4 |
+| wake | 30 | 5302 | 293.5 |
+| all | 158 | 18552 | 575.5 |
 
 Each check group of signoff/tadc.toml:
 
 | Group | Wall time (min) |
 |---|---|
 | lock, logic, liberty, arcs, reference, rebuilt, goals | 0.0 |
-| spec | 42.0 |
-| faults | 3.1 |
-| all | 45.0 |
+| spec | 39.0 |
+| faults | 3.0 |
+| all | 42.0 |
