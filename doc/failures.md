@@ -185,4 +185,4 @@ Figures from `signoff run signoff/tadc_core.toml` and from Magic's extraction of
 
 Figures from CI's script on clean clones, with the run times that `python3 scripts/run_times.py signoff/tadc.toml` gives (Runs, section CI's run on the extracted core).
 
-**CI ran 25 s over its 45 minutes.** On commit 195b645 CI took 45 min 25 s, with 330.9 min of simulation in the spec group. Three benches ran longer than their figures need. The ladder bench swept the count's two paths in binary order, where a carry changes up to nine switches at once and each point costs about 36 Newton iterations; in Gray order one switch changes a point and the 512 states cost 26 each (ngspice's iteration count at tt). The wake runs simulated 425 ns at every input, though an input at 3/4 scale converts at 215 ns. The dc runs counted the release and hold as 70 ns, where the count leaves mid-scale 45 ns after the release, so each tail ran 15 ns longer than it was sized. The ladder levels now come from one Gray-order sweep, the wake run stops once CODE has been valid for 60 ns, and the dc run's length counts the measured hold. On commit 4d41061 CI took 42 min 23 s, with 309.2 min of simulation.
+**CI ran 25 s over its 45 minutes.** On commit 195b645 CI took 45 min 25 s, with 330.9 min of simulation in the spec group. Three benches ran longer than their figures need. The ladder bench swept the count's two paths in binary order, where a carry changes up to nine switches at once and each point costs about 36 Newton iterations; in Gray order one switch changes a point and the 512 states cost 26 each (ngspice's `rusage everything` on copies of the ladder deck that `signoff sim signoff/tadc_core.toml ladder --corner tt` wrote, one sweep in each order; not a run that the project keeps). The wake runs simulated 425 ns at every input, though an input at 3/4 scale converts at 215 ns. The dc runs counted the release and hold as 70 ns, where the count leaves mid-scale 45 ns after the release, so each tail ran 15 ns longer than it was sized. The ladder levels now come from one Gray-order sweep, the wake run stops once CODE has been valid for 60 ns, and the dc run's length counts the measured hold. On commit 4d41061 CI took 42 min 23 s, with 309.2 min of simulation.
