@@ -1,9 +1,10 @@
 Bias power-down cycle
 * tadc_bias wakes at 200 ns, enters power-down again at 700 ns and wakes a
 * second time at 1200 ns, so that the start-up must re-arm in power-down.
-* t_off_ns: time after PD rises until the tail unit current falls below
-* 1 % of IB. i_pd2_ua: the cell's current from VDDA in the second
-* power-down. t_start2_ns: 5 % settling of IB after the second release.
+* t_off_ns: time after PD rises until the current of one tail falls
+* below 1 % of its running value. i_pd2_ua: the cell's current from VDDA
+* in the second power-down. t_start2_ns: 5 % settling of IB after the
+* second release.
 * Load and measures as in bias.sp.
 
 .options method=gear reltol=1e-4
@@ -18,19 +19,11 @@ rpd pdsource pd 50
 
 xbias pd vbp vdda 0 tadc_bias
 
-* load: the preamplifier tail, ten separate unit PMOS, drains at VDDA - 0.1 V
-xtail0 unit vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
-vunit unit 0 {vdd-0.1}
-xtail1 tail vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
-xtail2 tail vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
-xtail3 tail vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
-xtail4 tail vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
-xtail5 tail vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
-xtail6 tail vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
-xtail7 tail vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
-xtail8 tail vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
-xtail9 tail vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
-vtail tail 0 {vdd-0.1}
+* load: the preamplifier's two tails as drawn, twelve VBP units each, drains at VDDA - 0.1 V
+xtail1 tail1 vbp vload vload sg13_lv_pmos w=60u l=0.5u ng=12 m=1
+vtail1 tail1 0 {vdd-0.1}
+xtail2 tail2 vbp vload vload sg13_lv_pmos w=60u l=0.5u ng=12 m=1
+vtail2 tail2 0 {vdd-0.1}
 * wire from the bias to the core
 xwire vbp 0 cparasitic C=50f
 
@@ -38,17 +31,17 @@ xwire vbp 0 cparasitic C=50f
 xcopy copy vbp vload vload sg13_lv_pmos w=5u l=0.5u ng=1 m=1
 vcopy copy 0 {vdd/2}
 
-.save i(vcopy) i(vunit) i(vdda)
+.save i(vcopy) i(vtail1) i(vdda)
 
 .control
 echo "bias_cycle: transient, wake at 200 ns, sleep at 700 ns, wake at 1200 ns, run to 1700 ns"
 tran 20p 1700n 0 100p
 let ib = i(vcopy)
-let iunit = i(vunit)
+let itail = i(vtail1)
 
 * first wake: final values before the second power-down
 meas tran ifirst avg ib from=600n to=700n
-meas tran iunitfirst avg iunit from=600n to=700n
+meas tran itailfirst avg itail from=600n to=700n
 let ib_ua = ifirst*1e6
 echo "ib_ua = $&ib_ua"
 
@@ -61,11 +54,11 @@ if ifirst < 1e-6 | ifinal < 1e-6
   echo "bias_cycle: FAILED, no current after a release"
 else
   * power-down entry; a failed measure keeps its old value, so start from a sentinel
-  let ioff = iunitfirst*0.01
+  let ioff = itailfirst*0.01
   let toff = -1
-  meas tran toff when iunit=$&ioff fall=last from=700n to=1200n
+  meas tran toff when itail=$&ioff fall=last from=700n to=1200n
   if toff < 0
-    echo "bias_cycle: FAILED, the tail current never fell below 1 % of IB"
+    echo "bias_cycle: FAILED, the tail current never fell below 1 % of its running value"
   else
     let t_off_ns = (toff - 700n)*1e9
     echo "t_off_ns = $&t_off_ns"

@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 The plan of tadc was reviewed before any design work, a second review of the
-plan added six cases, a review of the first schematic runs added nine, and a review of the drawn core added six. Each finding below is the failing case, its
+plan added six cases, a review of the first schematic runs added nine, a review of the drawn core added six, and one later finding follows them. Each finding below is the failing case, its
 severity, the fix that the design carries, and the test or run that covers
 it.
 
@@ -119,8 +119,8 @@ Cases of the second review
    * - 6
      - A bias that settles late, near the 100 ns that its row allows, makes a full-range wake exceed 400 ns.
      - high
-     - The bias settles within 45 ns, before the 16-cycle hold ends.
-     - The project's row bias_before_hold (45 ns, at -40 and 125 C) and the wake_ends row at every corner.
+     - The bias settles within 57.8 ns at worst, inside its 100 ns row, and the full-range wake stays within 400 ns with it, although the 16-cycle hold ends first at ss.
+     - The wake_ends row at every corner; the project's row bias_before_hold (45 ns, at -40 and 125 C), missed at ss and on the pending list.
 
 Cases of the review of the first schematic runs
 -----------------------------------------------
@@ -137,7 +137,7 @@ Cases of the review of the first schematic runs
    * - 1
      - At ss_cold and ss_hot the loop acts one period late: code 144.3 runs 144, 145, 146, 145, a two-LSB triangle of period four.
      - high
-     - The step path runs in the kit's cells; T is the direction flip-flop's Q, so it skips the multiplexers; the comparator is a faster double-tail design with a resized latch; the ladder settles a carry within 0.31 LSB; a 4 um clock-gate pull-up holds the latch edge until a carry's step has passed the preamplifier.
+     - The step path runs in the kit's cells; T is the direction flip-flop's Q, so it skips the multiplexers; the comparator is a faster double-tail design with a resized latch; a 4 um clock-gate pull-up delays the latch edge to give a carry's step more time.
      - The project's rows dc_triangle and dc_triangle_on_level at every corner, and the timing bench, which now leaves 0.38 and 0.42 ns of the period at ss_cold and ss_hot. Codes 16.3 and 48.3 at ss_cold, 208.3 at ss_hot and 112.3 at tt still run a 2-LSB triangle, and code 128.0 a 4-LSB triangle at tt; they are on the pending list.
    * - 2
      - The counter's 0.40 ns in the benches was a typical figure; the slow corners' clock-to-D is about twice that.
@@ -172,13 +172,13 @@ Cases of the review of the first schematic runs
    * - 8
      - Wake was shown only at 3/4 scale and at the exact range ends, where a blocked step helps the count turn.
      - high
-     - The wake hold is 16 cycles, 20 ns shorter, since the bias settles in 31 ns at worst.
+     - The wake hold is 16 cycles, 20 ns shorter.
      - The project's row wake_near_ends at codes 3.3 and 252.7, every corner.
    * - 9
      - The bias was only shown starting from a power-down release.
      - medium
-     - None was needed: the start-up brings the loop up while VDDA ramps.
-     - The project's row bias_ramp_start, a 1 us VDDA ramp with PD low, at -40 and 125 C at every corner.
+     - None yet: the bias settles 104.8 ns after a 1 us ramp at ss, -40 C (Design failures, section Bias).
+     - The project's row bias_ramp_start, a 1 us VDDA ramp with PD low, at -40 and 125 C at every corner, missed at ss and on the pending list.
 
 Findings of the review of the drawn core
 ----------------------------------------
@@ -222,3 +222,21 @@ Findings of the review of the drawn core
      - medium
      - Pilots half-way between levels; maxima and minima accumulated separately.
      - The logic bench against the model at each pilot, with an offset, a triangle skewed about the pilot and noise (row logic_bench). ``make model-calibration`` shows the gain at ss_cold over five mismatch samples (Error model, section Calibration).
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 24
+     - At ss an upper-bit carry has not settled when the latch fires; the bias benches loaded 10 of 24 tail units.
+     - medium
+     - No circuit change; the bias benches load all 24.
+     - dc_triangle, bias_before_hold and bias_ramp_start, on the pending list.

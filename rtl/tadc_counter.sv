@@ -101,7 +101,7 @@ module tadc_counter (
             release_sync <= {release_sync[0], 1'b0};
     end
 
-    // Hold at mid-scale while the bias settles
+    // Hold at mid-scale after the release
     always_ff @(posedge clk or posedge pd) begin
         if (pd) begin
             hold_count <= '0;

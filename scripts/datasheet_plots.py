@@ -1,6 +1,8 @@
 """Datasheet plots
 
-Usage: python3 scripts/datasheet_plots.py [SPEC_FOLDER] [OUT_FOLDER]
+Usage: python3 scripts/datasheet_plots.py [SPEC_FOLDER] [OUT_FOLDER] [PLOT ...]
+
+PLOT is ladder, wake, bias or spectrum; without one, every plot is drawn.
 """
 import csv
 import os
@@ -136,13 +138,24 @@ def bias_plot(folder, target):
     save(figure, target)
 
 
+PLOTS = {
+    "ladder": (ladder_plot, "datasheet_ladder.png"),
+    "wake": (wake_plot, "datasheet_wake.png"),
+    "bias": (bias_plot, "datasheet_bias.png"),
+    "spectrum": (spectrum_plot, "datasheet_spectrum.png"),
+}
+
+
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tadc/spec"
     out = sys.argv[2] if len(sys.argv) > 2 else "doc"
-    ladder_plot(folder, os.path.join(out, "datasheet_ladder.png"))
-    wake_plot(folder, os.path.join(out, "datasheet_wake.png"))
-    bias_plot(folder, os.path.join(out, "datasheet_bias.png"))
-    spectrum_plot(folder, os.path.join(out, "datasheet_spectrum.png"))
+    names = sys.argv[3:] or list(PLOTS)
+    unknown = [name for name in names if name not in PLOTS]
+    if unknown:
+        raise SystemExit(f"datasheet_plots: unknown plot {', '.join(unknown)}; the plots are {', '.join(PLOTS)}")
+    for name in names:
+        plot, target = PLOTS[name]
+        plot(folder, os.path.join(out, target))
 
 
 if __name__ == "__main__":

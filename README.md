@@ -47,8 +47,9 @@ The transistor rows below come from the extracted layout of tadc_core (ladder, s
 | Power-down current (pd_current) | at most 2 uA | | 1.63 uA, ff_hot | yes |
 | Power-down current, VDDD and VDDA apart (pd_logic_high, pd_logic_low) | at most 2 uA | | 1.67 uA, ff_hot | yes |
 | Active power (active_power) | at most 0.8 mW | 0.596 mW | | yes |
-| Bias start-up at -40 and 125 C (bias_start, schematic) | at most 100 ns | 20.2 ns | 31.2 ns, ss_cold | yes |
-| Bias start-up from a VDDA ramp (bias_ramp_start, schematic) | at most 100 ns | 0 ns | 0 ns | yes |
+| Bias start-up at -40 and 125 C (bias_start, schematic) | at most 100 ns | 41.4 ns | 57.8 ns, ss at -40 C | yes |
+| Bias settled before the wake hold ends (bias_before_hold, schematic) | at most 45 ns | 41.4 ns | 57.8 ns, ss at -40 C | no |
+| Bias start-up after a 1 us VDDA ramp with PD low (bias_ramp_start, schematic) | at most 100 ns | 0 ns | 104.8 ns after the 1 us ramp, ss at -40 C | no |
 | SNDR, 100 kHz at 90 % of full scale (sndr, model) | at least 40 dB | 45.46 dB | 44.78 dB, ss_hot | yes |
 | SNDR, stretch (sndr_stretch, model) | at least 44 dB | 45.46 dB | 44.78 dB, ss_hot | yes |
 | SNDR, five mismatch samples (sndr_mismatch, model) | at least 40 dB | 45.33 dB | | yes |
@@ -63,7 +64,7 @@ The transistor rows below come from the extracted layout of tadc_core (ladder, s
 | Steady triangle, 8 mismatch samples (dc_triangle_mismatch) | at most 1 LSB | 2 LSB in 2 of the 8 samples | | no |
 | Triangle height, model against the extracted loop (model_dc_triangle, stretch) | 0 inputs differ | 1 | 3 of 36 inputs | no |
 
-These figures come from one run of `signoff run signoff/tadc.toml` in CI's script on a clean clone of commit 4d41061, whose circuits, logic and benches this revision keeps, which ended in SIGNOFF OPEN with dc_triangle and dc_triangle_mismatch open; `signoff run signoff/tadc_core.toml` ended in SIGNOFF PASS. The datasheet (doc/datasheet.md) gives every row at each corner with its source, the comparator's offset and noise, and the plots. The bias rows simulate the bias cell alone, which stays a schematic. The logic rows come from the RTL with the kit's cell models in Icarus, and Logic describes them with the calibration machine. The flow rows come from the routed logic (`make flow`, tadc_digital through the kit's stock OpenROAD flow, timed on its extracted parasitics at the slow and fast corners with a 5 % derate); the worst setup slack, 0.000 ns, is the SELECT latch's, which lends time to CORR, and the logic takes 7.07 mW at the typical corner while the calibration machine is idle behind its clock gate (Loop timing, section The logic through the stock flow). The SNDR rows come from the error model, whose parameters come from block runs of the extracted core at each corner (Error model).
+These figures come from one run of `signoff run signoff/tadc.toml` in CI's script on a clean clone of commit 4d41061, whose circuits, logic and benches this revision keeps, the bias benches aside, which ended in SIGNOFF OPEN with dc_triangle and dc_triangle_mismatch open; `signoff run signoff/tadc_core.toml` ended in SIGNOFF PASS. The bias rows are the exception: they come from `make netlists` and `signoff sim signoff/tadc.toml bias bias_ramp --corner tt,ss_cold,ss_hot,ff_hot` on this revision, whose bias benches load the bias with the preamplifier's two tails (24 VBP units) and 50 fF of wire. The datasheet (doc/datasheet.md) gives every row at each corner with its source, the comparator's offset and noise, and the plots. The bias rows simulate the bias cell alone, which stays a schematic. bias_before_hold and bias_ramp_start are missed at ss and are on the pending list with their causes. The wake rows, which run the bias beside the extracted core, meet their limit with it. The logic rows come from the RTL with the kit's cell models in Icarus, and Logic describes them with the calibration machine. The flow rows come from the routed logic (`make flow`, tadc_digital through the kit's stock OpenROAD flow, timed on its extracted parasitics at the slow and fast corners with a 5 % derate); the worst setup slack, 0.000 ns, is the SELECT latch's, which lends time to CORR, and the logic takes 7.07 mW at the typical corner while the calibration machine is idle behind its clock gate (Loop timing, section The logic through the stock flow). The SNDR rows come from the error model, whose parameters come from block runs of the extracted core at each corner (Error model).
 
 The ladder draws up to 259 uA from a reference at tt (210 to 281 uA over the corners), so each ohm of source resistance in series with each reference moves the code by up to 0.142 LSB at tt (0.11 to 0.15 LSB over the corners; rows reference_current and reference_error, extracted core).
 
@@ -87,7 +88,7 @@ The rows not met, and every part not built yet, are on the pending list (signoff
 | CORR[12:0] | output | VDDD | stored error of pilot SELECT, signed, in sixteenths of an LSB |
 | CAL_DONE | output | VDDD | high once all eight errors are stored |
 
-After PD falls, the logic synchronises the release with two flip-flops, holds the count at mid-scale for 16 cycles while the bias settles, and then tracks at one LSB a cycle. The first step sets the direction; VALID rises at the second reversal. A step that the range blocks (down at 0, up at 256) counts as a reversal and loads both extremes, so the code saturates at 0 and 512.
+After PD falls, the logic synchronises the release with two flip-flops, holds the count at mid-scale for 16 cycles, and then tracks at one LSB a cycle. The first step sets the direction; VALID rises at the second reversal. A step that the range blocks (down at 0, up at 256) counts as a reversal and loads both extremes, so the code saturates at 0 and 512.
 
 ## Using it
 
@@ -113,7 +114,7 @@ Other targets run one part:
 | `make model-calibration` | what calibration gains at MODEL_CORNER over five mismatch samples |
 | `make picture` | the core's layout picture for the documents |
 
-`python3 scripts/datasheet_plots.py build/signoff/tadc/spec doc` draws the datasheet's plots, and `python3 scripts/datasheet_table.py build/signoff/tadc/spec` prints its table of characteristics, from a whole run of `signoff run signoff/tadc.toml`.
+`python3 scripts/datasheet_plots.py build/signoff/tadc/spec doc` draws the datasheet's plots (name ladder, wake, bias or spectrum after it to draw only those), and `python3 scripts/datasheet_table.py build/signoff/tadc/spec` prints its table of characteristics, from a whole run of `signoff run signoff/tadc.toml`.
 
 The leaf cells were sized on design benches, which CI does not run. Run one with `signoff sim benches/design.toml BENCH --corner CORNER` (for example `timing`, which measures each segment of the loop's timing at one corner).
 

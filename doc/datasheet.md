@@ -61,9 +61,9 @@ The analog core (ladder, switches and their drivers, level shifters, header, pre
 
 ## Operation
 
-After PD falls, the logic synchronises the release with two flip-flops and holds the count at mid-scale (128) for 16 cycles while the bias settles. The count then moves by one LSB a cycle towards the input. The first step only sets the direction, and VALID rises at the second reversal. A steady input makes a triangle one LSB high, which toggles only the DAC's termination leg; a step that the range blocks (down at 0, up at 256) counts as a reversal, so the code saturates at 0 and 512. An input of 3/4 scale is converted in 215 ns; either end of the range takes 372.5 ns.
+After PD falls, the logic synchronises the release with two flip-flops and holds the count at mid-scale (128) for 16 cycles. The count then moves by one LSB a cycle towards the input. The first step only sets the direction, and VALID rises at the second reversal. A steady input makes a triangle one LSB high, which toggles only the DAC's termination leg; a step that the range blocks (down at 0, up at 256) counts as a reversal, so the code saturates at 0 and 512. An input of 3/4 scale is converted in 215 ns; either end of the range takes 372.5 ns.
 
-The comparator decides once a period, and its decision sets the direction of the count at the next rising edge, so the loop delay is exactly one period. The input may move by at most one LSB a clock period, f_clk/(pi (2^8 - 1)) = 499.3 kHz for a full-scale sine, before the count falls behind.
+The comparator decides once a period, and its decision sets the direction of the count at the next rising edge. The loop acts within one period on the termination leg's steps. At ss_cold and ss_hot a carry of the upper bits (127 to 128) has not settled when the latch fires. The decision after it can be wrong, so the count steps one LSB past the input before it turns. The pending list holds this under dc_triangle. The input may move by at most one LSB a clock period, f_clk/(pi (2^8 - 1)) = 499.3 kHz for a full-scale sine, before the count falls behind.
 
 ## Calibration
 
@@ -73,7 +73,7 @@ While CAL is high, the logic runs eight windows of 1024 clocks, one for each pil
 
 The corners are those of the sign-off configuration: tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C) and ff_hot (ff, 1.32 V, 125 C), with VDDD equal to VDDA and the kit's worst-case or best-case resistors, capacitors and HBTs with each process corner. The rows wake_logic_high, wake_logic_low, pd_logic_high and pd_logic_low set VDDD and VDDA to opposite ends of their range.
 
-Every figure below comes from one run of `signoff run signoff/tadc.toml` in CI's script (`bash .ci/run`) on a clean clone of commit 4d41061, whose circuits, logic and benches this revision keeps, which ended in SIGNOFF OPEN: every row is met except dc_triangle and dc_triangle_mismatch, which the pending list holds with their causes. The table is made from that run's records by `python3 scripts/datasheet_table.py build/signoff/tadc/spec`; each cell is the worst figure at that corner over the row's inputs or mismatch samples. "Extracted core" means the layout of tadc_core as `make pex` extracts it (capacitance only), with the bias as a schematic beside it, the step path in the kit's standard cells from their SPICE netlists and the rest of the logic in co-simulation; signoff's own records call these runs "schematic" because of the netlists beside the core. The logic rows have no process corner and the flow rows time the routed logic at its own Liberty corners, so their figure stands in the tt column.
+Every figure below but the three bias rows comes from one run of `signoff run signoff/tadc.toml` in CI's script (`bash .ci/run`) on a clean clone of commit 4d41061, whose circuits, logic and benches this revision keeps, the bias benches aside. That run ended in SIGNOFF OPEN: every row was met except dc_triangle and dc_triangle_mismatch, which the pending list holds with their causes. The bias rows come from `make netlists` and `signoff sim signoff/tadc.toml bias bias_ramp --corner tt,ss_cold,ss_hot,ff_hot` on this revision, whose bias benches load the bias with the preamplifier's two tails (24 VBP units) and 50 fF of wire. bias_before_hold and bias_ramp_start are missed there and are on the pending list as well. The table is made from these runs' records by `python3 scripts/datasheet_table.py build/signoff/tadc/spec`, and its bias rows by `python3 scripts/datasheet_table.py build/signoff/tadc.sim.bias+bias_ramp/spec`; each cell is the worst figure at that corner over the row's inputs or mismatch samples. "Extracted core" means the layout of tadc_core as `make pex` extracts it (capacitance only), with the bias as a schematic beside it, the step path in the kit's standard cells from their SPICE netlists and the rest of the logic in co-simulation; signoff's own records call these runs "schematic" because of the netlists beside the core. The logic rows have no process corner and the flow rows time the routed logic at its own Liberty corners, so their figure stands in the tt column.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Met |
 |---|---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ Every figure below comes from one run of `signoff run signoff/tadc.toml` in CI's
 | pd_current | at most 2 uA |  |  |  | 1.625 | extracted core | yes |
 | active_power | at most 0.8 mW | 0.5961 |  |  |  | extracted core | yes |
 | counter_power | reported (stretch) | 7074 |  |  |  | routed logic, its own slow, fast and typical corners | reported |
-| bias_start | at most 100 ns | 20.22 (worst of 2) | 31.18 (worst of 2) | 31.18 (worst of 2) | 11.2 (worst of 2) | schematic of the bias | yes |
+| bias_start | at most 100 ns | 41.35 (worst of 2) | 57.82 (worst of 2) | 57.82 (worst of 2) | 32.18 (worst of 2) | schematic of the bias | yes |
 | sndr | at least 40 dB | 45.46 | 45.63 | 44.78 | 44.89 | model, parameters from the extracted core | yes |
 | sndr_stretch | at least 44 dB (stretch) | 45.46 | 45.63 | 44.78 | 44.89 | model, parameters from the extracted core | yes |
 | sndr_mismatch | at least 40 dB | 45.33 (worst of 5) |  |  |  | model, parameters from the extracted core | yes |
@@ -107,14 +107,16 @@ Every figure below comes from one run of `signoff run signoff/tadc.toml` in CI's
 | dc_triangle_on_level | at most 1 LSB | 1 | 1 | 1 | 1 | extracted core | yes |
 | dc_triangle_mismatch | at most 1 LSB | 2 (worst of 8) |  |  |  | extracted core | no |
 | dc_on_level | at most 2 LSB | 0.5 | 0.5 | 0.5 | 0.5 | extracted core | yes |
-| bias_before_hold | at most 45 ns | 20.22 (worst of 2) | 31.18 (worst of 2) | 31.18 (worst of 2) | 11.2 (worst of 2) | schematic of the bias | yes |
-| bias_ramp_start | at most 100 ns | 0 (worst of 2) | 0 (worst of 2) | 0 (worst of 2) | 0 (worst of 2) | schematic of the bias | yes |
+| bias_before_hold | at most 45 ns | 41.35 (worst of 2) | 57.82 (worst of 2) | 57.82 (worst of 2) | 32.18 (worst of 2) | schematic of the bias | no |
+| bias_ramp_start | at most 100 ns | 0 (worst of 2) | 104.8 (worst of 2) | 104.8 (worst of 2) | 0 (worst of 2) | schematic of the bias | no |
 | reference_current | reported (stretch) | 259.3 | 220.4 | 210.4 | 281.2 | extracted core | reported |
 | reference_error | reported (stretch) | 0.1424 | 0.1181 | 0.112 | 0.1544 | extracted core | reported |
 | model_dc | at most 0.5 LSB | 0.5 (worst of 9) | 0.0208 (worst of 9) | 0.5 (worst of 9) | 0.5 (worst of 9) | model against the extracted core | yes |
 | model_dc_triangle | at most 0 (stretch) | 1 (worst of 9) | 0 (worst of 9) | 1 (worst of 9) | 1 (worst of 9) | model against the extracted core | no |
 
 Rows marked (stretch) gate nothing: slew_bw and model_dc_triangle are missed and listed on the pending list; counter_power, reference_current and reference_error are reported only.
+
+bias_start and bias_before_hold count from the release of power-down with the supplies up. bias_ramp_start counts from the end of a 1 us VDDA ramp with PD held low, and 0 means that the bias was within 5 % before the ramp ended. At ss and -40 C it is 104.8 ns after the 1 us ramp, beyond the row's 100 ns (Design failures, section Bias, gives the cause).
 
 ### Conversion
 
@@ -161,7 +163,7 @@ The specification names a StrongARM latch with an SR output stage. tadc uses a d
 
 ## Plots
 
-The plots are made by `python3 scripts/datasheet_plots.py build/signoff/tadc/spec doc` from the same run's records, and the layout by `make picture`.
+The plots are made by `python3 scripts/datasheet_plots.py build/signoff/tadc/spec doc` from the same run's records, the bias plot by `python3 scripts/datasheet_plots.py build/signoff/tadc.sim.bias+bias_ramp/spec doc bias` from the bias runs above, and the layout by `make picture`.
 
 ![Transfer curve, DNL and INL of the extracted ladder at tt over 40 mismatch samples](datasheet_ladder.png)
 
@@ -177,7 +179,7 @@ The model's spectrum at ss_hot, the corner of the lowest SNDR, 44.8 dB.
 
 ![Bias start-up at -40 and 125 C](datasheet_bias.png)
 
-The bias current after the release of power-down at -40 and 125 C, at the slow and fast process corners (schematic of the bias, row bias_start).
+The bias current after the release of power-down at -40 and 125 C, at the slow and fast process corners, with the preamplifier's two tails (24 VBP units) as its load (schematic of the bias, row bias_start). It is within 5 % of its final value 57.8 ns after the release at ss, -40 C and 32.2 ns at ff, 125 C.
 
 ![Layout of tadc_core](tadc_core_layout.png)
 

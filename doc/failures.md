@@ -82,9 +82,11 @@ Figures from the benches bias and bias_cycle.
 
 **The start-up overshot.** With 32/0.5 um NMOS, a 1/0.13 um start-up device and a 0.5 um sense device, the bias current overshot by 86 % at ff, 125 C and took 39 ns at ss, -40 C, because the start-up was strong and switched off slowly. Halving the NMOS to 16 um and widening the sense device to 1 um removed the overshoot.
 
-**The start-up leaked or was slow.** A start-up device of 1/0.13 um leaked 13 nA once running at ff, 125 C; at 1/0.5 um its kick fell to 11 uA and ss, -40 C slowed to 42 ns. The device is now 4/0.5 um: 4.6 nA and 31 ns.
+**The start-up leaked or was slow.** A start-up device of 1/0.13 um leaked 13 nA once running at ff, 125 C; at 1/0.5 um its kick fell to 11 uA and ss, -40 C slowed to 42 ns. The device is now 4/0.5 um: 4.6 nA and 31 ns, with the ten-unit load that the bench then had.
 
 **The eight M2 units would leak 5 uA in power-down.** An off-current sweep at ff, 125 C gave about 40 nA/um for these NMOS. A switch in series with their drains, off in power-down, keeps the bias within its 0.2 uA allocation.
+
+**The bias benches loaded fewer than half of the preamplifier's tail units.** The bias and bias_ramp benches loaded VBP with ten unit PMOS, while the preamplifier's two tails hold 24. With both tails as drawn (60/0.5 um in 12 fingers each), the bias settles 41.4 ns after the release at tt and 57.8 ns at ss, -40 C, against 20.2 and 31.2 ns with ten units, so the 16-cycle hold ends before the bias has settled at ss (row bias_before_hold, 45 ns). After a 1 us VDDA ramp with PD low it settles 104.8 ns after the ramp ends at ss, -40 C, where it had settled before the end (row bias_ramp_start, 100 ns). With PD low nothing discharges START_GATE, which MQ charges along with VDDA, so the start-up device gets almost no gate drive and the loop grows mostly from its own leakage. The benches now load both tails (`signoff sim signoff/tadc.toml bias bias_ramp --corner tt,ss_cold,ss_hot,ff_hot`). The circuit is unchanged, because the wake rows meet their limit with the bias as it is, and both rows are on the pending list.
 
 ## Loop
 
@@ -129,6 +131,8 @@ Figures from `signoff sim signoff/tadc.toml BENCH --corner CORNER` with signoff/
 **The mid-scale carry loses a step on the slew ramp.** On the extracted core the slew bench at ss_cold and ss_hot loses one step at the carry from 127 to 128: the count returns from 129 to 128 with the input at 132, the slope falls to 0.976 LSB a cycle and the bandwidth to 487.17 kHz against the 499.3 kHz bound (a stretch row; it was 499.31 kHz on the schematic). The drawn leg nets settle more slowly than the schematic's estimates, and the latch fires before the carry's residue has passed the preamplifier. A 3 um clock-gate pull-up (was 4 um) moved the latch edge 0.05 ns later: the slew bench reached 499.31 kHz at ss_cold but still lost the step at ss_hot, eight of the 32 dc inputs ran a 2-LSB triangle in place of five, and the schematic's timing bench kept only 0.13 and 0.16 ns of the period at ss_cold and ss_hot. The pull-up went back to 4 um, and the slew row stays on the pending list.
 
 **The step path's buffer and the flow's delays moved the 2-LSB inputs.** In CI's run after the step path took its direction buffer and the benches the flow's state delays and T's load, the slew figure rose to 495.74 kHz at ss_cold and ss_hot (the count climbs 86 LSB in 88 cycles of the ramp), while dc_triangle held one LSB at 25 of the 32 inputs in place of 27: code 144.3 at ss_hot and 208.3 at ff_hot now run two LSB, and the model gives one LSB at these and at 240.3 at tt. No attempt was spent on them: dc_triangle has its three recorded attempts and waits, with the comparator's memory, until the whole specification is built.
+
+**A carry of the upper bits has not settled when the latch fires at ss.** The period's budget (Loop timing) is measured on the termination leg's step at code 144.3, where no carry happens. At ss_cold and ss_hot a carry's D lines leave the selects late in the period, and the ladder still rings through the carry's glitch when the latch fires, so the decision after a carry from 127 to 128, or back, can be wrong and the count steps one LSB past the input before it turns. It was seen in a whole-loop run of the extracted core with the input ramped slowly across the carry, which is not one of the project's benches. The documents had said that the loop always acts within one period, and that the ladder settles a carry within 0.31 LSB, a figure from the schematic before the legs' drawn wiring; both statements are withdrawn. No attempt was spent, because dc_triangle has its three recorded attempts and waits until the whole specification is built.
 
 ## Error model and its benches
 

@@ -4,7 +4,7 @@ The rows of signoff/tadc.toml simulate the extracted layout of tadc_core: the la
 
 ## Rows of the specification
 
-From `signoff run signoff/tadc.toml` (extracted core, every corner the row names), in CI's script on a clean clone (Run time, section CI's run on the extracted core). The datasheet gives each row at each corner.
+From `signoff run signoff/tadc.toml` (extracted core, every corner the row names), in CI's script on a clean clone (Run time, section CI's run on the extracted core). The bias rows, here and in the next table, come instead from `make netlists` and `signoff sim signoff/tadc.toml bias bias_ramp --corner tt,ss_cold,ss_hot,ff_hot` on this revision, whose bias benches load the bias with the preamplifier's two tails (24 VBP units) and 50 fF of wire. The datasheet gives each row at each corner.
 
 | Row | Limit | Result | Worst at |
 |---|---|---|---|
@@ -14,7 +14,7 @@ From `signoff run signoff/tadc.toml` (extracted core, every corner the row names
 | dnl_mc | at most 0.5 LSB | 0.434 LSB, mean plus three sigma of 40 samples | tt |
 | pd_current | at most 2 uA | 1.63 uA | ff_hot |
 | active_power | at most 0.8 mW | 0.596 mW | tt |
-| bias_start (schematic of the bias) | at most 100 ns | 11.2 to 31.2 ns | ss, -40 C |
+| bias_start (schematic of the bias) | at most 100 ns | 30.8 to 57.8 ns | ss, -40 C |
 | sndr (model) | at least 40 dB | 44.78 to 45.63 dB | ss_hot |
 | sndr_stretch (model, stretch) | at least 44 dB | 44.78 dB | ss_hot |
 | sndr_mismatch (model, five samples) | at least 40 dB | 45.33 to 45.49 dB | tt, sample 3 |
@@ -46,8 +46,8 @@ The logic rows come from the RTL with the kit's cell models in Icarus, and the f
 | dc_triangle_on_level | at most 1 LSB | 1 LSB | every corner |
 | dc_triangle_mismatch | at most 1 LSB | 1 LSB in 6 of 8 samples, 2 LSB in samples 6 and 7, missed | tt, code 144.3, 8 samples |
 | dc_on_level | at most 2 LSB | 0.5 LSB | every corner |
-| bias_before_hold (schematic of the bias) | at most 45 ns | 31.2 ns | ss, -40 C |
-| bias_ramp_start (schematic of the bias) | at most 100 ns | 0 ns: the bias is within 5 % before VDDA ends its 1 us ramp, at -40 and 125 C | every corner |
+| bias_before_hold (schematic of the bias) | at most 45 ns | 30.8 to 57.8 ns, missed at ss_cold and ss_hot | ss, -40 C |
+| bias_ramp_start (schematic of the bias) | at most 100 ns | 104.8 ns after the end of a 1 us VDDA ramp at ss, -40 C, missed; elsewhere 0 ns, within 5 % before the ramp ends | ss, -40 C |
 | model_dc (model against the extracted loop) | at most 0.5 LSB | 0 to 0.5 LSB at the eight dc inputs and level 128.0 | tt 240.3, ss_hot 144.3, ff_hot 208.3 |
 | model_dc_triangle (stretch) | 0 inputs differ | 3 of 36 inputs: the model gives one LSB where the extracted loop gives two, missed | tt 240.3, ss_hot 144.3, ff_hot 208.3 |
 | reference_current (stretch, reported) | none | 210.4 to 281.2 uA, 259.3 uA at tt | ff_hot |
@@ -82,9 +82,8 @@ The leaf cells were sized on design benches, which CI does not run: `signoff sim
 | comparator_offset | systematic offset and hysteresis | -0.013, 0 mV | 0.025, 0.025 mV | -0.050, 0.025 mV | -0.038, 0 mV |
 | preamp | gain and -3 dB frequency | 4.09, 1.45 GHz | 3.45, 1.32 GHz | 4.01, 1.31 GHz | 4.00, 1.63 GHz |
 | preamp | output common mode | 0.286 V | 0.207 V | 0.305 V | 0.398 V |
-| ladder | mid-scale carry residue at the corner's latch instant | 0.14 LSB | 0.31 LSB | 0.31 LSB | 0.20 LSB |
 
-The latch, comparator_offset and comparator_mismatch benches instantiate the clock gate with the core's 4 um pull-up, so their latch edge is the loop's. The latch and comparator_offset rows come from `signoff sim benches/design.toml BENCH --corner CORNER -j 1 --samples 0` (schematic) at VIN 0.25 V. The latch bench steps VDAC 1.0 ns after the rising CLK edge at every corner, as the termination leg does at the slow corners; at ff_hot the latch fires before that step has passed the preamplifier, so the decision after a larger opposite input goes wrong there, while in the loop the termination leg moves 0.27 ns after the edge at ff_hot (Loop timing). A wrong decision is one that a cycle of the pattern decided like the cycle before it. A decision of 0.1 mV after a larger opposite input is wrong at every corner; Design failures, section Comparator with the core's clock gate, gives the causes. The preamp rows and the ladder's carry residue were not run again after the latch changes.
+The latch, comparator_offset and comparator_mismatch benches instantiate the clock gate with the core's 4 um pull-up, so their latch edge is the loop's. The latch and comparator_offset rows come from `signoff sim benches/design.toml BENCH --corner CORNER -j 1 --samples 0` (schematic) at VIN 0.25 V. The latch bench steps VDAC 1.0 ns after the rising CLK edge at every corner, as the termination leg does at the slow corners; at ff_hot the latch fires before that step has passed the preamplifier, so the decision after a larger opposite input goes wrong there, while in the loop the termination leg moves 0.27 ns after the edge at ff_hot (Loop timing). A wrong decision is one that a cycle of the pattern decided like the cycle before it. A decision of 0.1 mV after a larger opposite input is wrong at every corner; Design failures, section Comparator with the core's clock gate, gives the causes. The preamp rows were not run again after the latch changes.
 
 ## Run time
 

@@ -18,7 +18,9 @@ Every figure comes from the schematic, with the run `signoff sim benches/design.
 | Setup of the direction flip-flop (ns) | 0.08 | 0.14 | 0.14 | 0.08 |
 | Period left (ns) | 0.65 | 0.20 | 0.23 | 0.79 |
 
-The loop keeps at least 0.2 ns of the period at both slow corners with the wiring of the drawn core in the schematic. The switches' drawn wiring slows the termination leg most: its VREFP side turns on only once GATEP is near the supply. A carry's D lines still pass the multiplexers (about 0.74 ns from the rising edge at ss), so the clock gate's 4 um pull-up holds the latch edge until a carry's step has passed the preamplifier. With 8 um the count at code 208.3 ran a 2-LSB triangle at ss_hot, and with 3 um ss_hot kept too little of the period (both before the wire loads).
+This budget is the termination leg's step. A carry of the upper bits is not in it, and at the slow corners such a carry has not settled when the latch fires.
+
+On the termination leg's step the loop keeps at least 0.2 ns of the period at both slow corners with the wiring of the drawn core in the schematic. The switches' drawn wiring slows the termination leg most: its VREFP side turns on only once GATEP is near the supply. A carry's D lines still pass the multiplexers (about 0.74 ns from the rising edge at ss), so the clock gate's 4 um pull-up delays the latch edge to give a carry's step more time. With 8 um the count at code 208.3 ran a 2-LSB triangle at ss_hot, and with 3 um ss_hot kept too little of the period (both before the wire loads).
 
 ## On the extraction
 
