@@ -154,7 +154,22 @@ The spec group's runs take 309.2 min of simulation, so on 8 cores they need at l
 
 The run before, on commit 195b645 with the same circuits, logic and rows, took 2725 s (45 min 25 s), with 330.9 min of simulation in the spec group. Three bench changes made the difference, each checked against that run's figures (Run lengths): the ladder's levels in one Gray-order sweep (the ladder's 44 runs from 1148 to 924 s, and signoff/tadc_core.toml's spec and faults from 370 and 392 s to 304 and 306 s), wake runs that stop after 60 ns of valid code (the 30 wake runs from 6090 to 5302 s), and dc tails counted from the measured 45 ns hold (the 44 dc runs from 8988 to 8127 s). Every figure of this run equals that run's, except dc_error at ss_cold, ss_hot and ff_hot (1.179 LSB against 1.183: the shorter tail reads fewer codes of a one-LSB triangle whose first reversal code lies half an LSB below the others), model_dc there (0.021 against 0.017 LSB, the same cause), active_power (0.5961 against 0.5968 mW) and pd_logic_high and pd_logic_low at ss_cold (0.01102 and 0.0013 uA against 0.0112 and 0.0017 uA). The power and pd decks did not change between the two commits, and the cause of their small differences was not looked into.
 
-Each row:
+CI's script then ran on a clean clone of commit 38b31c4, which changes only the bias benches' load among the decks, with an empty HOME and CI=true, on 8 cores: 3164 s (52 min 45 s), exit 0, over the 45 minutes. signoff/tadc.toml ended in SIGNOFF OPEN (spec 47.9 min, faults 4.2 min) with bias_before_hold and bias_ramp_start open as well, and signoff/tadc_core.toml in SIGNOFF PASS (spec 378 s, faults 360 s). Every figure equals that of commit 4d41061 but the bias rows and pd_logic_high and pd_logic_low at ss_cold (0.01176 and 0.00176 uA). Every bench took longer with the same decks, so the machine ran slower than in the run before: the spec group's runs needed 380.5 min of simulation against 309.2 (`python3 scripts/run_times.py signoff/tadc.toml` in that clone).
+
+| Bench | Wall time on 4d41061 (s) | Wall time on 38b31c4 (s) |
+|---|---|---|
+| agree | 1565 | 1818 |
+| dc | 8127 | 10728 |
+| flow | 430 | 453 |
+| ladder | 924 | 1240 |
+| model | 956 | 1135 |
+| pd | 220 | 284 |
+| power | 575 | 686 |
+| slew | 397 | 492 |
+| wake | 5302 | 5928 |
+| all | 18552 | 22828 |
+
+The tables below are those of the run on commit 4d41061. Each row:
 
 | Row | Bench | Runs | Wall time (s) | Longest (s) |
 |---|---|---|---|---|
