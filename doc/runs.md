@@ -148,7 +148,7 @@ The dc figures at code 112.3 move with the tail, not with the settings. At tt th
 
 ### CI's run on the extracted core
 
-CI's script ran on a clean clone of commit 4d41061 with an empty HOME and CI=true, on 8 cores: 2543 s (42 min 23 s) from start to end, exit 0, within the 45 minutes that the plan allows and above the specification's aim of 30. signoff/tadc.toml ended in SIGNOFF OPEN (spec group 39.0 min, faults 3.0 min), and signoff/tadc_core.toml, which ran beside it, in SIGNOFF PASS (spec 304 s, faults 306 s). The tables below come from `python3 scripts/run_times.py signoff/tadc.toml` in that clone, from ngspice's own elapsed time in each run's log and the wall_s that each command bench prints; the row table sums its table of runs. A run that several rows share counts in each of them, and dnl_mc's two figures each count the 40 ladder samples. The runs at tt started while signoff/tadc_core.toml's ladder samples and faults shared the cores, so a dc run at tt took up to 510 s where its like at ss_hot took 106 to 196 s.
+CI's script ran on a clean clone of commit 4d41061 with an empty HOME and CI=true, on 8 cores: 2543 s (42 min 23 s) from start to end, exit 0, within the 45 minutes that the plan allows and above the specification's aim of 30. signoff/tadc.toml ended in SIGNOFF OPEN (spec group 39.0 min, faults 3.0 min), and signoff/tadc_core.toml, which ran beside it, in SIGNOFF PASS (spec 304 s, faults 306 s). The time tables of this section come from `python3 scripts/run_times.py signoff/tadc.toml` in each run's clone, from ngspice's own elapsed time in each run's log and the wall_s that each command bench prints; the row table sums its table of runs. A run that several rows share counts in each of them, and dnl_mc's two figures each count the 40 ladder samples. The runs at tt started while signoff/tadc_core.toml's ladder samples and faults shared the cores, so a dc run at tt took up to 510 s where its like at ss_hot took 106 to 196 s.
 
 The spec group's runs take 309.2 min of simulation, so on 8 cores they need at least 38.7 min; the run took 39.0. The dc runs take 44 % of it, the wake runs 29 % and the agreement runs 8 %.
 
@@ -169,71 +169,77 @@ CI's script then ran on a clean clone of commit 38b31c4, which changes only the 
 | wake | 5302 | 5928 |
 | all | 18552 | 22828 |
 
-The tables below are those of the run on commit 4d41061. Each row:
+The tables below are those of the run on commit 38b31c4. Each row:
 
 | Row | Bench | Runs | Wall time (s) | Longest (s) |
 |---|---|---|---|---|
-| wake_tt | wake | 1 | 294 | 294 |
-| wake | wake | 4 | 1135 | 294 |
-| dc_error | dc | 32 | 7210 | 510 |
-| dnl_mc | ladder | 2 | 1669 | 834 |
-| pd_current | pd | 1 | 48 | 48 |
-| active_power | power | 1 | 576 | 576 |
-| counter_power | flow | 1 | 430 | 430 |
-| bias_start | bias | 8 | 29 | 4 |
-| sndr | model | 4 | 445 | 124 |
-| sndr_stretch | model | 4 | 445 | 124 |
-| sndr_mismatch | model | 5 | 510 | 112 |
-| agreement | agree | 4 | 1565 | 414 |
-| slew_bw | slew | 2 | 396 | 208 |
-| logic_bench | logic | 1 | 5 | 5 |
+| wake_tt | wake | 1 | 371 | 371 |
+| wake | wake | 4 | 1420 | 371 |
+| dc_error | dc | 32 | 9619 | 617 |
+| dnl_mc | ladder | 2 | 2277 | 1138 |
+| pd_current | pd | 1 | 66 | 66 |
+| active_power | power | 1 | 686 | 686 |
+| counter_power | flow | 1 | 453 | 453 |
+| bias_start | bias | 8 | 30 | 5 |
+| sndr | model | 4 | 514 | 148 |
+| sndr_stretch | model | 4 | 514 | 148 |
+| sndr_mismatch | model | 5 | 621 | 130 |
+| agreement | agree | 4 | 1818 | 481 |
+| slew_bw | slew | 2 | 492 | 252 |
+| logic_bench | logic | 1 | 6 | 6 |
 | logic_reset | reset | 1 | 1 | 1 |
-| flow_violations | flow | 1 | 430 | 430 |
-| flow_setup | flow | 1 | 430 | 430 |
-| flow_hold | flow | 1 | 430 | 430 |
-| wake_ends | wake | 8 | 1474 | 200 |
-| wake_near_ends | wake | 8 | 1331 | 184 |
-| wake_carry | wake | 2 | 217 | 114 |
-| wake_logic_high | wake | 2 | 226 | 117 |
-| wake_logic_low | wake | 2 | 245 | 126 |
-| pd_logic_high | pd | 2 | 89 | 46 |
-| pd_logic_low | pd | 2 | 82 | 43 |
-| wake_over_range | wake | 4 | 674 | 178 |
-| dc_triangle | dc | 32 | 7210 | 510 |
-| dc_triangle_on_level | dc | 4 | 384 | 100 |
-| dc_triangle_mismatch | dc | 8 | 532 | 68 |
-| dc_on_level | dc | 4 | 384 | 100 |
-| bias_before_hold | bias | 8 | 29 | 4 |
-| bias_ramp_start | bias_ramp | 8 | 22 | 3 |
-| reference_current | ladder | 4 | 89 | 33 |
-| reference_error | ladder | 4 | 89 | 33 |
-| model_dc | dc | 36 | 7594 | 510 |
-| model_dc_triangle | dc | 36 | 7594 | 510 |
+| flow_violations | flow | 1 | 453 | 453 |
+| flow_setup | flow | 1 | 453 | 453 |
+| flow_hold | flow | 1 | 453 | 453 |
+| wake_ends | wake | 8 | 1438 | 203 |
+| wake_near_ends | wake | 8 | 1412 | 183 |
+| wake_carry | wake | 2 | 240 | 125 |
+| wake_logic_high | wake | 2 | 263 | 132 |
+| wake_logic_low | wake | 2 | 310 | 159 |
+| pd_logic_high | pd | 2 | 105 | 53 |
+| pd_logic_low | pd | 2 | 113 | 57 |
+| wake_over_range | wake | 4 | 845 | 236 |
+| dc_triangle | dc | 32 | 9619 | 617 |
+| dc_triangle_on_level | dc | 4 | 490 | 133 |
+| dc_triangle_mismatch | dc | 8 | 620 | 82 |
+| dc_on_level | dc | 4 | 490 | 133 |
+| bias_before_hold | bias | 8 | 30 | 5 |
+| bias_ramp_start | bias_ramp | 8 | 26 | 5 |
+| reference_current | ladder | 4 | 102 | 40 |
+| reference_error | ladder | 4 | 102 | 40 |
+| model_dc | dc | 36 | 10108 | 617 |
+| model_dc_triangle | dc | 36 | 10108 | 617 |
 
 Each bench:
 
 | Bench | Runs | Wall time (s) | Longest run (s) |
 |---|---|---|---|
-| agree | 4 | 1565 | 413.5 |
-| bias | 8 | 29 | 3.9 |
-| bias_ramp | 8 | 22 | 3.0 |
-| dc | 44 | 8127 | 510.5 |
-| flow | 1 | 430 | 430.0 |
-| ladder | 44 | 924 | 32.9 |
-| logic | 1 | 5 | 5.2 |
-| model | 9 | 956 | 124.5 |
-| pd | 5 | 220 | 47.8 |
-| power | 1 | 575 | 575.5 |
-| reset | 1 | 1 | 0.6 |
-| slew | 2 | 397 | 208.4 |
-| wake | 30 | 5302 | 293.5 |
-| all | 158 | 18552 | 575.5 |
+| agree | 4 | 1818 | 481.0 |
+| bias | 8 | 30 | 4.7 |
+| bias_ramp | 8 | 26 | 5.0 |
+| dc | 44 | 10728 | 616.6 |
+| flow | 1 | 453 | 453.0 |
+| ladder | 44 | 1240 | 41.2 |
+| logic | 1 | 6 | 6.4 |
+| model | 9 | 1135 | 147.5 |
+| pd | 5 | 284 | 66.2 |
+| power | 1 | 686 | 685.6 |
+| reset | 1 | 1 | 1.0 |
+| slew | 2 | 492 | 251.7 |
+| wake | 30 | 5928 | 371.0 |
+| all | 158 | 22828 | 685.6 |
 
 Each check group of signoff/tadc.toml:
 
 | Group | Wall time (min) |
 |---|---|
-| lock, logic, liberty, arcs, reference, rebuilt, goals | 0.0 |
-| spec | 39.0 |
-| faults | 3.0 |
-| all | 42.0 |
+| lock | 0.0 |
+| logic | 0.0 |
+| liberty | 0.0 |
+| arcs | 0.0 |
+| reference | 0.0 |
+| spec | 47.9 |
+| rebuilt | 0.0 |
+| goals | 0.0 |
+| faults | 4.2 |
+| all | 52.2 |
